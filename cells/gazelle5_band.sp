@@ -1,0 +1,32 @@
+* gazelle5_band: two binary-weighted cap_cmim bits on g
+
+.subckt gazelle5_band g band1 band0 pdb vdd vss
+* unit 108 fF with a 40 um switch: about 90 fF of on/off swing and Q near 16
+XC0 g s0 cap_cmim w=8.5u l=8.5u
+XS0 s0 en0 vss vss sg13_lv_nmos w=40u l=0.13u ng=8
+XC1A g s1a cap_cmim w=8.5u l=8.5u
+XS1A s1a en1 vss vss sg13_lv_nmos w=40u l=0.13u ng=8
+XC1B g s1b cap_cmim w=8.5u l=8.5u
+XS1B s1b en1 vss vss sg13_lv_nmos w=40u l=0.13u ng=8
+
+* Off drains rest at g's DC level (near vdd/2) rather than at vdd, so their swing
+* stays inside 0.1 to 1.1 V. 50 kohm is some 170 times the unit's reactance.
+XR0 s0 g vss rppd w=0.5u l=96u
+XR1A s1a g vss rppd w=0.5u l=96u
+XR1B s1b g vss rppd w=0.5u l=96u
+
+* enable = band AND pdb, so every switch is off in power-down
+XN0A n0 band0 x0 vss sg13_lv_nmos w=1u l=0.13u
+XN0B x0 pdb vss vss sg13_lv_nmos w=1u l=0.13u
+XP0A n0 band0 vdd vdd sg13_lv_pmos w=1u l=0.13u
+XP0B n0 pdb vdd vdd sg13_lv_pmos w=1u l=0.13u
+XN0C en0 n0 vss vss sg13_lv_nmos w=1u l=0.13u
+XP0C en0 n0 vdd vdd sg13_lv_pmos w=2u l=0.13u
+
+XN1A n1 band1 x1 vss sg13_lv_nmos w=1u l=0.13u
+XN1B x1 pdb vss vss sg13_lv_nmos w=1u l=0.13u
+XP1A n1 band1 vdd vdd sg13_lv_pmos w=1u l=0.13u
+XP1B n1 pdb vdd vdd sg13_lv_pmos w=1u l=0.13u
+XN1C en1 n1 vss vss sg13_lv_nmos w=1u l=0.13u
+XP1C en1 n1 vdd vdd sg13_lv_pmos w=2u l=0.13u
+.ends gazelle5_band

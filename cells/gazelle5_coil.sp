@@ -1,0 +1,10 @@
+* gazelle5_coil: lumped tank coil, kept outside the drawn core
+
+.subckt gazelle5_coil d g vss
+* Q of 10 at 5 GHz, so R_s = 2*pi*5G*L/10
+L1 d mid 1.1n
+R1 mid g 3.46
+* winding capacitance to the substrate, each end
+C1 d vss 20f
+C2 g vss 20f
+.ends gazelle5_coil
