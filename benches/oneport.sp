@@ -15,6 +15,9 @@ Vb0 band0 0 {vdd}
 Iac 0 d dc 0 ac 1
 
 .control
+foreach model $varwell
+  altermod $model tlevc=1
+end
 set num_threads=1
 set wr_singlescale
 set wr_vecnames

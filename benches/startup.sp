@@ -21,6 +21,9 @@ foreach code 0 3
     alterparam bit0=$&b0
     alterparam vtune=$tune
     reset
+    foreach model $varwell
+      altermod $model tlevc=1
+    end
 
     op
     * headroom of the header: V_SD above V_SD,sat

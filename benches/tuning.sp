@@ -21,6 +21,9 @@ foreach code 0 1 2 3
     alterparam bit0=$&b0
     alterparam vtune=$tune
     reset
+    foreach model $varwell
+      altermod $model tlevc=1
+    end
     tran 2p 15n 0 2p
     meas tran gmid avg v(g) from=10n to=15n
     meas tran t1 when v(g)=gmid rise=30
