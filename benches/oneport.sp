@@ -21,7 +21,23 @@ end
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+
+* G_m0 for the overlay with equations (1) and (4): M1's gm plus M2's, scaled by the
+* share of the g swing that C_c passes to M2's gate at 5 GHz
+op
+let gm1 = @n.xcore.xm1.nsg13_lv_nmos[gm]
+let gm2 = @n.xcore.xm2.nsg13_lv_pmos[gm]
+
 ac lin 901 1g 10g
+let share = abs(v(xcore.gp)/v(gcore))
+meas ac gp_share find share at=5e9
+let gm0 = op1.gm1 + op1.gm2*gp_share
+let gm1_ms = op1.gm1*1e3
+let gm2_ms = op1.gm2*1e3
+let gm0_ms = gm0*1e3
+echo "gm1_ms = $&gm1_ms"
+echo "gm2_ms = $&gm2_ms"
+echo "gm0_ms = $&gm0_ms"
 let y_core = i(vcore)/v(d)
 let z_branch = v(d)/i(vcoil)
 let y_total = 1/v(d)
