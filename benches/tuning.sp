@@ -39,7 +39,8 @@ foreach code 0 1 2 3
     let pair = max(pair, vecmax(abs(v(d)-v(xcore.gp))))
     let pair = max(pair, vecmax(abs(v(xband.s0))))
     let pair = max(pair, vecmax(abs(v(xband.s1a))))
-    let pair = max(pair, vecmax(abs(v(vdd)-v(xband.s0))))
+    let pair = max(pair, vecmax(abs(v(xband.en0)-v(xband.s0))))
+    let pair = max(pair, vecmax(abs(v(xband.en1)-v(xband.s1a))))
     let pair = max(pair, vecmax(abs(v(d))))
     let vmax_all = max(vmax_all, pair)
   end

@@ -1,0 +1,115 @@
+Gazelle5 design review
+======================
+
+The plan was reviewed by reading and hand calculation before any circuit existed, and a
+second reading added three cases on wake-up, wiring and power-up. Each case below is
+covered by a bench or is listed as open in ``signoff/pending``. Figures quoted here come
+from ``signoff sim signoff/gazelle5.toml BENCH --corner CORNER`` runs of the present
+schematic, named beside each figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run that covers it
+   * - 1
+     - A two-diode stack under a separate PMOS header needs V_GS,n + V_GS,p + V_DS,sat,
+       about 1.1 V of thresholds alone at slow, 1.08 V and -20 C. The header drops into
+       triode and the loop gain falls below one.
+     - high
+     - M2 is the header itself, its gate AC-coupled from g through C_c and fed from vbp
+       through R_b. The stack needs V_GS,n + V_SD,sat(M2) only.
+     - ``startup.headroom_mv`` with the project row core_headroom at every corner
+       (228 mV at slow, startup bench), ``bias.headroom_mv`` for the bias devices, and
+       the startup row at slow.
+   * - 2
+     - The tuning range comes out short once off-state switch capacitance and a corner
+       shift are counted (about 4.88 GHz against 4.75 GHz at the low end).
+     - high
+     - C_g was budgeted from the bottom up and L chosen last. Band units are sized from
+       their measured on and off capacitance. The typical range is 4.62 to 5.50 GHz
+       (tuning bench, typical).
+     - The tuning bench at every corner, and the tank bench (band bit steps, their
+       ratio and Q at 5 GHz) with the project row band_weighting.
+   * - 3
+     - The varactor well fed through rppd alone floats on its junction capacitance, so
+       the varactor's swing shrinks and gaps open between bands.
+     - high
+     - C_w (two 36 um cap_cmim, about 3.9 pF) from well to vss and R_w under 1 kohm.
+     - The tuning bench drives vtune through the loop filter's 5 kohm. The tank bench
+       prints the varactor's capacitance and Q at vtune 0.2, 0.6 and 1.0 V, with the
+       project row varactor_swing (122 fF at typical, tank bench).
+   * - 4
+     - Bias noise moves the varactor through g's DC level at K_vco near 430 MHz/V. A
+       20 kohm R_f with a 3 MHz corner costs 3 to 6 dB of phase noise.
+     - medium
+     - R_f about 1.9 Mohm with C_byp of 3 pF, a corner near 28 kHz, and R_b kept small
+       so that M2's gate follows the quiet vbp.
+     - ``bias.vbp_noise_nv`` with its project row (at most 5 nV/rtHz at 1 MHz), and the
+       bias line of the pnoise bench.
+   * - 5
+     - The parked buffer drives current through R_fb against its own NMOS, 73 uA at
+       fast, against a 2 uA budget.
+     - high
+     - NMOS footer off in power-down and a PMOS that pulls the buffer input to vdd, so
+       R_fb has vdd at both ends.
+     - The pdown bench at fast, which prints the current of each park device and of
+       R_fb, and the duty bench with the footer in place.
+   * - 6
+     - With the power-down switch in the diode's source, the external iref sink still
+       draws 100 uA through the closed fast switch.
+     - medium
+     - The switch sits between the iref pin and the node where diode, R_f and the fast
+       switch meet.
+     - The pdown bench at fast with the kit NMOS mirror sinking iref and ref running.
+   * - 7
+     - An off band switch with its drain at vdd follows g through the unit capacitor and
+       peaks near 1.8 V at fast, above the 1.5 V that sg13_lv allows.
+     - medium
+     - Off drains rest at g's DC level through 50 kohm of rppd.
+     - ``tuning.vmax_lv_v`` with the project row device_voltage at every corner
+       (1.32 V at typical, tuning bench).
+   * - 8
+     - M2 leaks 0.6 to 1 uA at fast, 85 C and 1.32 V with d parked, which leaves little
+       of the 2 uA for switches and the sequencer's cells.
+     - medium
+     - Budget of 1.0 uA for M2, 0.3 uA for the buffer and switches, 0.3 uA for the
+       sequencer. M2's length or park level changes first if the bench reads high.
+     - The pdown bench at fast, which lists every device current above 10 nA.
+   * - 9
+     - A duty sample run from power-down release on the whole macro costs about
+       110 ns of 1 ps steps. Twenty samples at three corners exceed 500 core-minutes.
+     - medium
+     - The duty bench runs the oscillator and buffer with a settled bias and no
+       sequencer, from its operating point with a kick, over 20 cycles.
+     - The time of each sign-off run, printed by ``.ci/run``, and the whole CI run timed
+       once on a clean clone.
+   * - 10
+     - The bias filter's time constant is microseconds. If the wake-up bench took the end
+       of its 200 ns record as the final frequency, a frequency still drifting by 2%
+       would pass the 100 ns limit.
+     - high
+     - The macro bench takes the final frequency and amplitude from a separate run of
+       the same macro at the same corner with the bias settled, and the ``wake``
+       measurement refuses the end of its own record as final.
+     - The macro bench (``t_wake_ns``) and the tests of ``gazelle5 wake``.
+   * - 11
+     - The four drawn blocks would be extracted apart, with no wire between them, so
+       about 30 fF and 0.1 nH on g (1.5% of frequency) would be missing from every
+       extracted result.
+     - high
+     - Until the parent cell is drawn, the top level carries estimated wire loads on g,
+       d, vbp and out. The parent cell, its DRC, LVS and extraction are not built yet.
+     - Listed in ``signoff/pending`` (layout of the parent cell).
+   * - 12
+     - pd is the sequencer's only reset. Powering up with pd low leaves its flip-flops in
+       any state, and ready can report a good clock while C_byp still charges through
+       R_f for microseconds.
+     - medium
+     - pd must be held high at every power-up until vdd and ref are valid. The README's
+       port table says so, and the datasheet must repeat it when it is written.
+     - None by simulation. The rule stands in the port table.
