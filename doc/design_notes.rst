@@ -1,0 +1,48 @@
+Gazelle5 design notes
+=====================
+
+Each note is a failure met while building the first cut, with its cause and the fix.
+Figures name the bench and corner of the ``signoff sim`` run that gave them.
+
+Core voltage-limited with a large C_c
+-------------------------------------
+
+With C_c at 1 pF the whole g swing reached M2's gate, so M2 stopped acting as a current
+source. In transient g swung from -1.5 V to 2.4 V and the core drew 28 mA. C_c was cut
+to about 0.2 pF (11.5 um square), two thirds of M2's gate capacitance, so gp now carries
+a third of the g swing (``oneport.gp_share`` 0.33 at typical) and M2 limits the current.
+
+Start-up loop gain below 2
+--------------------------
+
+The startup row asks for a small-signal loop gain of 2 at every band code and tune end.
+Three earlier sizings of the core gave 1.10, 1.19 and 1.42 at typical, and the present
+one gives 1.43 at typical and 1.29 at slow (startup bench). The loop gain scales with
+G_m0 times the coil's reactance at f_sr, and C_g is fixed by the tuning range, so more
+gain needs a larger L with less capacitance on g, or more current. Both are bounded,
+the first by the varactor and band capacitance that the tuning rows need and the second
+by the active-current limit and the headroom at slow. The row stays open in
+``signoff/pending`` with these figures. The oscillator starts at every corner in the
+tuning bench.
+
+Varicap well diode at high temperature
+--------------------------------------
+
+Every AC and transient run with the varactor returned NaN at the fast corner. The kit's
+sg13_hv_svaricap wraps a well-to-substrate diode with vj = 0.1 V and the default diode
+temperature law (TLEVC = 0), under which the junction potential crosses zero at about
+52.5 C. Above that its depletion charge is undefined for any positive well bias. The
+kit's own bug tracker has the same finding (IHP Open PDK, issue "sg13_hv_svaricap: ngspice
+transient fails above 52.47 C", and its later fix of vj). Every bench that holds the
+varactor re-applies TLEVC = 1 to those diode models with ``altermod`` after each
+``reset``. The list of model names is kept beside the varactor instance in
+``benches/macro_blocks.sp`` and ``benches/tank.sp``. The diode only loads the well,
+which C_w holds at RF ground, so the change does not move a figure at 27 C.
+
+Device-voltage figure taken on a pair that is no device
+-------------------------------------------------------
+
+The first tuning bench read 1.63 V at fast against the 1.5 V row. It took vdd minus an
+off band switch's drain, left over from the plan before the off drains were moved to
+g's DC level, and no device has that pair. The bench now takes each switch's gate to
+drain voltage.
