@@ -46,3 +46,15 @@ The first tuning bench read 1.63 V at fast against the 1.5 V row. It took vdd mi
 off band switch's drain, left over from the plan before the off drains were moved to
 g's DC level, and no device has that pair. The bench now takes each switch's gate to
 drain voltage.
+
+Bias line of the phase noise over its budget
+--------------------------------------------
+
+The pnoise bench puts the bias line at -103.0 dBc/Hz at typical against a budget of
+-115, and the total at -100.3 against the -100 limit (pnoise bench, typical). The noise
+that matters is on M2's gate, about 5.5 nV/rtHz at 1 MHz, most of it R_b's own thermal
+noise, because C_c is open at 1 MHz and nothing else holds gp. With a pushing of
+57 MHz/mA and gm2 near 43 mS, gp reaches the frequency at about 2.5 GHz/V, far above
+the varactor's K_vco that set the 5 nV/rtHz rule. R_b cannot simply shrink, because it
+loads gp at 5 GHz and cuts M2's share of the swing. No fix is in place yet. The item
+is listed in ``signoff/pending`` under bias_noise.
