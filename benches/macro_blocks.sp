@@ -8,13 +8,7 @@ Vcore d dcore 0
 Xcoil dcoil g 0 gazelle5_coil
 Vcoil d dcoil 0
 Xvar g vtune 0 gazelle5_varactor
-* The kit's svaricap well diode (vj = 0.1 V at default TLEVC) reaches a negative junction
-* potential above 52.5 C and turns every analysis into NaN. Each deck re-applies
-* TLEVC = 1 to those diode models after every reset, the temperature law the kit's
-* own bug report proposes. See the design notes.
-.control
-set varwell = ( xvar.xv1:dsubw xvar.xv2:dsubw xvar.xv3:dsubw xvar.xv4:dsubw xvar.xv5:dsubw xvar.xv6:dsubw xvar.xv7:dsubw xvar.xv8:dsubw xvar.xv9:dsubw xvar.xv10:dsubw xvar.xv11:dsubw xvar.xv12:dsubw xvar.xv13:dsubw xvar.xv14:dsubw xvar.xv15:dsubw xvar.xv16:dsubw xvar.xv17:dsubw xvar.xv18:dsubw xvar.xv19:dsubw xvar.xv20:dsubw xvar.xv21:dsubw xvar.xv22:dsubw xvar.xv23:dsubw xvar.xv24:dsubw xvar.xv25:dsubw xvar.xv26:dsubw xvar.xv27:dsubw xvar.xv28:dsubw xvar.xv29:dsubw xvar.xv30:dsubw xvar.xv31:dsubw xvar.xv32:dsubw xvar.xv33:dsubw xvar.xv34:dsubw xvar.xv35:dsubw xvar.xv36:dsubw xvar.xv37:dsubw xvar.xv38:dsubw xvar.xv39:dsubw xvar.xv40:dsubw )
-.endc
+.include $ROOT/benches/varwell.sp
 Xband g band1 band0 pdb vdd 0 gazelle5_band
 Xbuf g out pd pdb vdd 0 gazelle5_buffer
 

@@ -14,6 +14,7 @@ XRF a b vss rppd w=0.5u l=38u
 XPC a pdb vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 * output inverter into 20 fF and the divider
-XP2 out b vdd vdd sg13_lv_pmos w=4u l=0.13u
+* P2 sets the duty cycle at vdd/2: 4 um gave 44.7% and 6 um 56.4% at typical, 5 um 51.4%.
+XP2 out b vdd vdd sg13_lv_pmos w=5u l=0.13u
 XN2 out b vss vss sg13_lv_nmos w=2u l=0.13u
 .ends gazelle5_buffer
