@@ -31,20 +31,16 @@ Cwd d 0 20f
 Cwb vbp 0 10f
 Cwo out 0 5f
 
-* SEQUENCER NOT YET PLACED
-* Its transistor netlist goes here on its own probe from vddm, with ref, pd, fast and
-* ready as below, and its current then adds to i_vdd_ua. Until then, fast is driven
-* high by the bench and ref ends at the pin.
-* Vp_seq vddm vdd_seq 0
-* Xseq pd ref fast ready vdd_seq 0 gazelle5_seq
+* sequencer, on its own probe; it holds fast high in power-down
+.include $ROOT/cells/gazelle5_seq.sp
+Vp_seq vddm vdd_seq 0
+Xseq pd ref fast ready vdd_seq 0 gazelle5_seq
+Cready ready 0 10f
 
-* pd and fast held high by kit inverters on the bench supply
+* pd held high by a kit inverter on the bench supply
 Vpd_in pd_in 0 0
 XPpd pd pd_in vdd vdd sg13_lv_pmos w=2u l=0.13u
 XNpd pd pd_in 0 0 sg13_lv_nmos w=1u l=0.13u
-Vfast_in fast_in 0 0
-XPfast fast fast_in vdd vdd sg13_lv_pmos w=2u l=0.13u
-XNfast fast fast_in 0 0 sg13_lv_nmos w=1u l=0.13u
 
 * ref at 156.25 MHz through 50 ohm with 50 ps edges
 Vref ref_src 0 pulse(0 {vdd} 1n 50p 50p 3.15n 6.4n)
@@ -59,7 +55,8 @@ set num_threads=1
 foreach model $varwell
   altermod $model tlevc=1
 end
-save i(vmacro) i(vp_clamp) i(vp_bias) i(vp_core) i(vp_band) i(vp_buffer)
+shell iverilog -g2012 -o gazelle5_seq.vvp $ROOT/rtl/gazelle5_seq.sv
+save i(vp_seq) v(fast) i(vmacro) i(vp_clamp) i(vp_bias) i(vp_core) i(vp_band) i(vp_buffer)
 + i(vp_park_d) i(vp_iref) i(vp_park_vbp) v(xbuf.a) v(xbuf.b) v(out) v(ref)
 
 * 1 us of settling, then the average over the last ten ref cycles
@@ -77,6 +74,8 @@ meas tran v_rfb_a avg v(xbuf.a) from=1u to=1.064u
 meas tran v_rfb_b avg v(xbuf.b) from=1u to=1.064u
 meas tran v_out avg v(out) from=1u to=1.064u
 meas tran ref_high max v(ref) from=1u to=1.064u
+meas tran i_seq avg i(vp_seq) from=1u to=1.064u
+meas tran fast_low min v(fast) from=1u to=1.064u
 
 * R_fb is 76 squares of rppd, about 19.8 kohm
 let i_rfb = (v_rfb_a - v_rfb_b)/19.8e3
@@ -102,5 +101,9 @@ let figure = i_clamp*1e9
 echo "i_clamp_block_na = $&figure"
 let figure = v_out*1000
 echo "out_mv = $&figure"
+let figure = i_seq*1e9
+echo "i_seq_na = $&figure"
+let figure = fast_low*1000
+echo "fast_low_mv = $&figure"
 .endc
 .end

@@ -58,3 +58,21 @@ noise, because C_c is open at 1 MHz and nothing else holds gp. With a pushing of
 the varactor's K_vco that set the 5 nV/rtHz rule. R_b cannot simply shrink, because it
 loads gp at 5 GHz and cuts M2's share of the swing. No fix is in place yet. The item
 is listed in ``signoff/pending`` under bias_noise.
+
+Fast-charge switch left vbp short
+---------------------------------
+
+A lone 4 um PMOS across R_f left vbp 80 mV short of its settled value when fast
+opened, because dn sits only about 0.6 V below vdd and the PMOS stayed near threshold.
+The switch is now a transmission gate (PMOS 16 um, NMOS 32 um), and C_byp came down to
+1.8 pF so that the 100 uA from the pin slews it inside the fast window. R_f went up to
+6 Mohm to hold vbp's noise at 3.9 nV/rtHz at fast (bias bench). At slow vbp is still
+18 mV short when fast opens and then creeps in over microseconds (bias bench, slow).
+
+Bias park leakage and iref headroom
+-----------------------------------
+
+At 0.13 um the PMOS that parks vbp leaked enough through R_f at fast to leave vbp 12 mV
+off its settled value, so it is now 1 um long. The 4 um power-down switch in the iref
+path left the external sink only 11 mV of headroom at slow. At 8 um it leaves 44 mV
+(bias bench, slow).

@@ -1,0 +1,64 @@
+* Gazelle5 macro woken from power-down at band code 1 and tune 0.6 V
+
+.param vtune=0.6
+.include $ROOT/benches/bench_pins.sp
+.include $ROOT/cells/gazelle5.sp
+.include $ROOT/cells/gazelle5_seq.sp
+
+Vmacro vdd vdd_macro 0
+Xmacro vdd_macro 0 iref vtune band1 band0 pd ref out ready gazelle5
+* ready pin load
+Cready ready 0 10f
+
+* band code 1
+Vb1 band1 0 0
+Vb0 band0 0 {vdd}
+
+* ref and pd through 50 ohm with 50 ps edges; pd falls between two ref edges
+Vref ref_source 0 pulse(0 {vdd} 1n 50p 50p 3.15n 6.4n)
+Rref ref_source ref 50
+Vpd pd_source 0 pwl(0 {vdd} 10.3n {vdd} 10.35n 0)
+Rpd pd_source pd 50
+
+* Settled copy for the wake-up reference. It has its own pins and supply, and
+* starts from the operating point with pd and fast low, which is where the
+* bias ends up after its microsecond filter has settled. A 200 ns record of
+* the macro would still drift, so its end can't serve as the final value.
+.subckt gazelle5_settled
+.include $ROOT/benches/bench_pins.sp
+.include $ROOT/benches/macro_blocks.sp
+Vb1 band1 0 0
+Vb0 band0 0 {vdd}
+Ikick 0 g pulse(0 1m 0.1n 10p 10p 50p)
+.ends gazelle5_settled
+Xsettled gazelle5_settled
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+* kit varicap well diode, both copies (see the design notes)
+set macrowell = ( xmacro.xvar.xv1:dsubw xmacro.xvar.xv2:dsubw xmacro.xvar.xv3:dsubw xmacro.xvar.xv4:dsubw xmacro.xvar.xv5:dsubw xmacro.xvar.xv6:dsubw xmacro.xvar.xv7:dsubw xmacro.xvar.xv8:dsubw xmacro.xvar.xv9:dsubw xmacro.xvar.xv10:dsubw xmacro.xvar.xv11:dsubw xmacro.xvar.xv12:dsubw xmacro.xvar.xv13:dsubw xmacro.xvar.xv14:dsubw xmacro.xvar.xv15:dsubw xmacro.xvar.xv16:dsubw xmacro.xvar.xv17:dsubw xmacro.xvar.xv18:dsubw xmacro.xvar.xv19:dsubw xmacro.xvar.xv20:dsubw xmacro.xvar.xv21:dsubw xmacro.xvar.xv22:dsubw xmacro.xvar.xv23:dsubw xmacro.xvar.xv24:dsubw xmacro.xvar.xv25:dsubw xmacro.xvar.xv26:dsubw xmacro.xvar.xv27:dsubw xmacro.xvar.xv28:dsubw xmacro.xvar.xv29:dsubw xmacro.xvar.xv30:dsubw xmacro.xvar.xv31:dsubw xmacro.xvar.xv32:dsubw xmacro.xvar.xv33:dsubw xmacro.xvar.xv34:dsubw xmacro.xvar.xv35:dsubw xmacro.xvar.xv36:dsubw xmacro.xvar.xv37:dsubw xmacro.xvar.xv38:dsubw xmacro.xvar.xv39:dsubw xmacro.xvar.xv40:dsubw xsettled.xvar.xv1:dsubw xsettled.xvar.xv2:dsubw xsettled.xvar.xv3:dsubw xsettled.xvar.xv4:dsubw xsettled.xvar.xv5:dsubw xsettled.xvar.xv6:dsubw xsettled.xvar.xv7:dsubw xsettled.xvar.xv8:dsubw xsettled.xvar.xv9:dsubw xsettled.xvar.xv10:dsubw xsettled.xvar.xv11:dsubw xsettled.xvar.xv12:dsubw xsettled.xvar.xv13:dsubw xsettled.xvar.xv14:dsubw xsettled.xvar.xv15:dsubw xsettled.xvar.xv16:dsubw xsettled.xvar.xv17:dsubw xsettled.xvar.xv18:dsubw xsettled.xvar.xv19:dsubw xsettled.xvar.xv20:dsubw xsettled.xvar.xv21:dsubw xsettled.xvar.xv22:dsubw xsettled.xvar.xv23:dsubw xsettled.xvar.xv24:dsubw xsettled.xvar.xv25:dsubw xsettled.xvar.xv26:dsubw xsettled.xvar.xv27:dsubw xsettled.xvar.xv28:dsubw xsettled.xvar.xv29:dsubw xsettled.xvar.xv30:dsubw xsettled.xvar.xv31:dsubw xsettled.xvar.xv32:dsubw xsettled.xvar.xv33:dsubw xsettled.xvar.xv34:dsubw xsettled.xvar.xv35:dsubw xsettled.xvar.xv36:dsubw xsettled.xvar.xv37:dsubw xsettled.xvar.xv38:dsubw xsettled.xvar.xv39:dsubw xsettled.xvar.xv40:dsubw )
+foreach model $macrowell
+  altermod $model tlevc=1
+end
+
+shell iverilog -g2012 -o gazelle5_seq.vvp $ROOT/rtl/gazelle5_seq.sv
+save v(pd) v(out) v(ready) i(vmacro) v(xsettled.out)
+tran 2p 200n 0 2p
+
+* supply over the last five whole ref cycles (rising edges at 1 ns + k 6.4 ns)
+meas tran i_macro avg i(vmacro) from=167.4n to=199.4n
+let i_vdd_ma = i_macro*1e3
+echo "i_vdd_ma = $&i_vdd_ma"
+
+let half = v(pd)[0]/2
+meas tran t_release when v(pd)=half fall=1
+meas tran t_ready when v(ready)=half rise=1
+let ready_rise_ns = (t_ready - t_release)*1e9
+echo "ready_rise_ns = $&ready_rise_ns"
+
+wrdata wake.txt v(out)
+wrdata settled.txt v(xsettled.out)
+.endc
+.end
