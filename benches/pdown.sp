@@ -57,7 +57,7 @@ foreach model $varwell
 end
 shell iverilog -g2012 -o gazelle5_seq.vvp $ROOT/rtl/gazelle5_seq.sv
 save i(vp_seq) v(fast) i(vmacro) i(vp_clamp) i(vp_bias) i(vp_core) i(vp_band) i(vp_buffer)
-+ i(vp_park_d) i(vp_iref) i(vp_park_vbp) v(xbuf.a) v(xbuf.b) v(out) v(ref)
++ i(vp_park_d) i(vp_iref) i(vp_park_vbp) v(xbuf.og) v(xbuf.fb) v(out) v(ref)
 
 * 1 us of settling, then the average over the last ten ref cycles
 tran 20p 1.064u 0 1n
@@ -70,15 +70,15 @@ meas tran i_buffer avg i(vp_buffer) from=1u to=1.064u
 meas tran i_park_d avg i(vp_park_d) from=1u to=1.064u
 meas tran i_iref avg i(vp_iref) from=1u to=1.064u
 meas tran i_park_vbp avg i(vp_park_vbp) from=1u to=1.064u
-meas tran v_rfb_a avg v(xbuf.a) from=1u to=1.064u
-meas tran v_rfb_b avg v(xbuf.b) from=1u to=1.064u
+meas tran v_rfb_a avg v(xbuf.og) from=1u to=1.064u
+meas tran v_rfb_b avg v(xbuf.fb) from=1u to=1.064u
 meas tran v_out avg v(out) from=1u to=1.064u
 meas tran ref_high max v(ref) from=1u to=1.064u
 meas tran i_seq avg i(vp_seq) from=1u to=1.064u
 meas tran fast_low min v(fast) from=1u to=1.064u
 
-* R_fb is 76 squares of rppd, about 19.8 kohm
-let i_rfb = (v_rfb_a - v_rfb_b)/19.8e3
+* the output stage's R_fb is 80 squares of rppd, about 20.8 kohm
+let i_rfb = (v_rfb_a - v_rfb_b)/20.8e3
 let figure = i_vdd*1e6
 echo "i_vdd_ua = $&figure"
 let figure = i_m2*1e9

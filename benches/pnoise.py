@@ -109,7 +109,9 @@ def run(folder, name, text, outputs):
     for output in outputs:
         (folder / output).unlink(missing_ok=True)
     with open(log, "w") as stream:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
+        # the shared bench files include each other through $ROOT, which ngspice reads from the environment
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT,
+                              env={**os.environ, "ROOT": str(ROOT)})
     text = log.read_text(errors="replace")
     if done.returncode != 0 or ERROR_LINE.search(text):
         found = ERROR_LINE.search(text)

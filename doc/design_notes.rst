@@ -76,3 +76,20 @@ At 0.13 um the PMOS that parks vbp leaked enough through R_f at fast to leave vb
 off its settled value, so it is now 1 um long. The 4 um power-down switch in the iref
 path left the external sink only 11 mV of headroom at slow. At 8 um it leaves 44 mV
 (bias bench, slow).
+
+Reference clock buffer in power-down
+------------------------------------
+
+The first sequencer wrapper took ref in through a plain kit buffer. With ref running at
+156.25 MHz in power-down that buffer alone drew 1.37 uA at typical, against 0.3 uA for
+the whole sequencer. ref now enters through a NOR with pd, so it is held still while pd
+is high, and the wrapper draws 24 nA at fast (pdown bench, fast).
+
+Core not starting after wake-up
+-------------------------------
+
+With the first bias (a lone PMOS fast switch and 3 pF of C_byp), vbp had only come down
+from 1.2 V to 0.65 V when fast fell, against 0.56 V settled, and then hung on the
+microsecond filter. The core got about 2.7 mA and never started within the 200 ns
+record. With the transmission-gate switch and 1.8 pF the macro wakes in 46.7 ns at
+typical (macro bench, typical).
