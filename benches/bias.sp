@@ -30,7 +30,7 @@ Rfast fast_src fast 1k
 set num_threads=1
 set sqrnoise
 set t_release = 50e-9
-set t_fast = 35e-9
+set t_fast = 44.8e-9
 
 * settled active state
 op

@@ -16,14 +16,14 @@ XRF dn vbp vss rppd w=0.5u l=11500u
 XCB vbp vdd cap_cmim w=34.6u l=34.6u
 
 * fast-charge switch across R_f, closed while fast is high
-* A transmission gate, because dn sits only some 0.6 V below vdd and a lone PMOS
-* switch there stays near threshold (it left vbp 80 mV short when fast opened).
-* Wide because the diode steals the sink current whenever dn runs ahead of vbp;
-* at ss, -20 C, doubling it from 8/16 um cut the residual at fast open from 23 to 18 mV.
+* A transmission gate, because dn sits mid-rail: at slow it rests near 0.36 V, where
+* only the NMOS conducts, and at fast near 0.77 V, where the PMOS takes over. The
+* NMOS is 12 um rather than 32 um because its charge kicked vbp 5 mV low at slow
+* when the gate opened, against 1 mV now.
 XFI fastb fast vdd vdd sg13_lv_pmos w=2u l=0.13u
 XFN fastb fast vss vss sg13_lv_nmos w=1u l=0.13u
 XFP dn fastb vbp vdd sg13_lv_pmos w=16u l=0.13u
-XFM dn fast vbp vss sg13_lv_nmos w=32u l=0.13u
+XFM dn fast vbp vss sg13_lv_nmos w=12u l=0.13u
 
 * vbp parked at vdd, which turns M2 off; dn follows through the closed fast switch.
 * Long channel, because at 0.13 um its off leakage through R_f left vbp 12 mV off at ff, 85 C.

@@ -93,3 +93,18 @@ from 1.2 V to 0.65 V when fast fell, against 0.56 V settled, and then hung on th
 microsecond filter. The core got about 2.7 mA and never started within the 200 ns
 record. With the transmission-gate switch and 1.8 pF the macro wakes in 46.7 ns at
 typical (macro bench, typical).
+
+Fast window too short at slow
+-----------------------------
+
+At slow, 1.08 V and -20 C, vbp must fall from vdd to 0.36 V. About 4 pF hangs on vbp and
+dn (C_byp, both ends of R_f's own capacitance, M2's gate), and the only current is the
+100 uA from the pin, so the slew alone takes about 30 ns. With the plan's four reference
+cycles the window closed 35 ns after release and left vbp 18 to 28 mV high. That error
+then decays with R_f and C_byp over microseconds, and in the macro the output reached
+only 58% of its settled amplitude at 200 ns (macro bench, slow). More current or less
+capacitance is not available, because the pin sets the current and the 5 nV/rtHz noise
+rule sets C_byp against R_f, whose own capacitance grows with its length. We lengthened
+the window to six cycles (fast falls 47.6 ns after release, seq_cosim bench), which
+leaves vbp 3.9 mV high at slow (bias bench, slow). The project row fast_window keeps the
+plan's 45 ns budget and is listed in ``signoff/pending``.

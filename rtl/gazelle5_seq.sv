@@ -10,7 +10,7 @@
 // The clock port is the escaped identifier \ref because ref is a keyword in
 // SystemVerilog. Tools still see the plain name ref.
 module gazelle5_seq #(
-    parameter int N_FAST  = 4,
+    parameter int N_FAST  = 6,
     parameter int N_READY = 16
 ) (
     input  logic \ref ,

@@ -5,7 +5,7 @@
 module gazelle5_seq_tb;
 
   localparam realtime PERIOD      = 6.4;
-  localparam int      N_FAST      = 4;
+  localparam int      N_FAST      = 6;
   localparam int      N_READY     = 16;
   localparam int      SYNC_STAGES = 2;
   localparam int      FAST_EDGES  = SYNC_STAGES + N_FAST;
