@@ -8,9 +8,10 @@
 * the stage carries a mirrored current at every corner. The output DC of these
 * stages is not at a trip point, so the output inverter is AC-coupled again.
 
-* vbn mirror reference, about 27 uA at typical
+* vbn mirror reference, about 38 uA at typical
+* At 27 uA (40 um of rppd) the woken macro's out swung only 88% of vdd at slow.
 XPR rtop pd vdd vdd sg13_lv_pmos w=1u l=0.13u
-XRR rtop vbn vss rppd w=0.5u l=40u
+XRR rtop vbn vss rppd w=0.5u l=28u
 XNR vbn vbn vss vss sg13_lv_nmos w=1u l=0.13u
 XNRP vbn pd vss vss sg13_lv_nmos w=0.5u l=0.13u
 
@@ -36,8 +37,9 @@ XPS2 s2 pdb vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 
 * output inverter, self-biased through R_fb so that the mean of out sits at its trip point
 * R_fb is cut by a transmission gate in power-down, while og is parked at vdd and out is low.
-* 7/14 um is the smallest that kept out above 90% of vdd at slow into the 30 fF load.
-XCO s2 og cap_cmim w=12u l=12u
+* 7/14 um drives the 30 fF load. A larger output stage loads s2 and lowered the slow
+* swing (10/20 um gave 82% of vdd), so og gets a larger coupling cap (340 fF) instead.
+XCO s2 og cap_cmim w=15u l=15u
 XPO out og vdd vdd sg13_lv_pmos w=14u l=0.13u
 XNO out og vss vss sg13_lv_nmos w=7u l=0.13u
 XRF og fb vss rppd w=0.5u l=40u

@@ -108,3 +108,19 @@ rule sets C_byp against R_f, whose own capacitance grows with its length. We len
 the window to six cycles (fast falls 47.6 ns after release, seq_cosim bench), which
 leaves vbp 3.9 mV high at slow (bias bench, slow). The project row fast_window keeps the
 plan's 45 ns budget and is listed in ``signoff/pending``.
+
+Buffer with no gain at slow
+---------------------------
+
+The first buffer was the planned self-biased inverter with an NMOS footer, followed by
+an output inverter. At slow, 1.08 V and -20 C, an inverter at its own trip point has
+V_GS,n + V_SG,p = vdd, so both devices sit near threshold (about 2 uA/um) and the stage
+had a gain of 0.7 at 5 GHz. out swung 0.51 to 0.64 V and its duty figure meant nothing.
+A second footed inverter, a twice larger first stage and a ten times wider footer gave
+no gain either (duty bench, slow). The buffer now couples the NMOS and PMOS gates of two
+gain stages separately. The NMOS gates sit on a mirrored vbn and the PMOS gates are fed
+back from their drains, so each stage carries a set current at every corner. The output
+inverter is AC-coupled again and self-biased, which holds the duty near 50%. It draws
+about 1 mA at typical against the plan's 0.6 mA and loads g more, which moved the
+oscillator down by 2% and the start-up loop gain from 1.43 to 1.37 (startup bench,
+typical).

@@ -55,10 +55,13 @@ schematic, named beside each figure.
      - The parked buffer drives current through R_fb against its own NMOS, 73 uA at
        fast, against a 2 uA budget.
      - high
-     - NMOS footer off in power-down and a PMOS that pulls the buffer input to vdd, so
-       R_fb has vdd at both ends.
+     - The planned fix was an NMOS footer in the first inverter. That inverter later gave
+       no gain at slow (design notes), and the buffer now has split-gate gain stages.
+       In power-down their reference is off and their NMOS gates sit at vss, their
+       outputs are pulled to vdd, and the output inverter's R_fb is cut by a
+       transmission gate while its input is parked at vdd.
      - The pdown bench at fast, which prints the current of each park device and of
-       R_fb, and the duty bench with the footer in place.
+       R_fb, with the project row pdown_rfb, and the duty bench.
    * - 6
      - With the power-down switch in the diode's source, the external iref sink still
        draws 100 uA through the closed fast switch.
@@ -93,9 +96,10 @@ schematic, named beside each figure.
        of its 200 ns record as the final frequency, a frequency still drifting by 2%
        would pass the 100 ns limit.
      - high
-     - The macro bench takes the final frequency and amplitude from a separate run of
-       the same macro at the same corner with the bias settled, and the ``wake``
-       measurement refuses the end of its own record as final.
+     - The macro bench takes the final frequency and amplitude from a settled copy of
+       the macro in the same run, at the same corner, started from its operating point
+       with pd and fast low. The case held: at slow the bias was still 18 mV off when
+       fast fell, and the fast window was lengthened to six cycles (design notes).
      - The macro bench (``t_wake_ns``) and the tests of ``gazelle5 wake``.
    * - 11
      - The four drawn blocks would be extracted apart, with no wire between them, so
