@@ -27,10 +27,43 @@ reference times the wake-up.
 
 ## Results
 
-Schematic transistors, from `signoff run signoff/gazelle5.toml` (RESULTS_RUN). Rows
+Schematic transistors, from `signoff run signoff/gazelle5.toml` at commit 930a4b2, 2026-12-24. Rows
 that are not met yet are listed, with their reasons, in `signoff/pending`.
 
-RESULTS_TABLE
+| Row | Limit | Worst figure | At | Status |
+|---|---|---|---|---|
+| function_typical (macro.f_out_ghz) | 4.75 to 5.25 GHz | 5.014 GHz | typical | met |
+| function_corners (macro.swing_pct) | at least 90% of vdd | 94.4% | slow | met |
+| oneport_peak (oneport.peak_ratio) | 1.0 to 1.10 | 1.067 | typical | met |
+| oneport_placement (oneport.osc_ratio) | 0.97 to 1.03 | 1.010 | typical | met |
+| startup (startup.loop_gain) | at least 2 | 1.23 | slow | open, see pending |
+| tuning_low (tuning.low_ghz) | at most 4.75 GHz | 4.698 GHz | fast | met |
+| tuning_high (tuning.high_ghz) | at least 5.25 GHz | 5.305 GHz | slow | met |
+| tuning_gap (tuning.gap_mhz) | 0 MHz | 0 MHz | every corner | met |
+| phase_noise (pnoise.pn_1mhz_dbc, estimate) | at most -100 dBc/Hz | -100.2 dBc/Hz | typical | met |
+| wakeup (macro.t_wake_ns) | at most 100 ns | 69.3 ns | slow | met |
+| powerdown_current (pdown.i_vdd_ua) | at most 2 uA | 1.20 uA | fast | met |
+| active_current (macro.i_vdd_ma) | at most 8.5 mA | 8.48 mA | typical | met |
+| duty (duty.duty_pct, 20 samples) | 45 to 55% | 52.8% | typical | met |
+| model_agreement | at most 1% | | | not built |
+| sequencer_bench, sequencer_reset (seq) | 0 failures, 0 unknown outputs | 0, 0 | | met |
+| flow_setup, flow_hold, flow_violations | | | | not built |
+| phase_noise_stretch, wakeup_stretch | -106 dBc/Hz, 50 ns | -100.2 dBc/Hz, 69.3 ns | typical, slow | missed (stretch) |
+
+Project rows from the design review: vbp noise 3.93 nV/rtHz at fast (at most 5), bias
+headroom 44 mV at slow and core headroom 226 mV at slow (at least 0), largest sg13_lv
+terminal-pair voltage 1.35 V at fast (at most 1.5), band bit ratio 2.03 to 2.04 (1.9 to
+2.1), varactor step 121 fF at slow (at least 100), sequencer power-down current 23 nA at
+fast (at most 300), R_fb power-down current 3 nA (at most 100). Two are open: the fast
+window ends 47.7 ns after release against the plan's 45 ns, and M2 leaks 1026 nA at fast
+against its 1000 nA budget.
+
+Note the thin margins: active current is 17 uA under its limit at typical and the phase
+noise estimate 0.2 dB under its limit at typical.
+
+Each bench takes about one CPU minute a corner or less, except the macro (about six CPU
+minutes a corner) and the duty bench (about 26 CPU seconds a sample). The whole sign-off
+took 401 s on 8 cores.
 
 The core's small-signal conductance from the oneport bench (typical, `make plot`)
 against equations (1) and (4) of Cha and Lee, with G_m0 from the operating point, L of
