@@ -17,7 +17,9 @@ Start-up loop gain below 2
 
 The startup row asks for a small-signal loop gain of 2 at every band code and tune end.
 Three earlier sizings of the core gave 1.10, 1.19 and 1.42 at typical, and the present
-one gives 1.43 at typical and 1.29 at slow (startup bench). The loop gain scales with
+one gave 1.43 at typical and 1.29 at slow with the first buffer (startup bench). The
+split-gate buffer loads g more, and the sign-off run at commit 930a4b2 reads 1.23 at
+slow and 1.45 at fast. The loop gain scales with
 G_m0 times the coil's reactance at f_sr, and C_g is fixed by the tuning range, so more
 gain needs a larger L with less capacitance on g, or more current. Both are bounded,
 the first by the varactor and band capacitance that the tuning rows need and the second
@@ -83,7 +85,7 @@ Reference clock buffer in power-down
 The first sequencer wrapper took ref in through a plain kit buffer. With ref running at
 156.25 MHz in power-down that buffer alone drew 1.37 uA at typical, against 0.3 uA for
 the whole sequencer. ref now enters through a NOR with pd, so it is held still while pd
-is high, and the wrapper draws 24 nA at fast (pdown bench, fast).
+is high, and the wrapper draws 23 nA at fast (sign-off run at commit 930a4b2).
 
 Core not starting after wake-up
 -------------------------------
@@ -91,8 +93,8 @@ Core not starting after wake-up
 With the first bias (a lone PMOS fast switch and 3 pF of C_byp), vbp had only come down
 from 1.2 V to 0.65 V when fast fell, against 0.56 V settled, and then hung on the
 microsecond filter. The core got about 2.7 mA and never started within the 200 ns
-record. With the transmission-gate switch and 1.8 pF the macro wakes in 46.7 ns at
-typical (macro bench, typical).
+record. With the transmission-gate switch and 1.8 pF the macro woke in 46.7 ns at
+typical (macro bench, typical, before the fast window was lengthened).
 
 Fast window too short at slow
 -----------------------------

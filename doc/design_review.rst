@@ -24,15 +24,15 @@ schematic, named beside each figure.
      - M2 is the header itself, its gate AC-coupled from g through C_c and fed from vbp
        through R_b. The stack needs V_GS,n + V_SD,sat(M2) only.
      - ``startup.headroom_mv`` with the project row core_headroom at every corner
-       (228 mV at slow, startup bench), ``bias.headroom_mv`` for the bias devices, and
+       (226 mV at slow in the sign-off run at commit 930a4b2), ``bias.headroom_mv`` for the bias devices, and
        the startup row at slow.
    * - 2
      - The tuning range comes out short once off-state switch capacitance and a corner
        shift are counted (about 4.88 GHz against 4.75 GHz at the low end).
      - high
      - C_g was budgeted from the bottom up and L chosen last. Band units are sized from
-       their measured on and off capacitance. The typical range is 4.62 to 5.50 GHz
-       (tuning bench, typical).
+       their measured on and off capacitance. The range covers 4.70 to 5.31 GHz at every
+       corner (sign-off run at commit 930a4b2).
      - The tuning bench at every corner, and the tank bench (band bit steps, their
        ratio and Q at 5 GHz) with the project row band_weighting.
    * - 3
@@ -42,7 +42,7 @@ schematic, named beside each figure.
      - C_w (two 36 um cap_cmim, about 3.9 pF) from well to vss and R_w under 1 kohm.
      - The tuning bench drives vtune through the loop filter's 5 kohm. The tank bench
        prints the varactor's capacitance and Q at vtune 0.2, 0.6 and 1.0 V, with the
-       project row varactor_swing (122 fF at typical, tank bench).
+       project row varactor_swing (121 fF at slow, sign-off run at commit 930a4b2).
    * - 4
      - Bias noise moves the varactor through g's DC level at K_vco near 430 MHz/V. A
        20 kohm R_f with a 3 MHz corner costs 3 to 6 dB of phase noise.
@@ -75,7 +75,7 @@ schematic, named beside each figure.
      - medium
      - Off drains rest at g's DC level through 50 kohm of rppd.
      - ``tuning.vmax_lv_v`` with the project row device_voltage at every corner
-       (1.32 V at typical, tuning bench).
+       (1.35 V at fast, sign-off run at commit 930a4b2).
    * - 8
      - M2 leaks 0.6 to 1 uA at fast, 85 C and 1.32 V with d parked, which leaves little
        of the 2 uA for switches and the sequencer's cells.
