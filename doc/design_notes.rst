@@ -34,8 +34,8 @@ Every AC and transient run with the varactor returned NaN at the fast corner. Th
 sg13_hv_svaricap wraps a well-to-substrate diode with vj = 0.1 V and the default diode
 temperature law (TLEVC = 0), under which the junction potential crosses zero at about
 52.5 C. Above that its depletion charge is undefined for any positive well bias. The
-kit's own bug tracker has the same finding (IHP Open PDK, issue "sg13_hv_svaricap: ngspice
-transient fails above 52.47 C", and its later fix of vj). Every bench that holds the
+kit's own bug tracker has the same finding (IHP Open PDK, report "sg13_hv_svaricap: ngspice
+transient fails above 52.47 C", later fixed there by a new vj). Every bench that holds the
 varactor re-applies TLEVC = 1 to those diode models with ``altermod`` after each
 ``reset``. The list of model names is in ``benches/varwell.sp``, which every deck with
 the varactor includes. The diode only loads the well,
