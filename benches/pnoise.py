@@ -91,8 +91,12 @@ def deck(title, header, netlist, lines, control, tune=TUNE):
         "set wr_singlescale",
         "set wr_vecnames",
         # kit varicap well diode, see the design notes
-        "foreach model $varwell",
-        "  altermod $model tlevc=1",
+        "foreach copy $varwell",
+        "  let cell = 1",
+        "  while cell <= $varwell_cells",
+        "    altermod $copy$&cell$varwell_suffix tlevc=1",
+        "    let cell = cell + 1",
+        "  end",
         "end",
         *control,
         ".endc",
@@ -200,20 +204,23 @@ def frequency(path):
     return wave.average_frequency(table.scale, table.real("v(g)"), SHORT_STOP - SHORT_WINDOW, None, min_cycles=10)
 
 
-def noise_columns(folder, name, f_osc, gm_ratio):
-    """A noise file for the estimator: white referred into g at f_osc, flicker
-    referred at low frequency, and the bias and tune lines at low frequency."""
+def noise_groups(folder):
+    """Device contributions of the two .noise runs, summed by group: low frequency and f_osc."""
     low = noiseraw.read(folder / "noise_lf.raw")
     high = noiseraw.read(folder / "noise_hf.raw")
     patterns = CORE_GROUPS | BIAS_GROUPS | TUNE_GROUPS
     low_groups = noiseraw.group(noiseraw.contributions(low), patterns)
     high_groups = noiseraw.group(noiseraw.contributions(high), patterns)
-
     for source in ("m1", "m2", "rb", "coil"):
         if not (np.all(high_groups[source].total > 0) and np.all(low_groups[source].total > 0)):
             raise BenchError(f"{source} makes no noise in .noise; the kit's noise models are not active")
+    return low.scale, low_groups, high_groups
 
-    rows = np.append(low.scale, f_osc)
+
+def noise_columns(folder, name, frequency_low, low_groups, high_groups, f_osc, gm_ratio):
+    """A noise file for the estimator: white referred into g at f_osc, flicker
+    referred at low frequency, and the bias and tune lines at low frequency."""
+    rows = np.append(frequency_low, f_osc)
     columns = {}
     for source in [*CORE_GROUPS, "other"]:
         ratio = gm_ratio.get(source, 1.0)
@@ -224,7 +231,7 @@ def noise_columns(folder, name, f_osc, gm_ratio):
         columns[source] = np.append(low_groups[source].total, low_groups[source].total[-1])
     path = folder / name
     wrdata.write(path, "frequency", rows, columns, digits=10)
-    return path, low_groups
+    return path
 
 
 def estimate(folder, name, noise_path, f_osc, pushing):
@@ -277,8 +284,9 @@ def main():
     # The estimator takes alpha as the drain current over its peak, so it needs the
     # density at the current peak. White noise is scaled with gm there, flicker with
     # gm squared. The op-point density unscaled gives the low side.
-    peak_path, low_groups = noise_columns(folder, "noise_peak.txt", f_osc, gm_ratio)
-    op_path, _ = noise_columns(folder, "noise_at_op.txt", f_osc, {})
+    frequency_low, low_groups, high_groups = noise_groups(folder)
+    peak_path = noise_columns(folder, "noise_peak.txt", frequency_low, low_groups, high_groups, f_osc, gm_ratio)
+    op_path = noise_columns(folder, "noise_at_op.txt", frequency_low, low_groups, high_groups, f_osc, {})
 
     # pushing and K_vco from short transients
     short = {}
@@ -299,7 +307,7 @@ def main():
 
     # bias and tune lines beside the estimate
     nodes = pairs(folder / "nodes.txt")
-    index = int(np.argmin(np.abs(np.log(noiseraw.read(folder / "noise_lf.raw").scale / OFFSET))))
+    index = int(np.argmin(np.abs(np.log(frequency_low / OFFSET))))
     figures = [
         ("pn_1mhz_op_density_dbc", figure(low_side, "pn_1mhz_dbc")),
         ("tune_v", TUNE),
