@@ -13,8 +13,12 @@ Ikick 0 g pulse(0 1m 0.1n 10p 10p 50p)
 
 .control
 set num_threads=1
-foreach model $varwell
-  altermod $model tlevc=1
+foreach copy $varwell
+  let cell = 1
+  while cell <= $varwell_cells
+    altermod $copy$&cell$varwell_suffix tlevc=1
+    let cell = cell + 1
+  end
 end
 set wr_singlescale
 set wr_vecnames

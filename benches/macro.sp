@@ -4,6 +4,7 @@
 .include $ROOT/benches/bench_pins.sp
 .include $ROOT/cells/gazelle5.sp
 .include $ROOT/cells/gazelle5_seq.sp
+.include $ROOT/benches/varwell.sp
 
 Vmacro vdd vdd_macro 0
 Xmacro vdd_macro 0 iref vtune band1 band0 pd ref out ready gazelle5
@@ -37,10 +38,14 @@ Xsettled gazelle5_settled
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-* kit varicap well diode, both copies (see the design notes)
-set macrowell = ( xmacro.xvar.xv1:dsubw xmacro.xvar.xv2:dsubw xmacro.xvar.xv3:dsubw xmacro.xvar.xv4:dsubw xmacro.xvar.xv5:dsubw xmacro.xvar.xv6:dsubw xmacro.xvar.xv7:dsubw xmacro.xvar.xv8:dsubw xmacro.xvar.xv9:dsubw xmacro.xvar.xv10:dsubw xmacro.xvar.xv11:dsubw xmacro.xvar.xv12:dsubw xmacro.xvar.xv13:dsubw xmacro.xvar.xv14:dsubw xmacro.xvar.xv15:dsubw xmacro.xvar.xv16:dsubw xmacro.xvar.xv17:dsubw xmacro.xvar.xv18:dsubw xmacro.xvar.xv19:dsubw xmacro.xvar.xv20:dsubw xmacro.xvar.xv21:dsubw xmacro.xvar.xv22:dsubw xmacro.xvar.xv23:dsubw xmacro.xvar.xv24:dsubw xmacro.xvar.xv25:dsubw xmacro.xvar.xv26:dsubw xmacro.xvar.xv27:dsubw xmacro.xvar.xv28:dsubw xmacro.xvar.xv29:dsubw xmacro.xvar.xv30:dsubw xmacro.xvar.xv31:dsubw xmacro.xvar.xv32:dsubw xmacro.xvar.xv33:dsubw xmacro.xvar.xv34:dsubw xmacro.xvar.xv35:dsubw xmacro.xvar.xv36:dsubw xmacro.xvar.xv37:dsubw xmacro.xvar.xv38:dsubw xmacro.xvar.xv39:dsubw xmacro.xvar.xv40:dsubw xsettled.xvar.xv1:dsubw xsettled.xvar.xv2:dsubw xsettled.xvar.xv3:dsubw xsettled.xvar.xv4:dsubw xsettled.xvar.xv5:dsubw xsettled.xvar.xv6:dsubw xsettled.xvar.xv7:dsubw xsettled.xvar.xv8:dsubw xsettled.xvar.xv9:dsubw xsettled.xvar.xv10:dsubw xsettled.xvar.xv11:dsubw xsettled.xvar.xv12:dsubw xsettled.xvar.xv13:dsubw xsettled.xvar.xv14:dsubw xsettled.xvar.xv15:dsubw xsettled.xvar.xv16:dsubw xsettled.xvar.xv17:dsubw xsettled.xvar.xv18:dsubw xsettled.xvar.xv19:dsubw xsettled.xvar.xv20:dsubw xsettled.xvar.xv21:dsubw xsettled.xvar.xv22:dsubw xsettled.xvar.xv23:dsubw xsettled.xvar.xv24:dsubw xsettled.xvar.xv25:dsubw xsettled.xvar.xv26:dsubw xsettled.xvar.xv27:dsubw xsettled.xvar.xv28:dsubw xsettled.xvar.xv29:dsubw xsettled.xvar.xv30:dsubw xsettled.xvar.xv31:dsubw xsettled.xvar.xv32:dsubw xsettled.xvar.xv33:dsubw xsettled.xvar.xv34:dsubw xsettled.xvar.xv35:dsubw xsettled.xvar.xv36:dsubw xsettled.xvar.xv37:dsubw xsettled.xvar.xv38:dsubw xsettled.xvar.xv39:dsubw xsettled.xvar.xv40:dsubw )
-foreach model $macrowell
-  altermod $model tlevc=1
+* kit varicap well diode, in both copies (see the design notes)
+set varwell = ( xmacro.xvar.xv xsettled.xvar.xv )
+foreach copy $varwell
+  let cell = 1
+  while cell <= $varwell_cells
+    altermod $copy$&cell$varwell_suffix tlevc=1
+    let cell = cell + 1
+  end
 end
 
 shell iverilog -g2012 -o gazelle5_seq.vvp $ROOT/rtl/gazelle5_seq.sv

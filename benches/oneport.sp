@@ -15,8 +15,12 @@ Vb0 band0 0 {vdd}
 Iac 0 d dc 0 ac 1
 
 .control
-foreach model $varwell
-  altermod $model tlevc=1
+foreach copy $varwell
+  let cell = 1
+  while cell <= $varwell_cells
+    altermod $copy$&cell$varwell_suffix tlevc=1
+    let cell = cell + 1
+  end
 end
 set num_threads=1
 set wr_singlescale

@@ -52,8 +52,12 @@ Vb0 band0 0 {vdd}
 
 .control
 set num_threads=1
-foreach model $varwell
-  altermod $model tlevc=1
+foreach copy $varwell
+  let cell = 1
+  while cell <= $varwell_cells
+    altermod $copy$&cell$varwell_suffix tlevc=1
+    let cell = cell + 1
+  end
 end
 shell iverilog -g2012 -o gazelle5_seq.vvp $ROOT/rtl/gazelle5_seq.sv
 save i(vp_seq) v(fast) i(vmacro) i(vp_clamp) i(vp_bias) i(vp_core) i(vp_band) i(vp_buffer)

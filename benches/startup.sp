@@ -21,8 +21,12 @@ foreach code 0 3
     alterparam bit0=$&b0
     alterparam vtune=$tune
     reset
-    foreach model $varwell
-      altermod $model tlevc=1
+    foreach copy $varwell
+      let cell = 1
+      while cell <= $varwell_cells
+        altermod $copy$&cell$varwell_suffix tlevc=1
+        let cell = cell + 1
+      end
     end
 
     op

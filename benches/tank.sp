@@ -28,8 +28,12 @@ foreach code 0 1 2 3
   alterparam bit1=$&b1
   alterparam bit0=$&b0
   reset
-  foreach model $varwell
-    altermod $model tlevc=1
+  foreach copy $varwell
+    let cell = 1
+    while cell <= $varwell_cells
+      altermod $copy$&cell$varwell_suffix tlevc=1
+      let cell = cell + 1
+    end
   end
   ac lin 1 5e9 5e9
   let y = -i(vband)
@@ -55,8 +59,12 @@ let index = 0
 foreach tune 0.2 0.6 1.0
   alterparam vtune=$tune
   reset
-  foreach model $varwell
-    altermod $model tlevc=1
+  foreach copy $varwell
+    let cell = 1
+    while cell <= $varwell_cells
+      altermod $copy$&cell$varwell_suffix tlevc=1
+      let cell = cell + 1
+    end
   end
   ac lin 1 5e9 5e9
   let y = -i(vvar)

@@ -37,8 +37,9 @@ temperature law (TLEVC = 0), under which the junction potential crosses zero at 
 kit's own bug tracker has the same finding (IHP Open PDK, report "sg13_hv_svaricap: ngspice
 transient fails above 52.47 C", later fixed there by a new vj). Every bench that holds the
 varactor re-applies TLEVC = 1 to those diode models with ``altermod`` after each
-``reset``. The list of model names is in ``benches/varwell.sp``, which every deck with
-the varactor includes. The diode only loads the well,
+``reset``. The model names are built in a short loop from the instance prefix, cell
+count and suffix set in ``benches/varwell.sp``, which every deck with the varactor
+includes. The diode only loads the well,
 which C_w holds at RF ground, so the change does not move a figure at 27 C.
 
 Device-voltage figure taken on a pair that is no device
