@@ -61,11 +61,12 @@ against its 1000 nA budget.
 Note the thin margins: active current is 17 uA under its limit at typical and the phase
 noise estimate 0.2 dB under its limit at typical.
 
-Each bench takes about one CPU minute a corner or less, except the macro (about six CPU
-minutes a corner) and the duty bench (about 26 CPU seconds a sample). The whole sign-off
-took 401 s on 8 cores.
+In single-bench `signoff sim` runs timed by hand, each bench took about one CPU minute a
+corner or less, except the macro (about six CPU minutes a corner) and the duty bench
+(about 26 CPU seconds a sample). The spec group of the sign-off run took 401 s on
+8 cores.
 
-The core's small-signal conductance from the oneport bench (typical, `make plot`)
+The core's small-signal conductance from the oneport bench of the same sign-off run (typical, drawn by `benches/oneport_plot.py`; `make plot` redraws it)
 against equations (1) and (4) of Cha and Lee, with G_m0 from the operating point, L of
 the coil and the g wire, C_g from the series resonance and R_s from the gate branch:
 
