@@ -47,8 +47,9 @@ schematic, named beside each figure.
      - Bias noise moves the varactor through g's DC level at K_vco near 430 MHz/V. A
        20 kohm R_f with a 3 MHz corner costs 3 to 6 dB of phase noise.
      - medium
-     - R_f about 1.9 Mohm with C_byp of 3 pF, a corner near 28 kHz, and R_b kept small
-       so that M2's gate follows the quiet vbp.
+     - R_f about 6 Mohm with C_byp of 1.8 pF, a corner near 10 kHz by calculation, and
+       R_b kept small so that M2's gate follows the quiet vbp. R_b's own noise on M2's
+       gate still sets the bias line (design notes, listed as bias_noise).
      - ``bias.vbp_noise_nv`` with its project row (at most 5 nV/rtHz at 1 MHz), and the
        bias line of the pnoise bench.
    * - 5
@@ -99,7 +100,7 @@ schematic, named beside each figure.
      - The macro bench takes the final frequency and amplitude from a settled copy of
        the macro in the same run, at the same corner, started from its operating point
        with pd and fast low. The case held: at slow the bias was still 18 mV off when
-       fast fell, and the fast window was lengthened to six cycles (design notes).
+       fast fell (bias bench, slow), and the fast window was lengthened to six cycles (design notes).
      - The macro bench (``t_wake_ns``) and the tests of ``gazelle5 wake``.
    * - 11
      - The four drawn blocks would be extracted apart, with no wire between them, so
