@@ -50,11 +50,22 @@ end
 
 shell iverilog -g2012 -o gazelle5_seq.vvp $ROOT/rtl/gazelle5_seq.sv
 save v(pd) v(out) v(ready) i(vmacro) v(xsettled.out)
++ i(v.xsettled.vs_core) i(v.xsettled.vs_buffer) i(v.xsettled.vs_bias) i(v.xsettled.vs_band) i(v.xsettled.vs_clamp)
 tran 2p 200n 0 2p
 
-* supply over the last five whole ref cycles (rising edges at 1 ns + k 6.4 ns)
-meas tran i_macro avg i(vmacro) from=167.4n to=199.4n
-let i_vdd_ma = i_macro*1e3
+* Supply over the last five whole ref cycles (rising edges at 1 ns + k 6.4 ns).
+* The active current is taken from the settled copy, because 200 ns after release
+* the woken macro's vbp is still a few mV off and its core current with it. The
+* settled copy has no sequencer, which draws about 2 uA once running (supply bench).
+meas tran avg_woken avg i(vmacro) from=167.4n to=199.4n
+let i_wake_ma = avg_woken*1e3
+echo "i_wake_ma = $&i_wake_ma"
+meas tran avg_core avg i(v.xsettled.vs_core) from=167.4n to=199.4n
+meas tran avg_buffer avg i(v.xsettled.vs_buffer) from=167.4n to=199.4n
+meas tran avg_bias avg i(v.xsettled.vs_bias) from=167.4n to=199.4n
+meas tran avg_band avg i(v.xsettled.vs_band) from=167.4n to=199.4n
+meas tran avg_clamp avg i(v.xsettled.vs_clamp) from=167.4n to=199.4n
+let i_vdd_ma = (avg_core + avg_buffer + avg_bias + avg_band + avg_clamp)*1e3
 echo "i_vdd_ma = $&i_vdd_ma"
 
 let half = v(pd)[0]/2

@@ -1,16 +1,23 @@
 * Gazelle5 macro blocks without the sequencer, for the benches that need probes
 * or a settled bias. The wiring and wire loads match cells/gazelle5.sp.
 
-Xclamp pd pdb d vdd 0 gazelle5_clamp
-Xbias iref pd pdb fast vbp vdd 0 gazelle5_bias
-Xcore dcore gcore vbp vdd 0 gazelle5_core
+* supply probes, one a block
+Vs_clamp vdd vdd_clamp 0
+Vs_bias vdd vdd_bias 0
+Vs_core vdd vdd_core 0
+Vs_band vdd vdd_band 0
+Vs_buffer vdd vdd_buffer 0
+
+Xclamp pd pdb d vdd_clamp 0 gazelle5_clamp
+Xbias iref pd pdb fast vbp vdd_bias 0 gazelle5_bias
+Xcore dcore gcore vbp vdd_core 0 gazelle5_core
 Vcore d dcore 0
 Xcoil dcoil g 0 gazelle5_coil
 Vcoil d dcoil 0
 Xvar g vtune 0 gazelle5_varactor
 .include $ROOT/benches/varwell.sp
-Xband g band1 band0 pdb vdd 0 gazelle5_band
-Xbuf g out pd pdb vdd 0 gazelle5_buffer
+Xband g band1 band0 pdb vdd_band 0 gazelle5_band
+Xbuf g out pd pdb vdd_buffer 0 gazelle5_buffer
 
 Lwg g gwire 0.1n
 Rwg gwire gbreak 0.2

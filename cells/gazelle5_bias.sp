@@ -2,11 +2,12 @@
 
 .subckt gazelle5_bias iref pd pdb fast vbp vdd vss
 * iref pin cut from the diode node in power-down, so the external sink draws nothing.
-* At 4 um its drop left the iref sink 11 mV of headroom at ss, -20 C; 8 um leaves 44 mV.
-XSW iref pdb dn vss sg13_lv_nmos w=8u l=0.13u
+* 16 um, because the 3.33 um diode sits lower than a 5 um one and the iref sink
+* needs every mV at ss, -20 C (8 um left it -29 mV with a 2.5 um diode).
+XSW iref pdb dn vss sg13_lv_nmos w=16u l=0.13u
 
-* one 5 um finger against M2's 60, for 6 mA in the core from 100 uA
-XD dn dn vdd vdd sg13_lv_pmos w=5u l=0.13u
+* one 3.33 um finger against M2's 56, for 5.2 mA in the resting core from 100 uA
+XD dn dn vdd vdd sg13_lv_pmos w=3.33u l=0.13u
 
 * R_f 6 Mohm against C_byp 1.8 pF plus M2's gate (about 0.8 pF): corner near 10 kHz.
 * At 4.7 Mohm vbp had 4.6 nV/rtHz at 1 MHz at ff, 85 C, too close to 5. C_byp is kept
