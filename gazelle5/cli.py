@@ -130,6 +130,10 @@ def run_loopgain(args):
     return figures
 
 
+def tune_label(tune):
+    return f"{tune:.1f}".replace(".", "p").replace("-", "m")
+
+
 def run_tuning(args):
     bands = {}
     for path in args.tables:
@@ -151,13 +155,42 @@ def run_tuning(args):
         except ValueError as error:
             raise MeasureError(f"band {code}: {error}") from error
 
+    # settled end of each transient record
+    records = []
+    for code, tune, path in args.record or []:
+        try:
+            tune = float(tune)
+        except ValueError:
+            raise MeasureError(f"record {path}: tune {tune!r} is not a number") from None
+        table = wrdata.read(path)
+        try:
+            found = wave.settled(table.scale, table.real(args.vector), args.half_cycles, args.max_drift * 1e6,
+                                 args.max_amplitude_change / 100, args.min_amplitude)
+        except MeasureError as error:
+            raise MeasureError(f"{path}: {error}") from None
+        bands.setdefault(code, []).append(found.frequency)
+        records.append((code, tune, found))
+    for code in dict.fromkeys(code for code, _, _ in records):
+        for end in args.tune_ends:
+            if not any(other == code and abs(tune - end) < 1e-3 for other, tune, _ in records):
+                raise MeasureError(f"band {code} has no record at tune {end} V")
+
     result = tuning.coverage(bands, *args.target)
-    return [
+    figures = [
         ("low_ghz", result.low / 1e9),
         ("high_ghz", result.high / 1e9),
         ("gap_mhz", result.gap / 1e6),
         ("bands", len(bands)),
     ]
+    if len(bands) > 1:
+        figures.append(("overlap_min_pct", tuning.overlap(bands)))
+    if records:
+        for code, tune, found in records:
+            figures += [(f"f_b{code}_t{tune_label(tune)}_ghz", found.frequency / 1e9),
+                        (f"g_amp_b{code}_t{tune_label(tune)}_v", found.amplitude)]
+        figures += [("g_amp_min_v", min(found.amplitude for _, _, found in records)),
+                    ("settle_drift_mhz", max(abs(found.drift) for _, _, found in records) / 1e6)]
+    return figures
 
 
 # phase noise estimate
@@ -334,10 +367,26 @@ def parser():
 
     sub = command("tuning", "Frequency coverage of the band codes", run_tuning,
                   "A table has a header line with the columns band, frequency (Hz) and optionally "
-                  "tune (V), and one row per point; it needs no particular row order. Prints low_ghz, "
-                  "high_ghz, gap_mhz (widest stretch of the target range that no band reaches, 0 when "
-                  "covered) and bands.")
+                  "tune (V), and one row per point; it needs no particular row order. A record is a "
+                  "transient of one band code and tune, measured over its last 2 x --half-cycles whole "
+                  "cycles, whose halves must agree within --max-drift-mhz and --max-amplitude-change. "
+                  "Prints low_ghz, high_ghz, gap_mhz (widest stretch of the target range that no band "
+                  "reaches, 0 when covered), bands and overlap_min_pct (smallest overlap of bands that are "
+                  "neighbours in frequency, in %% of the upper one's lowest frequency). Records add f_bCODE_tTUNE_ghz and "
+                  "g_amp_bCODE_tTUNE_v (peak to peak) for each, with the tune's point written as p, "
+                  "then g_amp_min_v and settle_drift_mhz (largest frequency difference of the halves).")
     sub.add_argument("tables", nargs="*", help="tables of band, tune and frequency")
+    sub.add_argument("--record", nargs=3, action="append", metavar=("CODE", "TUNE", "FILE"),
+                     help="band code, tune in V and its transient wrdata file")
+    sub.add_argument("--vector", default="v(g)", help="tank voltage in the records (default v(g))")
+    sub.add_argument("--half-cycles", type=int, default=20,
+                     help="whole cycles in each half of the settled window (default 20)")
+    sub.add_argument("--max-drift-mhz", dest="max_drift", type=float, default=1.0,
+                     help="largest frequency difference of the two halves in MHz (default 1)")
+    sub.add_argument("--max-amplitude-change", type=float, default=2.0,
+                     help="largest amplitude difference of the two halves in %% (default 2)")
+    sub.add_argument("--min-amplitude", type=float, default=0.05,
+                     help="smallest peak-to-peak amplitude in V that counts as oscillation (default 0.05)")
     sub.add_argument("--band", nargs="+", action="append", metavar="CODE HZ",
                      help="band code and its frequencies in Hz, instead of or besides tables")
     sub.add_argument("--tune-ends", nargs=2, type=float, default=[0.2, 1.0], metavar="V",

@@ -145,3 +145,60 @@ def wake_time(found, release, end, f_final, a_final, freq_tol=0.01, amp_frac=0.9
     if settled < min_settled:
         raise MeasureError(f"only {settled} settled cycles at the end of the record, {min_settled} needed")
     return float(start[first] - release)
+
+
+@dataclass
+class Settled:
+    """Frequency and peak-to-peak amplitude over the last whole cycles of a record."""
+
+    frequency: float
+    first: float
+    second: float
+    amplitude: float
+    amplitude_first: float
+    amplitude_second: float
+    cycles: int
+
+    @property
+    def drift(self):
+        return self.second - self.first
+
+
+def settled(t, v, half_cycles=20, max_drift=1e6, max_amplitude_change=0.02, min_amplitude=0.05, level=None):
+    """Settled frequency and amplitude from the last 2 half_cycles whole cycles.
+
+    The window is split into two halves of half_cycles each. It fails when their
+    frequencies differ by more than max_drift (Hz), their mean amplitudes by more
+    than max_amplitude_change (a fraction), when the amplitude is below min_amplitude
+    (V), or when the record runs on for more than two periods after its last cycle.
+    """
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if len(t) < 3 or len(t) != len(v):
+        raise MeasureError("record is too short or its columns differ in length")
+
+    # level from the back half, so the start-up does not pull it
+    if level is None:
+        level = mean_level(*window(t, v, 0.5 * (t[0] + t[-1]), None))
+    found = cycles(t, v, level)
+    count = 2 * half_cycles
+    if len(found) < count:
+        raise MeasureError(f"{len(found)} whole cycles in the record, the settled window needs {count}")
+    start, stop, amplitude = found.start[-count:], found.stop[-count:], found.amplitude[-count:]
+    if t[-1] - stop[-1] > 2 * (stop[-1] - start[0]) / count:
+        raise MeasureError(f"last whole cycle ends at {stop[-1]:.4g} s, the record at {t[-1]:.4g} s; the oscillation stopped")
+
+    first = half_cycles / (stop[half_cycles - 1] - start[0])
+    second = half_cycles / (stop[-1] - start[half_cycles])
+    result = Settled(count / (stop[-1] - start[0]), first, second, float(amplitude.mean()),
+                     float(amplitude[:half_cycles].mean()), float(amplitude[half_cycles:].mean()), count)
+    if result.amplitude < min_amplitude:
+        raise MeasureError(f"peak-to-peak amplitude {result.amplitude:.3g} V is below {min_amplitude:g} V; no oscillation")
+    if abs(result.drift) > max_drift:
+        raise MeasureError(f"frequency of the two halves of the settled window differs by {result.drift / 1e6:.3g} MHz, "
+                           f"at most {max_drift / 1e6:g} MHz allowed; run longer")
+    change = abs(result.amplitude_second / result.amplitude_first - 1)
+    if change > max_amplitude_change:
+        raise MeasureError(f"amplitude of the two halves of the settled window differs by {100 * change:.3g}%, "
+                           f"at most {100 * max_amplitude_change:g}% allowed")
+    return result
