@@ -3,6 +3,7 @@
 
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -12,12 +13,22 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from gazelle5 import MeasureError, noiseraw, wave, wrdata  # noqa: E402
+from gazelle5 import MeasureError, noiseraw, tuning, wave, wrdata  # noqa: E402
 
-# band code 1, tune fixed at every corner; 0.35 V gives about 5.0 GHz at typical
-BAND1, BAND0 = 0, 1
-TUNE = 0.35
 OFFSET = 1e6
+
+# band and tune search for 5.0 GHz
+TARGET = 5.0e9
+TOLERANCE = 0.005
+CLOSE = 0.003
+START_BAND, START_TUNE = 1, 0.6
+TUNE_RANGE = (0.2, 1.0)
+SEARCH_RUNS = 4
+PAIRS = 2
+# First guesses only, from the tuning bench at typical. The search measures the
+# slope itself once a band has two points.
+SLOPE_GUESS = 300e6
+BAND_STEP_GUESS = 190e6
 
 # injections into g: 10 fC triangles, about 2% of the tank charge
 CHARGE = 10e-15
@@ -38,8 +49,13 @@ C_NODE = 1e-12
 IREF = 100e-6
 IREF_STEP = 5e-6
 TUNE_STEP = 0.05
-SHORT_STOP = 14e-9
-SHORT_WINDOW = 4e-9
+
+# Settled runs from the operating point and a kick. The well follows the g level
+# through 5 kohm and C_w for some 20 ns, so we take the last 40 cycles of 24 ns
+# and require the two halves to agree within 1 MHz.
+SETTLED_STOP = 24e-9
+HALF_CYCLES = 20
+MAX_DRIFT = 1e6
 
 # devices by group; names are the instance paths of benches/macro_blocks.sp
 CORE_GROUPS = {
@@ -75,16 +91,16 @@ def environment():
     return Path(header), Path(netlist), folder
 
 
-def deck(title, header, netlist, lines, control, tune=TUNE):
+def deck(title, header, netlist, lines, control, band, tune):
     return "\n".join([
         f"* Gazelle5 phase noise: {title}",
         f'.include "{header}"',
         f'.include "{netlist}"',
-        f".param vtune={tune}",
+        f".param vtune={tune:.6f}",
         f".include {ROOT}/benches/bench_pins.sp",
         f".include {ROOT}/benches/macro_blocks.sp",
-        "Vb1 band1 0 {" + f"{BAND1}*vdd" + "}",
-        "Vb0 band0 0 {" + f"{BAND0}*vdd" + "}",
+        "Vb1 band1 0 {" + f"{band // 2}*vdd" + "}",
+        "Vb0 band0 0 {" + f"{band % 2}*vdd" + "}",
         *lines,
         ".control",
         "set num_threads=1",
@@ -137,7 +153,7 @@ def injection_times():
     return SETTLE + SPACING * np.arange(INJECTIONS)
 
 
-def isf_deck(header, netlist):
+def isf_deck(header, netlist, band, tune):
     peak = CHARGE / HALF_WIDTH
     points = ["0 0"]
     for time in injection_times():
@@ -145,11 +161,11 @@ def isf_deck(header, netlist):
     stop = injection_times()[-1] + SPACING
     lines = [KICK, "Iinj 0 g pwl(" + " ".join(points) + ")"]
     control = [SAVE, f"tran {STEP:.3e} {stop:.6e} 0 {STEP:.3e}", *IDS, "wrdata isf.txt v(g) im1 im2 gm1 gm2"]
-    return deck("ISF injections into g", header, netlist, lines, control), stop
+    return deck("ISF injections into g", header, netlist, lines, control, band, tune), stop
 
 
-def short_deck(header, netlist, name, tune=TUNE, iref=IREF):
-    """Short transient for one frequency, with the op-point core current beside it."""
+def settled_deck(header, netlist, name, band, tune, iref):
+    """Transient for one settled frequency, with the op-point core current beside it."""
     lines = [KICK]
     control = [
         f"alter iref_in dc={iref:.6e}",
@@ -157,13 +173,13 @@ def short_deck(header, netlist, name, tune=TUNE, iref=IREF):
         f"let icore = abs({M2}[ids])",
         f'echo "icore $&icore" > {name}_op.txt',
         "save v(g)",
-        f"tran {STEP:.3e} {SHORT_STOP:.3e} 0 {STEP:.3e}",
+        f"tran {STEP:.3e} {SETTLED_STOP:.3e} 0 {STEP:.3e}",
         f"wrdata {name}.txt v(g)",
     ]
-    return deck(name, header, netlist, lines, control, tune)
+    return deck(name, header, netlist, lines, control, band, tune)
 
 
-def noise_deck(header, netlist, f_osc):
+def noise_deck(header, netlist, f_osc, band, tune):
     """Contributions into g at low frequency and at f_osc, and the densities on the
     nodes that set M2's gate and the varactor's well."""
     lines = ["Iprobe 0 g dc 0 ac 1"]
@@ -183,7 +199,7 @@ def noise_deck(header, netlist, f_osc):
     for number, node in enumerate(("xcore.gp", "vbp", "xvar.well")):
         control += [f"noise v({node}) iprobe lin 1 {OFFSET:g} {OFFSET:g}", "let density = onoise_spectrum",
                     f'echo "{node.split(".")[-1]} $&density" {">" if number == 0 else ">>"} nodes.txt']
-    return deck("noise contributions", header, netlist, lines, control)
+    return deck("noise contributions", header, netlist, lines, control, band, tune)
 
 
 def pairs(path):
@@ -199,9 +215,29 @@ def pairs(path):
     return values
 
 
-def frequency(path):
-    table = wrdata.read(path)
-    return wave.average_frequency(table.scale, table.real("v(g)"), SHORT_STOP - SHORT_WINDOW, None, min_cycles=10)
+class Runs:
+    """Settled runs of one corner, each from its own operating point."""
+
+    def __init__(self, header, netlist, folder):
+        self.header, self.netlist, self.folder = header, netlist, folder
+        self.results = []
+
+    def measure(self, name, band, tune, iref=IREF):
+        run(self.folder, name, settled_deck(self.header, self.netlist, name, band, tune, iref),
+            [f"{name}.txt", f"{name}_op.txt"])
+        table = wrdata.read(self.folder / f"{name}.txt")
+        if table.scale[-1] < 0.999 * SETTLED_STOP:
+            raise BenchError(f"{name}: the record ends at {table.scale[-1]:.4g} s, short of {SETTLED_STOP:g} s")
+        try:
+            result = wave.settled(table.scale, table.real("v(g)"), HALF_CYCLES, MAX_DRIFT)
+        except MeasureError as error:
+            raise BenchError(f"{name} (band {band}, tune {tune:.3f} V, iref {iref * 1e6:g} uA): {error}") from None
+        self.results.append(result)
+        return result, pairs(self.folder / f"{name}_op.txt")["icore"]
+
+    @property
+    def worst_drift(self):
+        return max(abs(result.drift) for result in self.results)
 
 
 def noise_groups(folder):
@@ -260,17 +296,29 @@ def figure(text, name):
 def main():
     header, netlist, folder = environment()
 
+    # band and tune for 5.0 GHz, K_vco there
+    runs = Runs(header, netlist, folder)
+    setting = tuning.find(lambda name, band, tune: runs.measure(name, band, tune)[0].frequency, TARGET,
+                          (START_BAND, START_TUNE), TOLERANCE, CLOSE, SLOPE_GUESS, BAND_STEP_GUESS,
+                          TUNE_RANGE, TUNE_STEP, SEARCH_RUNS, PAIRS)
+    band, tune, k_vco = setting.band, setting.tune, setting.k_vco
+    amplitude = 0.5 * (runs.results[-1].amplitude + runs.results[-2].amplitude)
+
     # ISF and drain currents
-    text, _ = isf_deck(header, netlist)
+    text, _ = isf_deck(header, netlist, band, tune)
     run(folder, "isf", text, ["isf.txt"])
     record = wrdata.read(folder / "isf.txt")
     last = wave.cycles(record.scale, record.real("v(g)"), None, injection_times()[-1] + 4 * PERIOD_GUESS, None)
     if len(last) < 4:
         raise BenchError("the ISF run has fewer than 4 whole cycles after the last injection")
     f_osc = len(last) / (last.stop[-1] - last.start[0])
+    if abs(f_osc / TARGET - 1) > TOLERANCE:
+        raise BenchError(f"the ISF run oscillates at {f_osc / 1e9:.5g} GHz, more than {100 * TOLERANCE:g}% "
+                         f"from {TARGET / 1e9:g} GHz")
 
     # .noise at the op point
-    run(folder, "noise", noise_deck(header, netlist, f_osc), ["noise_lf.raw", "noise_hf.raw", "noise_op.txt", "nodes.txt"])
+    run(folder, "noise", noise_deck(header, netlist, f_osc, band, tune),
+        ["noise_lf.raw", "noise_hf.raw", "noise_op.txt", "nodes.txt"])
     at_op = pairs(folder / "noise_op.txt")
     window = record.scale >= last.start[0]
     gm_ratio = {}
@@ -288,17 +336,12 @@ def main():
     peak_path = noise_columns(folder, "noise_peak.txt", frequency_low, low_groups, high_groups, f_osc, gm_ratio)
     op_path = noise_columns(folder, "noise_at_op.txt", frequency_low, low_groups, high_groups, f_osc, {})
 
-    # pushing and K_vco from short transients
-    short = {}
-    for name, tune, iref in (("iref_low", TUNE, IREF - IREF_STEP), ("iref_high", TUNE, IREF + IREF_STEP),
-                             ("tune_low", TUNE - TUNE_STEP, IREF), ("tune_high", TUNE + TUNE_STEP, IREF)):
-        run(folder, name, short_deck(header, netlist, name, tune, iref), [f"{name}.txt", f"{name}_op.txt"])
-        short[name] = (frequency(folder / f"{name}.txt"), pairs(folder / f"{name}_op.txt")["icore"])
-    (f_low, i_low), (f_high, i_high) = short["iref_low"], short["iref_high"]
+    # pushing from settled runs at the chosen setting
+    (low, i_low), (high, i_high) = (runs.measure(name, band, tune, iref) for name, iref in
+                                    (("iref_low", IREF - IREF_STEP), ("iref_high", IREF + IREF_STEP)))
     if i_high <= i_low:
         raise BenchError("the core current did not follow iref")
-    pushing = (f_high - f_low) / (i_high - i_low)
-    k_vco = (short["tune_high"][0] - short["tune_low"][0]) / (2 * TUNE_STEP)
+    pushing = (high.frequency - low.frequency) / (i_high - i_low)
 
     # estimator
     main_figures = estimate(folder, "estimate", peak_path, f_osc, pushing)
@@ -310,7 +353,12 @@ def main():
     index = int(np.argmin(np.abs(np.log(frequency_low / OFFSET))))
     figures = [
         ("pn_1mhz_op_density_dbc", figure(low_side, "pn_1mhz_dbc")),
-        ("tune_v", TUNE),
+        ("band_code", band),
+        ("tune_v", tune),
+        ("f_found_ghz", setting.frequency / 1e9),
+        ("g_amp_v", amplitude),
+        ("settled_runs", len(runs.results)),
+        ("settle_drift_mhz", runs.worst_drift / 1e6),
         ("pushing_mhz_per_ma", pushing / 1e9),
         ("k_vco_mhz_per_v", k_vco / 1e6),
         ("gm_peak_over_op_m1", gm_ratio["m1"]),
@@ -321,6 +369,8 @@ def main():
         ("well_noise_nv", nodes["well"] * 1e9),
         ("pn_tune_dbc", 10 * np.log10(k_vco**2 * nodes["well"] ** 2 / (2 * OFFSET**2))),
     ]
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures.append(("cpu_s", own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime))
     for name, value in figures:
         print(f"{name} = {value:.6g}")
     print("note: pn_1mhz_dbc and every pn_ figure are ESTIMATES from the ISF and .noise densities, "
