@@ -11,7 +11,9 @@ Ikick 0 g pulse(0 1m 0.1n 10p 10p 50p)
 
 .control
 set num_threads=1
-echo "band tune frequency" > tuning.txt
+set wr_singlescale
+set wr_vecnames
+save v(g) v(d) v(vdd) v(xcore.gp) v(xband.s0) v(xband.s1a) v(xband.en0) v(xband.en1)
 let vmax_all = 0
 foreach code 0 1 2 3
   foreach tune 0.2 1.0
@@ -28,12 +30,12 @@ foreach code 0 1 2 3
         let cell = cell + 1
       end
     end
-    tran 2p 15n 0 2p
-    meas tran gmid avg v(g) from=10n to=15n
-    meas tran t1 when v(g)=gmid rise=30
-    meas tran t2 when v(g)=gmid rise=50
-    let frequency = 20/(t2-t1)
-    echo "$code $tune $&frequency" >> tuning.txt
+
+    * A failed tran would leave the last pass's vectors in place. Destroying them
+    * first makes every use below an error instead of a neighbour's value.
+    destroy all
+    tran 2p 24n 0 2p
+    wrdata g_b{$code}_t{$tune}.txt v(g)
 
     * largest terminal-pair voltage on the sg13_lv devices that see the swing
     let pair = vecmax(abs(v(g)))
