@@ -1,0 +1,77 @@
+#!/usr/bin/env python3
+"""CPU and wall time of each bench of the sign-off configuration, one corner, one run each."""
+
+import argparse
+import resource
+import subprocess
+import sys
+import time
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+
+# core-minutes a corner, from the plan's CPU budget
+BUDGET_MINUTES = {"macro": 15}
+DEFAULT_BUDGET_MINUTES = 3
+
+
+def commit():
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    if head.returncode != 0:
+        sys.exit("times: not a git checkout, so the table can name no commit")
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                           capture_output=True, text=True).stdout.strip()
+    return head.stdout.strip() + ("-dirty" if dirty else "")
+
+
+def children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--config", default="signoff/gazelle5.toml")
+    parser.add_argument("--corner", default="typical")
+    parser.add_argument("--benches", nargs="+", help="these benches only (default: every bench of the configuration)")
+    parser.add_argument("--out", default="build/times", help="folder for the runs and the table")
+    args = parser.parse_args()
+
+    with open(ROOT / args.config, "rb") as stream:
+        names = [bench["name"] for bench in tomllib.load(stream).get("bench", [])]
+    if not names:
+        sys.exit(f"times: {args.config} lists no bench")
+    for name in args.benches or []:
+        if name not in names:
+            sys.exit(f"times: {args.config} has no bench {name}")
+    chosen = [name for name in names if name in (args.benches or names)]
+
+    out = ROOT / args.out
+    out.mkdir(parents=True, exist_ok=True)
+    rows = []
+    for name in chosen:
+        # Sequential on purpose: CPU time of the children is read before and after each run.
+        before, start = children_cpu(), time.monotonic()
+        with open(out / f"{name}.log", "w") as log:
+            done = subprocess.run(["signoff", "sim", args.config, name, "--corner", args.corner,
+                                   "--out", str(out / name)], cwd=ROOT, stdout=log, stderr=subprocess.STDOUT)
+        cpu, wall = children_cpu() - before, time.monotonic() - start
+        budget = 60 * BUDGET_MINUTES.get(name, DEFAULT_BUDGET_MINUTES)
+        rows.append((name, done.returncode, cpu, wall, budget))
+        print(f"times: {name} exit {done.returncode}, {cpu:.1f} s CPU, {wall:.1f} s wall", flush=True)
+
+    lines = [f"Bench run times at {args.corner}, commit {commit()}, one `signoff sim` run each.", "",
+             "| Bench | Exit | CPU s | Wall s | Budget s | Within |", "|---|---|---|---|---|---|"]
+    for name, code, cpu, wall, budget in rows:
+        lines.append(f"| {name} | {code} | {cpu:.1f} | {wall:.1f} | {budget} | {'yes' if cpu <= budget else 'no'} |")
+    table = "\n".join(lines) + "\n"
+    (out / "times.md").write_text(table)
+    print(table, end="")
+
+    # A bench that did not run to its end has no meaningful time.
+    return 1 if any(code != 0 for _, code, _, _, _ in rows) else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
