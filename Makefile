@@ -12,7 +12,7 @@ all: rtl
 
 # Python packages
 deps:
-	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	$(PYTHON) -m pip install -q --disable-pip-version-check --root-user-action=ignore -r requirements.txt
 
 # Sequencer
 build/rtl/gazelle5_seq_tb.vvp: rtl/gazelle5_seq.sv rtl/gazelle5_seq_tb.sv

@@ -47,6 +47,8 @@ def main():
             sys.exit(f"times: {args.config} has no bench {name}")
     chosen = [name for name in names if name in (args.benches or names)]
 
+    # the commit is read before the runs, which take minutes
+    revision = commit()
     out = ROOT / args.out
     out.mkdir(parents=True, exist_ok=True)
     rows = []
@@ -61,7 +63,7 @@ def main():
         rows.append((name, done.returncode, cpu, wall, budget))
         print(f"times: {name} exit {done.returncode}, {cpu:.1f} s CPU, {wall:.1f} s wall", flush=True)
 
-    lines = [f"Bench run times at {args.corner}, commit {commit()}, one `signoff sim` run each.", "",
+    lines = [f"Bench run times at {args.corner}, commit {revision}, one `signoff sim` run each.", "",
              "| Bench | Exit | CPU s | Wall s | Budget s | Within |", "|---|---|---|---|---|---|"]
     for name, code, cpu, wall, budget in rows:
         lines.append(f"| {name} | {code} | {cpu:.1f} | {wall:.1f} | {budget} | {'yes' if cpu <= budget else 'no'} |")
