@@ -46,5 +46,11 @@ plot: deps
 times: deps
 	$(PYTHON) benches/times.py --config $(CONFIG) --corner $(CORNER) $(if $(BENCHES),--benches $(BENCHES))
 
+# Each block's shortest bench at the crossings of the specification's ranges, outside CI.
+# Rows that miss there are printed by signoff; the table goes into the design notes.
+crossings: deps all
+	-$(SIGNOFF) run crossings/gazelle5_crossings.toml
+	cat build/signoff/gazelle5_crossings/spec/table.md
+
 clean:
 	rm -rf build
