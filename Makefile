@@ -6,9 +6,9 @@ SIGNOFF ?= signoff
 CONFIG := signoff/gazelle5.toml
 CORNER ?= typical
 
-.PHONY: all rtl test macro bench signoff plot crossings clean
+.PHONY: all rtl layout test macro bench signoff plot crossings clean
 
-all: rtl
+all: rtl layout
 
 # Sequencer
 build/rtl/gazelle5_seq_tb.vvp: rtl/gazelle5_seq.sv rtl/gazelle5_seq_tb.sv
@@ -16,6 +16,10 @@ build/rtl/gazelle5_seq_tb.vvp: rtl/gazelle5_seq.sv rtl/gazelle5_seq_tb.sv
 	iverilog -g2012 -Wall -o $@ $^
 
 rtl: build/rtl/gazelle5_seq_tb.vvp
+
+# Drawn blocks, one GDS each under build/layout
+layout:
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/gazelle5_layout.py
 
 # Unit tests of the measurements, and the sequencer's RTL bench
 test: rtl

@@ -1,0 +1,282 @@
+# Gazelle5 drawn blocks: core, band switches, buffer and varactor, one GDS each
+
+import os
+import klayout.db as db
+
+# Sizes
+CORE = {
+    "m1_w": 240, "m1_ng": 48,
+    "m2_w": 300, "m2_ng": 60,
+    "cd_side": 38, "cd_count": 4,
+    "cc_side": 11.5,
+    "rb_w": 0.5, "rb_l": 2.5,
+}
+BAND = {"unit_side": 8.5, "switch_w": 40, "switch_ng": 8, "hold_w": 0.5, "hold_l": 96}
+VARACTOR = {"cells": 40, "w": 3.74, "l": 0.3, "rw_w": 2, "rw_l": 7.3, "cw_side": 36, "cw_count": 2}
+
+OUT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "build", "layout")
+
+LAYERS = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "pSD": (14, 0),
+    "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0), "NWell": (31, 0),
+    "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
+    "TopVia1": (125, 0), "TopMetal1": (126, 0),
+}
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
+# cut, cut space, enclosure below, enclosure above, smallest pad above
+CUTS = {
+    "Via1": (0.19, 0.29, 0.05, 0.05, 0.40), "Via2": (0.19, 0.29, 0.05, 0.05, 0.40),
+    "Via3": (0.19, 0.29, 0.05, 0.05, 0.40), "Via4": (0.19, 0.29, 0.05, 0.05, 0.62),
+    "TopVia1": (0.42, 0.42, 0.10, 0.42, 1.64),
+}
+VIA_ABOVE = {"Metal1": "Via1", "Metal2": "Via2", "Metal3": "Via3", "Metal4": "Via4", "Metal5": "TopVia1"}
+
+
+def grid(value):
+    return round(value * 200) / 200
+
+
+class Drawing:
+    def __init__(self, layout, name):
+        self.layout = layout
+        self.cell = layout.create_cell(name)
+
+    def layer(self, name):
+        return self.layout.layer(*LAYERS[name])
+
+    def box(self, name, x1, y1, x2, y2):
+        box = db.DBox(grid(min(x1, x2)), grid(min(y1, y2)), grid(max(x1, x2)), grid(max(y1, y2)))
+        self.cell.shapes(self.layer(name)).insert(box)
+        return box
+
+    def wire(self, name, points, width):
+        """Manhattan wire through points, square ends half its width past each."""
+        half = width / 2
+        for (x1, y1), (x2, y2) in zip(points, points[1:]):
+            self.box(name, min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half)
+
+    def label(self, name, text, x, y):
+        number, _ = LAYERS[name]
+        self.cell.shapes(self.layout.layer(number, 25)).insert(db.DText(text, grid(x), grid(y)))
+
+    def pcell(self, kind, x, y, rotation=0, mirror=False, **params):
+        # One PCell at a time, parameters as strings, because the kit's PCells misread numbers.
+        variant = self.layout.create_cell(kind, "SG13_dev", {key: str(value) for key, value in params.items()})
+        trans = db.DCplxTrans(1, rotation, mirror, grid(x), grid(y))
+        self.cell.insert(db.DCellInstArray(variant.cell_index(), trans))
+        return trans
+
+    def cuts(self, via, x1, y1, x2, y2):
+        size, space, _, _, _ = CUTS[via]
+        count_x = max(1, int((x2 - x1 + space) / (size + space) + 1e-6))
+        count_y = max(1, int((y2 - y1 + space) / (size + space) + 1e-6))
+        start_x = grid((x1 + x2) / 2 - (count_x * size + (count_x - 1) * space) / 2)
+        start_y = grid((y1 + y2) / 2 - (count_y * size + (count_y - 1) * space) / 2)
+        for i in range(count_x):
+            for j in range(count_y):
+                x = start_x + i * (size + space)
+                y = start_y + j * (size + space)
+                self.box(via, x, y, x + size, y + size)
+
+    def stack(self, x, y, bottom, top, width=0.0, height=0.0):
+        """Vias from metal bottom to metal top over a box centred on (x, y), with their pads."""
+        for level in range(METALS.index(bottom), METALS.index(top)):
+            via = VIA_ABOVE[METALS[level]]
+            size, _, below, above, pad = CUTS[via]
+            cut_w, cut_h = max(width, size), max(height, size)
+            self.cuts(via, x - cut_w / 2, y - cut_h / 2, x + cut_w / 2, y + cut_h / 2)
+            for metal, enclosure, least in ((METALS[level], below, 0.4), (METALS[level + 1], above, pad)):
+                half_w = max(cut_w / 2 + enclosure, least / 2)
+                half_h = max(cut_h / 2 + enclosure, least / 2)
+                self.box(metal, x - half_w, y - half_h, x + half_w, y + half_h)
+
+    def mos(self, kind, w, ng, x, y, mirror=False):
+        """An sg13_lv MOS with its gate strap below the channel and its terminals brought out.
+
+        With one finger the source (left) and drain (right) leave on Metal1 stubs. With more,
+        they are collected by two Metal2 bars across the fingers, source low and drain high."""
+        finger = w / ng
+        trans = self.pcell(kind, x, y, mirror=mirror, w=f"{w:g}u", l="0.13u", ng=ng)
+        sign = -1 if mirror else 1
+        width = 0.51 * ng + 0.3
+
+        def place(x1, y1, x2, y2):
+            return x + x1, y + sign * y1, x + x2, y + sign * y2
+
+        first, last = 0.405, 0.405 + 0.51 * (ng - 1)
+        self.box("GatPoly", *place(first - 0.15, -0.62, last + 0.15, -0.18))
+        for j in range(ng):
+            centre = 0.405 + 0.51 * j
+            self.box("Cont", *place(centre - 0.08, -0.48, centre + 0.08, -0.32))
+        gate = self.box("Metal1", *place(min(first - 0.13, (first + last) / 2 - 0.2), -0.53,
+                                         max(last + 0.13, (first + last) / 2 + 0.2), -0.27))
+        if ng == 1:
+            source = self.box("Metal1", *place(-0.6, 0, 0.23, finger))
+            drain = self.box("Metal1", *place(0.58, 0, width + 0.6, finger))
+            return {"g": gate, "s": source, "d": drain}
+        bars = {}
+        for name, level, strips in (("s", 0.5, range(0, ng + 1, 2)), ("d", finger - 0.5, range(1, ng + 1, 2))):
+            for i in strips:
+                centre = 0.15 + 0.51 * i
+                self.box("Metal1", *place(centre - 0.125, level - 0.145, centre + 0.125, level + 0.145))
+                self.box("Via1", *place(centre - 0.095, level - 0.095, centre + 0.095, level + 0.095))
+            bars[name] = self.box("Metal2", *place(0, level - 0.25, width, level + 0.25))
+        return {"g": gate, **bars}
+
+    def save(self):
+        os.makedirs(OUT, exist_ok=True)
+        self.layout.write(os.path.join(OUT, f"{self.cell.name}.gds"))
+
+
+def new_layout():
+    layout = db.Layout()
+    layout.dbu = 0.001
+    layout.technology_name = "sg13g2"
+    return layout
+
+
+def centre(box):
+    return box.center().x, box.center().y
+
+
+# Band switches
+def draw_band():
+    band = Drawing(new_layout(), "gazelle5_band")
+    side = BAND["unit_side"]
+    left = 14.0
+    cap_y = 25.0
+    switch_y = 15.5
+    caps = [left + 1 + 11 * k for k in range(5)]
+
+    # unit caps, dummies at both ends
+    for x in caps:
+        band.pcell("cmim", x, cap_y, w=f"{side:g}u", l=f"{side:g}u")
+
+    # g over the three live units
+    band.box("TopMetal1", 5.6, 35.0, caps[3] + side - 0.47, 37.4)
+    for x in caps[1:4]:
+        band.box("TopMetal1", x + 0.47, cap_y + side - 1.0, x + side - 0.47, 36.0)
+
+    # dummies shorted to vss
+    for x in (caps[0], caps[4]):
+        band.box("Metal5", x - 0.6, 13.0, x + side + 0.6, cap_y)
+        band.box("TopMetal1", x + 0.47, cap_y - 3.0, x + side - 0.47, cap_y + 1.0)
+        band.cuts("TopVia1", x + 1.0, cap_y - 2.6, x + side - 1.0, cap_y - 1.4)
+        band.stack(x + side / 2, 13.5, "Metal1", "Metal5", width=3.0)
+
+    # switches, drains up to their units
+    switches = []
+    for k in (1, 2, 3):
+        x = caps[k] + 2.06
+        pins = band.mos("nmos", BAND["switch_w"], BAND["switch_ng"], x, switch_y)
+        drain = pins["d"]
+        band.stack(drain.center().x, drain.center().y, "Metal2", "Metal5", width=3.8)
+        band.box("Metal5", drain.left, drain.bottom - 0.3, drain.right, cap_y)
+        band.box("Metal2", x - 0.8, pins["s"].bottom, x, pins["s"].top)
+        band.box("Metal2", x - 0.8, 13.3, x - 0.4, pins["s"].top)
+        band.stack(x - 0.6, 13.5, "Metal1", "Metal2")
+        switches.append((x, pins))
+
+    # vss rails and substrate ties
+    band.box("Metal1", left, 13.05, caps[4] + side + 0.5, 13.95)
+    for x in (left + 0.5, caps[1] - 0.5, caps[2] - 0.7, caps[3] - 0.7, caps[4] - 1.0, caps[4] + side - 0.5):
+        band.pcell("ptap1", x, 13.0, w="1u", l="1u")
+    band.box("Metal1", 22.5, 0.6, 43.5, 1.4)
+    for x in (23.0, 27.0, 31.0, 35.0, 39.0, 42.5):
+        band.pcell("ptap1", x - 0.5, 0.5, w="1u", l="1u")
+    band.box("Metal1", 20.0, 0.6, 20.6, 13.95)
+    band.box("Metal1", 20.0, 0.6, 22.5, 1.4)
+
+    # hold resistors, two segments each, s end on the left strip
+    length = BAND["hold_l"] / 2
+    resistor_y = 1.0
+    heads = {}
+    for index, net in enumerate(("s1a", "s0", "s1b")):
+        a = 1.0 + 4 * index
+        for x in (a, a + 2):
+            band.pcell("rppd", x, resistor_y, w=f"{BAND['hold_w']:g}u", l=f"{length:g}u")
+        band.box("Metal1", a + 0.02, resistor_y - 0.43, a + 2.48, resistor_y - 0.13)
+        heads[net] = (a + 0.25, resistor_y + length + 0.28)
+        band.stack(a + 0.25, resistor_y + length + 0.28, "Metal1", "Metal3")
+        band.stack(a + 2.25, resistor_y + length + 0.28, "Metal1", "Metal4")
+    top = resistor_y + length + 0.28
+    band.box("Metal4", 3.05, top - 0.2, 11.45, top + 0.2)
+    band.stack(7.25, top, "Metal4", "TopMetal1")
+    band.box("TopMetal1", 6.43, 35.0, 8.07, top + 0.82)
+
+    # s lines from the switch drains to the resistor heads
+    for (x, pins), net, level in zip(switches, ("s1a", "s0", "s1b"), (20.0, 21.2, 22.4)):
+        head_x, head_y = heads[net]
+        drain_y = pins["d"].center().y
+        band.wire("Metal3", [(x + 1.0, drain_y), (x + 1.0, level), (head_x, level), (head_x, head_y)], 0.5)
+
+    # enable gates, one NAND and inverter for each bit
+    enables = {}
+    for bit, bx in (("1", 24.0), ("0", 36.0)):
+        nb = band.mos("nmos", 1, 1, bx, 3.0)
+        na = band.mos("nmos", 1, 1, bx + 1.8, 3.0)
+        nc = band.mos("nmos", 1, 1, bx + 4.2, 3.0)
+        pb = band.mos("pmos", 1, 1, bx, 7.0)
+        pa = band.mos("pmos", 1, 1, bx + 1.8, 7.0)
+        pc = band.mos("pmos", 2, 1, bx + 4.2, 7.0)
+        # vss and vdd
+        band.box("Metal1", bx - 0.6, 0.6, bx - 0.2, 4.0)
+        band.box("Metal1", bx + 3.6, 0.6, bx + 3.9, 4.0)
+        band.box("Metal1", bx - 0.6, 7.0, bx - 0.2, 10.95)
+        band.box("Metal1", pa["d"].left, 7.0, pc["s"].right, 8.0)
+        band.box("Metal1", pc["s"].left, 7.0, pc["s"].right, 10.95)
+        # pdb and band inputs
+        for device_n, device_p in ((nb, pb), (na, pa)):
+            gx = device_n["g"].center().x
+            band.stack(gx, device_n["g"].center().y, "Metal1", "Metal2")
+            band.stack(gx, device_p["g"].center().y, "Metal1", "Metal2")
+            band.wire("Metal2", [(gx, device_n["g"].center().y), (gx, device_p["g"].center().y)], 0.3)
+        # n
+        band.stack(bx + 2.8, 3.5, "Metal1", "Metal2")
+        band.stack(bx + 1.2, 7.5, "Metal1", "Metal2")
+        band.wire("Metal2", [(bx + 2.8, 3.5), (bx + 2.8, 7.5), (bx + 1.2, 7.5)], 0.3)
+        ngx = nc["g"].center().x
+        band.stack(ngx, nc["g"].center().y, "Metal1", "Metal2")
+        band.stack(ngx, pc["g"].center().y, "Metal1", "Metal2")
+        band.wire("Metal2", [(bx + 2.8, pc["g"].center().y), (ngx, pc["g"].center().y), (ngx, nc["g"].center().y)], 0.3)
+        # en
+        band.stack(bx + 5.3, 3.5, "Metal1", "Metal2")
+        band.stack(bx + 5.3, 8.0, "Metal1", "Metal2")
+        band.wire("Metal2", [(bx + 5.3, 3.5), (bx + 5.3, 8.0)], 0.3)
+        enables[bit] = bx + 5.3
+        band.label("Metal2", "band" + bit, na["g"].center().x, 5.0)
+    band.box("Metal1", 22.5, 10.05, 43.5, 10.95)
+    # The kit grows nBuLay under NWell deeper than 1.5 um, so the ties sit wholly inside it.
+    for x in (24.0, 30.5, 33.0, 37.0, 42.0):
+        band.pcell("ntap1", x - 0.5, 10.0, w="1u", l="1u")
+    band.box("NWell", 22.3, 6.3, 43.7, 12.4)
+    band.stack(24.405, 5.5, "Metal2", "Metal3")
+    band.stack(36.405, 5.5, "Metal2", "Metal3")
+    band.wire("Metal3", [(24.405, 5.5), (36.405, 5.5)], 0.4)
+
+    # enables up to the switch gates
+    gate_y = switches[0][1]["g"].center().y
+    en0 = enables["0"]
+    band.wire("Metal2", [(en0, 8.0), (en0, gate_y)], 0.3)
+    band.stack(en0, gate_y, "Metal1", "Metal2")
+    en1 = enables["1"]
+    band.wire("Metal2", [(en1, 8.0), (en1, gate_y)], 0.3)
+    band.stack(en1, gate_y, "Metal1", "Metal2")
+    far = switches[2][1]["g"].center().x + 0.5
+    band.stack(en1, 12.3, "Metal2", "Metal3")
+    band.stack(far, 12.3, "Metal2", "Metal3")
+    band.wire("Metal3", [(en1, 12.3), (far, 12.3)], 0.4)
+    band.wire("Metal2", [(far, 12.3), (far, gate_y)], 0.3)
+    band.stack(far, gate_y, "Metal1", "Metal2")
+
+    # ports
+    band.label("TopMetal1", "g", 30.0, 36.2)
+    band.label("Metal3", "pdb", 30.0, 5.5)
+    band.label("Metal1", "vdd", 30.0, 10.5)
+    band.label("Metal1", "vss", 30.0, 1.0)
+    band.save()
+    return band
+
+
+if __name__ == "__main__":
+    draw_band()
