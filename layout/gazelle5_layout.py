@@ -64,7 +64,13 @@ class Drawing:
         variant = self.layout.create_cell(kind, "SG13_dev", {key: str(value) for key, value in params.items()})
         trans = db.DCplxTrans(1, rotation, mirror, grid(x), grid(y))
         self.cell.insert(db.DCellInstArray(variant.cell_index(), trans))
+        self.placed = (variant, trans)
         return trans
+
+    def plate(self):
+        """Top plate of the MIM just placed; its inset from the MIM edge varies with size."""
+        variant, trans = self.placed
+        return variant.dbbox_per_layer(self.layer("TopMetal1")).transformed(trans)
 
     def cuts(self, via, x1, y1, x2, y2):
         size, space, _, _, _ = CUTS[via]
@@ -278,5 +284,103 @@ def draw_band():
     return band
 
 
+# Core
+def draw_core():
+    core = Drawing(new_layout(), "gazelle5_core")
+    nmos_finger = CORE["m1_w"] / CORE["m1_ng"]
+    pmos_finger = CORE["m2_w"] / CORE["m2_ng"]
+    nmos_width = 0.51 * CORE["m1_ng"] + 0.3
+    pmos_width = 0.51 * CORE["m2_ng"] + 0.3
+    side, cc_side = CORE["cd_side"], CORE["cc_side"]
+    assert CORE["cd_count"] == 4
+
+    # d strap between the drains, C_d in two columns beside it
+    cap_left = 0.6
+    pmos_x = cap_left + side + 0.6 + 1.0 + 3.5
+    nmos_x = pmos_x + (pmos_width - nmos_width) / 2
+    nmos_y = side - nmos_finger
+    strap = nmos_y + nmos_finger + 1.5
+    pmos_y = nmos_y + nmos_finger + 3.0 + pmos_finger
+    cap_right = pmos_x + pmos_width + 3.5 + 1.0 + 0.6
+    lower, upper = strap - 2.0 - side, strap + 2.0
+
+    # M1 and M2, drains inward
+    m1 = core.mos("nmos", CORE["m1_w"], CORE["m1_ng"], nmos_x, nmos_y)
+    m2 = core.mos("pmos", CORE["m2_w"], CORE["m2_ng"], pmos_x, pmos_y, mirror=True)
+    low, high = m1["d"].center().y, m2["d"].center().y
+    core.box("Metal3", nmos_x, low - 0.25, nmos_x + nmos_width, high + 0.25)
+    for y in (low, high):
+        core.cuts("Via2", nmos_x + 0.1, y - 0.15, nmos_x + nmos_width - 0.1, y + 0.15)
+    core.stack(nmos_x + nmos_width / 2, strap, "Metal3", "TopMetal1", width=nmos_width - 1.0, height=high - low - 0.6)
+
+    # C_d, top plates on the strap, bottom plates to vss
+    for x in (cap_left, cap_right):
+        for y in (lower, upper):
+            core.pcell("cmim", x, y, w=f"{side:g}u", l=f"{side:g}u")
+        plate = core.plate()
+        core.box("TopMetal1", plate.left, strap - 2.6, plate.right, strap + 2.6)
+    core.box("TopMetal1", cap_left + 0.47, strap - 1.0, cap_right + side - 0.47, strap + 1.0)
+    core.box("Metal5", cap_left - 0.6, lower, cap_left + 1.5, upper + 1.0)
+    core.box("Metal5", cap_right + side - 1.5, lower, cap_right + side + 0.6, upper + 1.0)
+    core.box("Metal5", cap_left - 0.6, nmos_y - 2.5, cap_right + side + 0.6, nmos_y + 0.5)
+
+    # M1 source and substrate ties
+    for x in (nmos_x - 2.0, nmos_x + nmos_width + 1.0):
+        core.pcell("ptap1", x, nmos_y, w="1u", l="1u")
+        core.stack(x + 0.5, nmos_y + 0.5, "Metal1", "Metal5")
+    core.box("Metal2", nmos_x - 2.0, m1["s"].bottom, nmos_x + nmos_width + 2.0, m1["s"].top)
+
+    # M2 source and well ties
+    # The kit grows nBuLay under NWell deeper than 1.5 um, so the ties sit wholly inside it.
+    for x in (pmos_x - 2.0, pmos_x + pmos_width + 1.0):
+        core.pcell("ntap1", x, pmos_y - 1.0, w="1u", l="1u")
+        core.stack(x + 0.5, pmos_y - 0.5, "Metal1", "Metal2")
+    core.box("Metal2", pmos_x - 2.0, m2["s"].bottom, pmos_x + pmos_width + 2.0, m2["s"].top)
+    core.box("NWell", pmos_x - 3.5, pmos_y - pmos_finger - 1.0, pmos_x + pmos_width + 3.5, pmos_y + 1.5)
+
+    # g from M1's gate to C_c
+    riser = nmos_x + nmos_width + 0.6
+    gate_y = m1["g"].center().y
+    core.box("Metal3", nmos_x, gate_y - 0.25, riser + 0.25, gate_y + 0.25)
+    x = nmos_x + 0.405
+    while x < nmos_x + nmos_width - 0.3:
+        core.stack(x, gate_y, "Metal1", "Metal3")
+        x += 2.04
+    cc_x, cc_y = pmos_x + 0.6, pmos_y + 3.0
+    g_y = cc_y + cc_side / 2
+    core.wire("Metal4", [(riser, gate_y), (riser, g_y)], 0.5)
+    core.stack(riser, gate_y, "Metal3", "Metal4")
+    core.stack(riser, g_y, "Metal4", "TopMetal1")
+    core.box("TopMetal1", cc_x + cc_side - 1.0, g_y - 0.85, riser + 0.82, g_y + 0.85)
+
+    # C_c and R_b on gp
+    core.pcell("cmim", cc_x, cc_y, w=f"{cc_side:g}u", l=f"{cc_side:g}u")
+    rb_x = cc_x + cc_side + 2.0
+    core.pcell("rppd", rb_x, cc_y, w=f"{CORE['rb_w']:g}u", l=f"{CORE['rb_l']:g}u")
+    gp_y = m2["g"].center().y
+    x = pmos_x + 0.405
+    while x < nmos_x + nmos_width - 3.0:
+        core.stack(x, gp_y, "Metal1", "Metal5")
+        x += 3.06
+    core.box("Metal5", pmos_x, gp_y - 0.3, rb_x + 0.8, cc_y)
+    core.stack(rb_x + 0.25, cc_y - 0.28, "Metal1", "Metal5")
+    vbp_y = cc_y + CORE["rb_l"] + 0.28
+    core.box("Metal1", rb_x + 0.02, vbp_y - 0.15, rb_x + 0.48, vbp_y + 2.0)
+
+    # g run to the band and varactor
+    top = upper + side + 0.6
+    core.box("TopMetal1", cc_x + 2.5, cc_y + cc_side - 1.0, cc_x + cc_side - 2.5, top)
+
+    # ports
+    core.label("TopMetal1", "g", cc_x + cc_side / 2, top - 1.0)
+    core.label("TopMetal1", "d", cap_left + side / 2, strap)
+    core.label("Metal1", "vbp", rb_x + 0.25, vbp_y + 1.5)
+    core.label("Metal2", "vdd", pmos_x - 1.5, m2["s"].center().y)
+    core.label("Metal5", "vss", cap_left + side / 2, nmos_y - 1.0)
+    core.save()
+    return core
+
+
 if __name__ == "__main__":
     draw_band()
+    draw_core()
