@@ -12,6 +12,26 @@ CORE = {
     "rb_w": 0.5, "rb_l": 2.5,
 }
 BAND = {"unit_side": 8.5, "switch_w": 40, "switch_ng": 8, "hold_w": 0.5, "hold_l": 96}
+BUFFER = {
+    # name: (kind, w, source, gate, drain), left to right
+    "devices": [
+        ("XPR", "pmos", 1, "vdd", "pd", "rtop"), ("XNR", "nmos", 1, "vss", "vbn", "vbn"),
+        ("XNRP", "nmos", 0.5, "vss", "pd", "vbn"), ("XN1", "nmos", 6, "vss", "n1", "s1"),
+        ("XP1", "pmos", 12, "vdd", "p1", "s1"), ("XPS1", "pmos", 0.5, "vdd", "pdb", "s1"),
+        ("XN2", "nmos", 6, "vss", "n2", "s2"), ("XP2", "pmos", 12, "vdd", "p2", "s2"),
+        ("XPS2", "pmos", 0.5, "vdd", "pdb", "s2"), ("XNO", "nmos", 7, "vss", "og", "out"),
+        ("XPO", "pmos", 14, "vdd", "og", "out"), ("XTN", "nmos", 0.5, "out", "pdb", "fb"),
+        ("XTP", "pmos", 0.5, "out", "pd", "fb"), ("XPOG", "pmos", 0.5, "vdd", "pdb", "og"),
+    ],
+    # name: (side, bottom plate, top plate), left to right
+    "caps": [("XCN1", 8, "n1", "g"), ("XCP1", 8, "p1", "g"), ("XCN2", 8, "n2", "s1"),
+             ("XCP2", 8, "p2", "s1"), ("XCO", 15, "og", "s2")],
+    # name: (w, l, ends), bottom row first
+    "resistors": [("XRR", 0.5, 28, "rtop", "vbn"), ("XRN1", 0.5, 60, "vbn", "n1"),
+                  ("XRP1", 0.5, 60, "s1", "p1"), ("XRN2", 0.5, 60, "vbn", "n2"),
+                  ("XRP2", 0.5, 60, "s2", "p2"), ("XRF", 0.5, 40, "og", "fb")],
+    "tracks": ["pd", "pdb", "vbn", "rtop", "n1", "p1", "s1", "n2", "p2", "s2", "og", "fb", "out"],
+}
 VARACTOR = {"cells": 40, "w": 3.74, "l": 0.3, "rw_w": 2, "rw_l": 7.3, "cw_side": 36, "cw_count": 2}
 
 OUT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "build", "layout")
@@ -381,6 +401,99 @@ def draw_core():
     return core
 
 
+# Buffer
+def draw_buffer():
+    buffer = Drawing(new_layout(), "gazelle5_buffer")
+    nmos_top, pmos_bottom = 23.4, 36.4
+    tracks = {net: 24.4 + 0.9 * index for index, net in enumerate(BUFFER["tracks"])}
+    reach = {net: [] for net in tracks}
+
+    def to_track(net, x, y, layer):
+        """A vertical on Metal2 (devices) or Metal4 (passives) from (x, y) to the net's track."""
+        buffer.wire(layer, [(x, y), (x, tracks[net])], 0.3 if layer == "Metal2" else 0.4)
+        if layer == "Metal2":
+            buffer.stack(x, tracks[net], "Metal2", "Metal3")
+        else:
+            buffer.stack(x, tracks[net], "Metal3", "Metal4")
+        reach[net].append(x)
+
+    # transistors, NMOS below the tracks and PMOS above, one column each
+    tallest = max(w for _, kind, w, *_ in BUFFER["devices"] if kind == "pmos")
+    rail_low, rail_high = 14.4, pmos_bottom + tallest + 1.6
+    for index, (_, kind, w, source, gate, drain) in enumerate(BUFFER["devices"]):
+        x = 10.0 + 2.6 * index
+        if kind == "nmos":
+            pins = buffer.mos("nmos", w, 1, x, nmos_top - w)
+            edge, gate_y = nmos_top - min(0.3, w / 2), pins["g"].center().y
+        else:
+            pins = buffer.mos("pmos", w, 1, x, pmos_bottom + w, mirror=True)
+            edge, gate_y = pmos_bottom + min(0.3, w / 2), pins["g"].center().y
+        buffer.stack(x + 0.405, gate_y, "Metal1", "Metal2")
+        to_track(gate, x + 0.405, gate_y, "Metal2")
+        for net, stub, via_x in ((source, pins["s"], x - 0.3), (drain, pins["d"], x + 1.1)):
+            if net in ("vss", "vdd"):
+                rail = rail_low if net == "vss" else rail_high
+                buffer.box("Metal1", x - 0.6, stub.center().y, x - 0.2, rail)
+            else:
+                buffer.stack(via_x, edge, "Metal1", "Metal2")
+                to_track(net, via_x, edge, "Metal2")
+    right = 10.0 + 2.6 * len(BUFFER["devices"])
+
+    # rails, ties and well
+    buffer.box("Metal1", 8.0, rail_low - 0.4, right, rail_low + 0.4)
+    buffer.box("Metal1", 8.0, rail_high - 0.4, right, rail_high + 0.4)
+    for index in range(0, len(BUFFER["devices"]), 2):
+        x = 10.4 + 2.6 * index
+        buffer.pcell("ptap1", x, rail_low - 0.5, w="1u", l="1u")
+        # The kit grows nBuLay under NWell deeper than 1.5 um, so the ties sit wholly inside it.
+        buffer.pcell("ntap1", x, rail_high - 0.5, w="1u", l="1u")
+    buffer.box("NWell", 8.6, pmos_bottom - 0.9, right + 0.5, rail_high + 1.8)
+
+    # resistors, stacked under the rail
+    for row, (_, width, length, left_net, right_net) in enumerate(BUFFER["resistors"]):
+        x, y = 2.0 + 1.2 * row, 2.0 + 2.0 * row
+        buffer.pcell("rppd", x, y, rotation=270, w=f"{width:g}u", l=f"{length:g}u")
+        for net, head in ((left_net, x - 0.28), (right_net, x + length + 0.28)):
+            buffer.stack(head, y - width / 2, "Metal1", "Metal4")
+            to_track(net, head, y - width / 2, "Metal4")
+
+    # coupling caps above the well, top plates joined where they share a net
+    cap_y = rail_high + 6.6
+    plates = {}
+    for index, (_, side, bottom, top) in enumerate(BUFFER["caps"]):
+        x = 10.0 + 10.0 * index
+        buffer.pcell("cmim", x, cap_y, w=f"{side:g}u", l=f"{side:g}u")
+        plates.setdefault(top, []).append(buffer.plate())
+        buffer.box("Metal5", x + 1.0, cap_y - 2.4, x + 3.0, cap_y)
+        buffer.stack(x + 2.0, cap_y - 1.8, "Metal4", "Metal5")
+        to_track(bottom, x + 2.0, cap_y - 1.8, "Metal4")
+        if top != "g" and len(plates[top]) == 1:
+            tab = x + side - 2.5 if side > 10 else x + 5.5
+            buffer.box("TopMetal1", tab - 1.0, cap_y - 4.6, tab + 1.0, cap_y + 1.5)
+            buffer.stack(tab, cap_y - 3.6, "Metal4", "TopMetal1")
+            to_track(top, tab, cap_y - 3.6, "Metal4")
+    bar_y = cap_y + 8.0 + 1.0
+    for net, boxes in plates.items():
+        if len(boxes) > 1:
+            for box in boxes:
+                buffer.box("TopMetal1", box.left, box.top - 1.0, box.right, bar_y + 2.0)
+            buffer.box("TopMetal1", boxes[0].left, bar_y, boxes[-1].right, bar_y + 2.0)
+
+    # tracks
+    for net, xs in reach.items():
+        buffer.box("Metal3", min(xs) - 0.2, tracks[net] - 0.2, max(xs) + 0.2, tracks[net] + 0.2)
+
+    # ports
+    buffer.label("TopMetal1", "g", plates["g"][0].center().x, bar_y + 1.0)
+    for net in ("out", "pd", "pdb"):
+        buffer.label("Metal3", net, min(reach[net]), tracks[net])
+    buffer.label("Metal1", "vdd", 9.0, rail_high)
+    buffer.label("Metal1", "vss", 9.0, rail_low)
+    buffer.save()
+    return buffer
+
+
 if __name__ == "__main__":
     draw_band()
     draw_core()
+    draw_buffer()

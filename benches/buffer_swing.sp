@@ -1,0 +1,24 @@
+* Gazelle5 buffer alone: output swing at 5 GHz from a 0.3 V sine at g, into 20 fF and a next inverter
+
+Vdd vdd 0 {vdd}
+Vg g 0 dc 0.55 sin(0.55 0.3 5e9)
+Vpd pd 0 0
+Vpdb pdb 0 {vdd}
+Xbuf g out pd pdb vdd 0 gazelle5_buffer
+
+Cout out 0 20f
+XNnext next out 0 0 sg13_lv_nmos w=1u l=0.13u
+XPnext next out vdd vdd sg13_lv_pmos w=2u l=0.13u
+Cnext next 0 5f
+
+.control
+set num_threads=1
+save v(out) v(vdd)
+tran 1p 8n
+meas tran out_high max v(out) from=6n to=8n
+meas tran out_low min v(out) from=6n to=8n
+meas tran supply avg v(vdd) from=6n to=8n
+let swing_pct = (out_high - out_low)/supply*100
+echo "buffer_swing_pct = $&swing_pct"
+.endc
+.end
