@@ -20,6 +20,7 @@ rtl: build/rtl/gazelle5_seq_tb.vvp
 # Drawn blocks, one GDS each under build/layout
 layout:
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/gazelle5_layout.py
+	$(PYTHON) layout/gazelle5_extract.py
 
 # Unit tests of the measurements, and the sequencer's RTL bench
 test: rtl

@@ -80,8 +80,10 @@ class Drawing:
         self.cell.shapes(self.layout.layer(number, 25)).insert(db.DText(text, grid(x), grid(y)))
 
     def pcell(self, kind, x, y, rotation=0, mirror=False, **params):
-        # One PCell at a time, parameters as strings, because the kit's PCells misread numbers.
-        variant = self.layout.create_cell(kind, "SG13_dev", {key: str(value) for key, value in params.items()})
+        # One PCell at a time. Sizes go as strings such as '2u', because the kit's PCells misread
+        # floats, while SVaricap needs its Nx as an integer.
+        params = {key: value if key == "Nx" else str(value) for key, value in params.items()}
+        variant = self.layout.create_cell(kind, "SG13_dev", params)
         trans = db.DCplxTrans(1, rotation, mirror, grid(x), grid(y))
         self.cell.insert(db.DCellInstArray(variant.cell_index(), trans))
         self.placed = (variant, trans)
@@ -493,7 +495,77 @@ def draw_buffer():
     return buffer
 
 
+# Varactor
+def draw_varactor():
+    varactor = Drawing(new_layout(), "gazelle5_varactor")
+    columns = 8
+    rows = VARACTOR["cells"] // columns
+    width, height = 2.15, 4.77
+    # Wells 2.5 um apart, because the kit's LVS deck marks each device by its NWell grown by 1 um.
+    pitch_x, pitch_y = width + 2.5, height + 2.73
+    left, bottom = 3.0, 4.0
+    top_row = bottom + pitch_y * (rows - 1)
+
+    # cells, g on Metal2 lines at both gate ends, well on Metal3 columns
+    for j in range(rows):
+        y = bottom + pitch_y * j
+        for i in range(columns):
+            x = left + pitch_x * i
+            varactor.pcell("SVaricap", x, y, model="sg13_hv_svaricap", w=f"{VARACTOR['w']:g}u",
+                           l=f"{VARACTOR['l']:g}u", Nx=1, bn="sub!")
+            varactor.box("NWell", x, y - 0.1, x + width, y + height + 0.1)
+            for gate_y in (0.14, 4.63):
+                varactor.box("Via1", x + 1.06, y + gate_y - 0.095, x + 1.25, y + gate_y + 0.095)
+            varactor.box("Metal1", x + 0.15, y + 2.2, x + 0.49, y + 2.57)
+            varactor.stack(x + 0.32, y + 2.385, "Metal1", "Metal3")
+        last = left + pitch_x * (columns - 1) + 1.56
+        for gate_y in (0.14, 4.63):
+            varactor.box("Metal2", 1.25, y + gate_y - 0.15, last, y + gate_y + 0.15)
+    varactor.box("Metal2", 1.25, bottom, 1.75, top_row + 4.78)
+    well_y = top_row + height + 2.0
+    for i in range(columns):
+        x = left + pitch_x * i + 0.32
+        varactor.box("Metal3", x - 0.2, bottom + 2.385, x + 0.2, well_y)
+    right = left + pitch_x * (columns - 1) + width
+
+    # C_w, top plates on the well bar
+    cap = VARACTOR["cw_side"]
+    caps = [right + 3.0 + (cap + 1.6) * k for k in range(VARACTOR["cw_count"])]
+    for x in caps:
+        varactor.pcell("cmim", x, 2.0, w=f"{cap:g}u", l=f"{cap:g}u")
+        plate = varactor.plate()
+        varactor.box("TopMetal1", x + 2.0, plate.top - 1.0, x + cap - 2.0, cap + 5.6)
+        varactor.box("Metal5", x - 0.6, 0.5, x + cap + 0.6, 2.0)
+        for k in range(1, 6):
+            varactor.stack(x + cap * k / 6, 0.9, "Metal1", "Metal5")
+    varactor.box("Metal3", left + 0.12, well_y - 0.3, right + 1.5, well_y + 0.3)
+    varactor.stack(right + 1.0, well_y, "Metal3", "TopMetal1")
+    varactor.box("TopMetal1", right + 0.18, cap + 3.6, caps[-1] + cap - 2.0, cap + 5.6)
+
+    # R_w from vtune to the well
+    resistor_x, resistor_y = 12.0, well_y + 3.5
+    varactor.pcell("rppd", resistor_x, resistor_y, rotation=270, w=f"{VARACTOR['rw_w']:g}u", l=f"{VARACTOR['rw_l']:g}u")
+    head_y = resistor_y - VARACTOR["rw_w"] / 2
+    well_head = resistor_x + VARACTOR["rw_l"] + 0.28
+    varactor.stack(well_head, head_y, "Metal1", "Metal3")
+    varactor.box("Metal3", well_head - 0.2, well_y, well_head + 0.2, head_y)
+
+    # vss rail and substrate ties
+    varactor.box("Metal1", 1.0, 0.5, caps[-1] + cap + 0.6, 1.3)
+    for x in range(2, int(caps[-1] + cap), 6):
+        varactor.pcell("ptap1", x, 0.4, w="1u", l="1u")
+
+    # ports
+    varactor.label("Metal2", "g", 1.5, bottom + 10.0)
+    varactor.label("Metal1", "vtune", resistor_x - 0.28, head_y)
+    varactor.label("Metal1", "vss", 2.5, 0.9)
+    varactor.label("Metal3", "well", left + 2.0, well_y)
+    varactor.save()
+    return varactor
+
+
 if __name__ == "__main__":
     draw_band()
     draw_core()
     draw_buffer()
+    draw_varactor()
