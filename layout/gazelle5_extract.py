@@ -89,8 +89,10 @@ def main():
     for index, (model, nets, size) in enumerate(found["varicap"], 1):
         lines.append(f"XV{index} {' '.join(nets)} {model} {size}")
     names = {"rppd": "XRW", "cap_cmim": "XCW"}
-    for index, (model, nets, size) in enumerate(found["other"], 1):
-        lines.append(f"{names[model]}{index} {' '.join(nets)} {model} {size}")
+    for model, prefix in names.items():
+        same = [(nets, size) for kind, nets, size in found["other"] if kind == model]
+        for index, (nets, size) in enumerate(same, 1):
+            lines.append(f"{prefix}{index} {' '.join(nets)} {model} {size}")
     for index, ((a, b), farads) in enumerate(sorted(capacitors.items())):
         lines.append(f"Cw{index} {a} {b} {farads:.6g}")
     lines.append(f".ends {CELL}")

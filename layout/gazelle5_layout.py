@@ -23,14 +23,17 @@ BUFFER = {
         ("XPO", "pmos", 14, "vdd", "og", "out"), ("XTN", "nmos", 0.5, "out", "pdb", "fb"),
         ("XTP", "pmos", 0.5, "out", "pd", "fb"), ("XPOG", "pmos", 0.5, "vdd", "pdb", "og"),
     ],
-    # name: (side, bottom plate, top plate), left to right
-    "caps": [("XCN1", 8, "n1", "g"), ("XCP1", 8, "p1", "g"), ("XCN2", 8, "n2", "s1"),
-             ("XCP2", 8, "p2", "s1"), ("XCO", 15, "og", "s2")],
-    # name: (w, l, ends), bottom row first
-    "resistors": [("XRR", 0.5, 28, "rtop", "vbn"), ("XRN1", 0.5, 60, "vbn", "n1"),
-                  ("XRP1", 0.5, 60, "s1", "p1"), ("XRN2", 0.5, 60, "vbn", "n2"),
-                  ("XRP2", 0.5, 60, "s2", "p2"), ("XRF", 0.5, 40, "og", "fb")],
-    "tracks": ["pd", "pdb", "vbn", "rtop", "n1", "p1", "s1", "n2", "p2", "s2", "og", "fb", "out"],
+    # name: (side, bottom plate, top plate, x, bottom tab x, top tab x), tabs near their devices
+    "caps": [("XCN1", 8, "n1", "g", 2.0, 9.0, None), ("XCP1", 8, "p1", "g", 11.5, 18.5, None),
+             ("XCN2", 8, "n2", "s1", 21.0, 26.8, 22.5), ("XCP2", 8, "p2", "s1", 30.5, 31.5, None),
+             ("XCO", 15, "og", "s2", 40.0, 44.0, 41.0)],
+    # name: (w, l, ends, x); each is drawn as two halves in series, folded under its stage
+    "resistors": [("XRR", 0.5, 28, "rtop", "vbn", 10.0), ("XRN1", 0.5, 60, "vbn", "n1", 16.0),
+                  ("XRP1", 0.5, 60, "s1", "p1", 19.0), ("XRN2", 0.5, 60, "vbn", "n2", 24.0),
+                  ("XRP2", 0.5, 60, "s2", "p2", 27.5), ("XRF", 0.5, 40, "og", "fb", 36.0)],
+    # Nets that swing in opposite phase are kept apart by a quiet track.
+    "tracks": ["n1", "p1", "pd", "s1", "pdb", "n2", "p2", "vbn", "s2", "og", "rtop", "fb", "out"],
+    "track_pitch": 0.9,
 }
 VARACTOR = {"cells": 40, "w": 3.74, "l": 0.3, "rw_w": 2, "rw_l": 7.3, "cw_side": 36, "cw_count": 2}
 
@@ -406,30 +409,35 @@ def draw_core():
 # Buffer
 def draw_buffer():
     buffer = Drawing(new_layout(), "gazelle5_buffer")
-    nmos_top, pmos_bottom = 23.4, 36.4
-    tracks = {net: 24.4 + 0.9 * index for index, net in enumerate(BUFFER["tracks"])}
+    pitch = BUFFER["track_pitch"]
+    fold = max(length for _, _, length, *_ in BUFFER["resistors"]) / 2
+    rail_low = fold + 3.0
+    nmos_top = rail_low + 9.0
+    tracks = {net: nmos_top + 1.0 + pitch * index for index, net in enumerate(BUFFER["tracks"])}
+    pmos_bottom = max(tracks.values()) + 1.2
     reach = {net: [] for net in tracks}
 
     def to_track(net, x, y, layer):
         """A vertical on Metal2 (devices) or Metal4 (passives) from (x, y) to the net's track."""
-        buffer.wire(layer, [(x, y), (x, tracks[net])], 0.3 if layer == "Metal2" else 0.4)
+        buffer.wire(layer, [(x, y), (x, tracks[net])], 0.3)
         if layer == "Metal2":
             buffer.stack(x, tracks[net], "Metal2", "Metal3")
         else:
             buffer.stack(x, tracks[net], "Metal3", "Metal4")
         reach[net].append(x)
 
-    # transistors, NMOS below the tracks and PMOS above, one column each
+    # transistors, NMOS below the tracks and PMOS above, one column each, gates facing the tracks
     tallest = max(w for _, kind, w, *_ in BUFFER["devices"] if kind == "pmos")
-    rail_low, rail_high = 14.4, pmos_bottom + tallest + 1.6
+    rail_high = pmos_bottom + 0.9 + tallest + 1.2
     for index, (_, kind, w, source, gate, drain) in enumerate(BUFFER["devices"]):
         x = 10.0 + 2.6 * index
         if kind == "nmos":
-            pins = buffer.mos("nmos", w, 1, x, nmos_top - w)
-            edge, gate_y = nmos_top - min(0.3, w / 2), pins["g"].center().y
+            pins = buffer.mos("nmos", w, 1, x, nmos_top - 0.9, mirror=True)
+            edge = nmos_top - 0.9 - min(0.3, w / 2)
         else:
-            pins = buffer.mos("pmos", w, 1, x, pmos_bottom + w, mirror=True)
-            edge, gate_y = pmos_bottom + min(0.3, w / 2), pins["g"].center().y
+            pins = buffer.mos("pmos", w, 1, x, pmos_bottom + 0.9)
+            edge = pmos_bottom + 0.9 + min(0.3, w / 2)
+        gate_y = pins["g"].center().y
         buffer.stack(x + 0.405, gate_y, "Metal1", "Metal2")
         to_track(gate, x + 0.405, gate_y, "Metal2")
         for net, stub, via_x in ((source, pins["s"], x - 0.3), (drain, pins["d"], x + 1.1)):
@@ -451,29 +459,29 @@ def draw_buffer():
         buffer.pcell("ntap1", x, rail_high - 0.5, w="1u", l="1u")
     buffer.box("NWell", 8.6, pmos_bottom - 0.9, right + 0.5, rail_high + 1.8)
 
-    # resistors, stacked under the rail
-    for row, (_, width, length, left_net, right_net) in enumerate(BUFFER["resistors"]):
-        x, y = 2.0 + 1.2 * row, 2.0 + 2.0 * row
-        buffer.pcell("rppd", x, y, rotation=270, w=f"{width:g}u", l=f"{length:g}u")
-        for net, head in ((left_net, x - 0.28), (right_net, x + length + 0.28)):
-            buffer.stack(head, y - width / 2, "Metal1", "Metal4")
-            to_track(net, head, y - width / 2, "Metal4")
+    # resistors, folded under their stages with both heads at the top
+    for _, width, length, first, second, x in BUFFER["resistors"]:
+        half = length / 2
+        y = rail_low - 1.8 - half
+        for strip, net in ((x, first), (x + 1.6, second)):
+            buffer.pcell("rppd", strip, y, w=f"{width:g}u", l=f"{half:g}u")
+            buffer.stack(strip + 0.25, y + half + 0.28, "Metal1", "Metal4")
+            to_track(net, strip + 0.25, y + half + 0.28, "Metal4")
+        buffer.box("Metal1", x + 0.02, y - 0.43, x + 2.08, y - 0.13)
 
-    # coupling caps above the well, top plates joined where they share a net
-    cap_y = rail_high + 6.6
+    # coupling caps over the PMOS row, which keeps their taps to the tracks short
+    cap_y = pmos_bottom + 5.0
     plates = {}
-    for index, (_, side, bottom, top) in enumerate(BUFFER["caps"]):
-        x = 10.0 + 10.0 * index
+    for _, side, bottom, top, x, bottom_tab, top_tab in BUFFER["caps"]:
         buffer.pcell("cmim", x, cap_y, w=f"{side:g}u", l=f"{side:g}u")
         plates.setdefault(top, []).append(buffer.plate())
-        buffer.box("Metal5", x + 1.0, cap_y - 2.4, x + 3.0, cap_y)
-        buffer.stack(x + 2.0, cap_y - 1.8, "Metal4", "Metal5")
-        to_track(bottom, x + 2.0, cap_y - 1.8, "Metal4")
-        if top != "g" and len(plates[top]) == 1:
-            tab = x + side - 2.5 if side > 10 else x + 5.5
-            buffer.box("TopMetal1", tab - 1.0, cap_y - 4.6, tab + 1.0, cap_y + 1.5)
-            buffer.stack(tab, cap_y - 3.6, "Metal4", "TopMetal1")
-            to_track(top, tab, cap_y - 3.6, "Metal4")
+        buffer.box("Metal5", bottom_tab - 1.0, cap_y - 2.4, bottom_tab + 1.0, cap_y)
+        buffer.stack(bottom_tab, cap_y - 1.8, "Metal4", "Metal5")
+        to_track(bottom, bottom_tab, cap_y - 1.8, "Metal4")
+        if top_tab is not None:
+            buffer.box("TopMetal1", top_tab - 1.0, cap_y - 4.6, top_tab + 1.0, cap_y + 1.5)
+            buffer.stack(top_tab, cap_y - 3.6, "Metal4", "TopMetal1")
+            to_track(top, top_tab, cap_y - 3.6, "Metal4")
     bar_y = cap_y + 8.0 + 1.0
     for net, boxes in plates.items():
         if len(boxes) > 1:
@@ -483,7 +491,7 @@ def draw_buffer():
 
     # tracks
     for net, xs in reach.items():
-        buffer.box("Metal3", min(xs) - 0.2, tracks[net] - 0.2, max(xs) + 0.2, tracks[net] + 0.2)
+        buffer.box("Metal3", min(xs) - 0.2, tracks[net] - 0.15, max(xs) + 0.2, tracks[net] + 0.15)
 
     # ports
     buffer.label("TopMetal1", "g", plates["g"][0].center().x, bar_y + 1.0)
