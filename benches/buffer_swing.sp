@@ -1,7 +1,8 @@
-* Gazelle5 buffer alone: output swing at 5 GHz from a 0.3 V sine at g, into 20 fF and a next inverter
+* Gazelle5 buffer alone: output swing at 5 GHz into 20 fF and the next inverter
 
 Vdd vdd 0 {vdd}
-Vg g 0 dc 0.55 sin(0.55 0.3 5e9)
+* g as the schematic macro settles at slow, mid band code and tune 0.6 V: 0.36 to 0.79 V
+Vg g 0 dc 0.57 sin(0.57 0.22 5e9)
 Vpd pd 0 0
 Vpdb pdb 0 {vdd}
 Xbuf g out pd pdb vdd 0 gazelle5_buffer

@@ -24,9 +24,10 @@ BUFFER = {
         ("XTP", "pmos", 0.5, "out", "pd", "fb"), ("XPOG", "pmos", 0.5, "vdd", "pdb", "og"),
     ],
     # name: (side, bottom plate, top plate, x, bottom tab x, top tab x), tabs near their devices
-    "caps": [("XCN1", 8, "n1", "g", 2.0, 9.0, None), ("XCP1", 8, "p1", "g", 11.5, 18.5, None),
-             ("XCN2", 8, "n2", "s1", 21.0, 26.8, 22.5), ("XCP2", 8, "p2", "s1", 30.5, 31.5, None),
-             ("XCO", 15, "og", "s2", 40.0, 44.0, 41.0)],
+    # Units that swing in opposite phase are set 4 um apart, those in phase 1.5 um.
+    "caps": [("XCN1", 8, "n1", "g", 0.0, 7.0, None), ("XCP1", 8, "p1", "g", 9.5, 15.0, None),
+             ("XCN2", 8, "n2", "s1", 21.5, 26.8, 22.5), ("XCP2", 8, "p2", "s1", 31.0, 32.0, None),
+             ("XCO", 15, "og", "s2", 43.0, 44.0, 45.5)],
     # name: (w, l, ends, x); each is drawn as two halves in series, folded under its stage
     "resistors": [("XRR", 0.5, 28, "rtop", "vbn", 10.0), ("XRN1", 0.5, 60, "vbn", "n1", 16.0),
                   ("XRP1", 0.5, 60, "s1", "p1", 19.0), ("XRN2", 0.5, 60, "vbn", "n2", 24.0),
@@ -419,7 +420,7 @@ def draw_buffer():
 
     def to_track(net, x, y, layer):
         """A vertical on Metal2 (devices) or Metal4 (passives) from (x, y) to the net's track."""
-        buffer.wire(layer, [(x, y), (x, tracks[net])], 0.3)
+        buffer.wire(layer, [(x, y), (x, tracks[net])], 0.2)
         if layer == "Metal2":
             buffer.stack(x, tracks[net], "Metal2", "Metal3")
         else:
@@ -475,7 +476,7 @@ def draw_buffer():
     for _, side, bottom, top, x, bottom_tab, top_tab in BUFFER["caps"]:
         buffer.pcell("cmim", x, cap_y, w=f"{side:g}u", l=f"{side:g}u")
         plates.setdefault(top, []).append(buffer.plate())
-        buffer.box("Metal5", bottom_tab - 1.0, cap_y - 2.4, bottom_tab + 1.0, cap_y)
+        buffer.box("Metal5", bottom_tab - 0.5, cap_y - 2.4, bottom_tab + 0.5, cap_y)
         buffer.stack(bottom_tab, cap_y - 1.8, "Metal4", "Metal5")
         to_track(bottom, bottom_tab, cap_y - 1.8, "Metal4")
         if top_tab is not None:
@@ -491,7 +492,7 @@ def draw_buffer():
 
     # tracks
     for net, xs in reach.items():
-        buffer.box("Metal3", min(xs) - 0.2, tracks[net] - 0.15, max(xs) + 0.2, tracks[net] + 0.15)
+        buffer.box("Metal3", min(xs) - 0.2, tracks[net] - 0.1, max(xs) + 0.2, tracks[net] + 0.1)
 
     # ports
     buffer.label("TopMetal1", "g", plates["g"][0].center().x, bar_y + 1.0)
