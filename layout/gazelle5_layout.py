@@ -13,25 +13,24 @@ CORE = {
 }
 BAND = {"unit_side": 8.5, "switch_w": 40, "switch_ng": 8, "hold_w": 0.5, "hold_l": 96}
 BUFFER = {
-    # name: (kind, w, source, gate, drain), left to right
+    # name: (kind, w, source, gate, drain, x), each stage under the caps that feed it
     "devices": [
-        ("XPR", "pmos", 1, "vdd", "pd", "rtop"), ("XNR", "nmos", 1, "vss", "vbn", "vbn"),
-        ("XNRP", "nmos", 0.5, "vss", "pd", "vbn"), ("XN1", "nmos", 6, "vss", "n1", "s1"),
-        ("XP1", "pmos", 12, "vdd", "p1", "s1"), ("XPS1", "pmos", 0.5, "vdd", "pdb", "s1"),
-        ("XN2", "nmos", 6, "vss", "n2", "s2"), ("XP2", "pmos", 12, "vdd", "p2", "s2"),
-        ("XPS2", "pmos", 0.5, "vdd", "pdb", "s2"), ("XNO", "nmos", 7, "vss", "og", "out"),
-        ("XPO", "pmos", 14, "vdd", "og", "out"), ("XTN", "nmos", 0.5, "out", "pdb", "fb"),
-        ("XTP", "pmos", 0.5, "out", "pd", "fb"), ("XPOG", "pmos", 0.5, "vdd", "pdb", "og"),
+        ("XN1", "nmos", 6, "vss", "n1", "s1", 5.0), ("XP1", "pmos", 12, "vdd", "p1", "s1", 7.6),
+        ("XPS1", "pmos", 0.5, "vdd", "pdb", "s1", 10.2), ("XN2", "nmos", 6, "vss", "n2", "s2", 15.5),
+        ("XP2", "pmos", 12, "vdd", "p2", "s2", 18.1), ("XPS2", "pmos", 0.5, "vdd", "pdb", "s2", 20.7),
+        ("XNO", "nmos", 7, "vss", "og", "out", 26.0), ("XPO", "pmos", 14, "vdd", "og", "out", 28.6),
+        ("XPOG", "pmos", 0.5, "vdd", "pdb", "og", 31.2), ("XTN", "nmos", 0.5, "out", "pdb", "fb", 33.8),
+        ("XTP", "pmos", 0.5, "out", "pd", "fb", 36.4), ("XPR", "pmos", 1, "vdd", "pd", "rtop", 39.0),
+        ("XNR", "nmos", 1, "vss", "vbn", "vbn", 41.6), ("XNRP", "nmos", 0.5, "vss", "pd", "vbn", 44.2),
     ],
-    # name: (side, bottom plate, top plate, x, bottom tab x, top tab x), tabs near their devices
-    # Units that swing in opposite phase are set 4 um apart, those in phase 1.5 um.
-    "caps": [("XCN1", 8, "n1", "g", 0.0, 7.0, None), ("XCP1", 8, "p1", "g", 9.5, 15.0, None),
-             ("XCN2", 8, "n2", "s1", 21.5, 26.8, 22.5), ("XCP2", 8, "p2", "s1", 31.0, 32.0, None),
-             ("XCO", 15, "og", "s2", 43.0, 44.0, 45.5)],
+    # name: (side, bottom plate, top plate, x, row, bottom tab x, top tab x), in columns over the stages
+    "caps": [("XCN1", 8, "n1", "g", 0.0, 0, 4.5, None), ("XCP1", 8, "p1", "g", 0.0, 1, 7.0, None),
+             ("XCN2", 8, "n2", "s1", 10.5, 0, 16.6, 11.5), ("XCP2", 8, "p2", "s1", 10.5, 1, 17.4, None),
+             ("XCO", 15, "og", "s2", 21.0, 0, 30.0, 22.0)],
     # name: (w, l, ends, x); each is drawn as two halves in series, folded under its stage
-    "resistors": [("XRR", 0.5, 28, "rtop", "vbn", 10.0), ("XRN1", 0.5, 60, "vbn", "n1", 16.0),
-                  ("XRP1", 0.5, 60, "s1", "p1", 19.0), ("XRN2", 0.5, 60, "vbn", "n2", 24.0),
-                  ("XRP2", 0.5, 60, "s2", "p2", 27.5), ("XRF", 0.5, 40, "og", "fb", 36.0)],
+    "resistors": [("XRN1", 0.5, 60, "vbn", "n1", 3.5), ("XRP1", 0.5, 60, "s1", "p1", 7.5),
+                  ("XRN2", 0.5, 60, "vbn", "n2", 14.0), ("XRP2", 0.5, 60, "s2", "p2", 18.0),
+                  ("XRF", 0.5, 40, "og", "fb", 27.0), ("XRR", 0.5, 28, "rtop", "vbn", 40.0)],
     # Nets that swing in opposite phase are kept apart by a quiet track.
     "tracks": ["n1", "p1", "pd", "s1", "pdb", "n2", "p2", "vbn", "s2", "og", "rtop", "fb", "out"],
     "track_pitch": 0.9,
@@ -122,11 +121,12 @@ class Drawing:
                 half_h = max(cut_h / 2 + enclosure, least / 2)
                 self.box(metal, x - half_w, y - half_h, x + half_w, y + half_h)
 
-    def mos(self, kind, w, ng, x, y, mirror=False):
+    def mos(self, kind, w, ng, x, y, mirror=False, stubs=True):
         """An sg13_lv MOS with its gate strap below the channel and its terminals brought out.
 
-        With one finger the source (left) and drain (right) leave on Metal1 stubs. With more,
-        they are collected by two Metal2 bars across the fingers, source low and drain high."""
+        With one finger the source (left) and drain (right) leave on Metal1 stubs, or on none
+        if stubs is false. With more, they are collected by two Metal2 bars across the fingers,
+        source low and drain high."""
         finger = w / ng
         trans = self.pcell(kind, x, y, mirror=mirror, w=f"{w:g}u", l="0.13u", ng=ng)
         sign = -1 if mirror else 1
@@ -142,6 +142,8 @@ class Drawing:
             self.box("Cont", *place(centre - 0.08, -0.48, centre + 0.08, -0.32))
         gate = self.box("Metal1", *place(min(first - 0.13, (first + last) / 2 - 0.2), -0.53,
                                          max(last + 0.13, (first + last) / 2 + 0.2), -0.27))
+        if ng == 1 and not stubs:
+            return {"g": gate}
         if ng == 1:
             source = self.box("Metal1", *place(-0.6, 0, 0.23, finger))
             drain = self.box("Metal1", *place(0.58, 0, width + 0.6, finger))
@@ -427,38 +429,42 @@ def draw_buffer():
             buffer.stack(x, tracks[net], "Metal3", "Metal4")
         reach[net].append(x)
 
-    # transistors, NMOS below the tracks and PMOS above, one column each, gates facing the tracks
+    # transistors, NMOS below the tracks and PMOS above, gates facing the tracks
     tallest = max(w for _, kind, w, *_ in BUFFER["devices"] if kind == "pmos")
     rail_high = pmos_bottom + 0.9 + tallest + 1.2
-    for index, (_, kind, w, source, gate, drain) in enumerate(BUFFER["devices"]):
-        x = 10.0 + 2.6 * index
+    for _, kind, w, source, gate, drain, x in BUFFER["devices"]:
+        # Short pads rather than full-length stubs, because every fF on these nodes costs swing.
         if kind == "nmos":
-            pins = buffer.mos("nmos", w, 1, x, nmos_top - 0.9, mirror=True)
-            edge = nmos_top - 0.9 - min(0.3, w / 2)
+            origin, sign = nmos_top - 0.9, -1
+            pins = buffer.mos("nmos", w, 1, x, origin, mirror=True, stubs=False)
         else:
-            pins = buffer.mos("pmos", w, 1, x, pmos_bottom + 0.9)
-            edge = pmos_bottom + 0.9 + min(0.3, w / 2)
+            origin, sign = pmos_bottom + 0.9, 1
+            pins = buffer.mos("pmos", w, 1, x, origin, stubs=False)
+        pad = min(0.5, w)
+        near, far = origin + sign * pad / 2, origin + sign * (w - pad / 2)
         gate_y = pins["g"].center().y
         buffer.stack(x + 0.405, gate_y, "Metal1", "Metal2")
         to_track(gate, x + 0.405, gate_y, "Metal2")
-        for net, stub, via_x in ((source, pins["s"], x - 0.3), (drain, pins["d"], x + 1.1)):
+        for net, strip, outer, via_x in ((source, (-0.6, 0.23), (-0.6, -0.2), x - 0.3), (drain, (0.58, 1.41), (1.0, 1.41), x + 1.1)):
             if net in ("vss", "vdd"):
                 rail = rail_low if net == "vss" else rail_high
-                buffer.box("Metal1", x - 0.6, stub.center().y, x - 0.2, rail)
+                buffer.box("Metal1", x + strip[0], far - pad / 2, x + strip[1], far + pad / 2)
+                buffer.box("Metal1", x + outer[0], far, x + outer[1], rail)
             else:
-                buffer.stack(via_x, edge, "Metal1", "Metal2")
-                to_track(net, via_x, edge, "Metal2")
-    right = 10.0 + 2.6 * len(BUFFER["devices"])
+                buffer.box("Metal1", x + strip[0], near - pad / 2, x + strip[1], near + pad / 2)
+                buffer.stack(via_x, near, "Metal1", "Metal2")
+                to_track(net, via_x, near, "Metal2")
+    xs = [device[-1] for device in BUFFER["devices"]]
+    left, right = min(xs), max(xs)
 
     # rails, ties and well
-    buffer.box("Metal1", 8.0, rail_low - 0.4, right, rail_low + 0.4)
-    buffer.box("Metal1", 8.0, rail_high - 0.4, right, rail_high + 0.4)
-    for index in range(0, len(BUFFER["devices"]), 2):
-        x = 10.4 + 2.6 * index
-        buffer.pcell("ptap1", x, rail_low - 0.5, w="1u", l="1u")
+    buffer.box("Metal1", left - 1.0, rail_low - 0.4, right + 2.0, rail_low + 0.4)
+    buffer.box("Metal1", left - 1.0, rail_high - 0.4, right + 2.0, rail_high + 0.4)
+    for x in xs[::2]:
+        buffer.pcell("ptap1", x + 0.4, rail_low - 0.5, w="1u", l="1u")
         # The kit grows nBuLay under NWell deeper than 1.5 um, so the ties sit wholly inside it.
-        buffer.pcell("ntap1", x, rail_high - 0.5, w="1u", l="1u")
-    buffer.box("NWell", 8.6, pmos_bottom - 0.9, right + 0.5, rail_high + 1.8)
+        buffer.pcell("ntap1", x + 0.4, rail_high - 0.5, w="1u", l="1u")
+    buffer.box("NWell", left - 1.4, pmos_bottom - 0.9, right + 3.0, rail_high + 1.8)
 
     # resistors, folded under their stages with both heads at the top
     for _, width, length, first, second, x in BUFFER["resistors"]:
@@ -470,10 +476,11 @@ def draw_buffer():
             to_track(net, strip + 0.25, y + half + 0.28, "Metal4")
         buffer.box("Metal1", x + 0.02, y - 0.43, x + 2.08, y - 0.13)
 
-    # coupling caps over the PMOS row, which keeps their taps to the tracks short
-    cap_y = pmos_bottom + 5.0
+    # coupling caps over the PMOS row in two rows, each pair's top plates joined in its column
+    rows = [pmos_bottom + 5.0, pmos_bottom + 17.0]
     plates = {}
-    for _, side, bottom, top, x, bottom_tab, top_tab in BUFFER["caps"]:
+    for _, side, bottom, top, x, row, bottom_tab, top_tab in BUFFER["caps"]:
+        cap_y = rows[row]
         buffer.pcell("cmim", x, cap_y, w=f"{side:g}u", l=f"{side:g}u")
         plates.setdefault(top, []).append(buffer.plate())
         buffer.box("Metal5", bottom_tab - 0.5, cap_y - 2.4, bottom_tab + 0.5, cap_y)
@@ -483,19 +490,17 @@ def draw_buffer():
             buffer.box("TopMetal1", top_tab - 1.0, cap_y - 4.6, top_tab + 1.0, cap_y + 1.5)
             buffer.stack(top_tab, cap_y - 3.6, "Metal4", "TopMetal1")
             to_track(top, top_tab, cap_y - 3.6, "Metal4")
-    bar_y = cap_y + 8.0 + 1.0
-    for net, boxes in plates.items():
+    for boxes in plates.values():
         if len(boxes) > 1:
-            for box in boxes:
-                buffer.box("TopMetal1", box.left, box.top - 1.0, box.right, bar_y + 2.0)
-            buffer.box("TopMetal1", boxes[0].left, bar_y, boxes[-1].right, bar_y + 2.0)
+            low, high = boxes
+            buffer.box("TopMetal1", low.left + 0.5, low.top - 1.0, low.left + 4.5, high.bottom + 1.0)
 
     # tracks
     for net, xs in reach.items():
         buffer.box("Metal3", min(xs) - 0.2, tracks[net] - 0.1, max(xs) + 0.2, tracks[net] + 0.1)
 
     # ports
-    buffer.label("TopMetal1", "g", plates["g"][0].center().x, bar_y + 1.0)
+    buffer.label("TopMetal1", "g", plates["g"][0].left + 2.5, plates["g"][0].top + 2.0)
     for net in ("out", "pd", "pdb"):
         buffer.label("Metal3", net, min(reach[net]), tracks[net])
     buffer.label("Metal1", "vdd", 9.0, rail_high)
