@@ -83,8 +83,8 @@ class Drawing:
         self.cell.shapes(self.layout.layer(number, 25)).insert(db.DText(text, grid(x), grid(y)))
 
     def pcell(self, kind, x, y, rotation=0, mirror=False, **params):
-        # One PCell at a time. Sizes go as strings such as '2u', because the kit's PCells misread
-        # floats, while SVaricap needs its Nx as an integer.
+        # One PCell at a time, with its parameters as strings such as '2u', which is what the
+        # kit's PCells read correctly. SVaricap is the exception and takes Nx as an integer.
         params = {key: value if key == "Nx" else str(value) for key, value in params.items()}
         variant = self.layout.create_cell(kind, "SG13_dev", params)
         trans = db.DCplxTrans(1, rotation, mirror, grid(x), grid(y))
@@ -128,7 +128,7 @@ class Drawing:
         if stubs is false. With more, they are collected by two Metal2 bars across the fingers,
         source low and drain high."""
         finger = w / ng
-        trans = self.pcell(kind, x, y, mirror=mirror, w=f"{w:g}u", l="0.13u", ng=ng)
+        self.pcell(kind, x, y, mirror=mirror, w=f"{w:g}u", l="0.13u", ng=ng)
         sign = -1 if mirror else 1
         width = 0.51 * ng + 0.3
 
@@ -167,10 +167,6 @@ def new_layout():
     layout.dbu = 0.001
     layout.technology_name = "sg13g2"
     return layout
-
-
-def centre(box):
-    return box.center().x, box.center().y
 
 
 # Band switches
