@@ -393,7 +393,7 @@ def draw_core():
 
     # g run to the band and varactor
     top = upper + side + 0.6
-    core.box("TopMetal1", cc_x + 2.5, cc_y + cc_side - 1.0, cc_x + cc_side - 2.5, top)
+    core.box("TopMetal1", cc_x + cc_side / 2 - 1.0, cc_y + cc_side - 1.0, cc_x + cc_side / 2 + 1.0, top)
 
     # ports
     core.label("TopMetal1", "g", cc_x + cc_side / 2, top - 1.0)
