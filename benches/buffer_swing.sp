@@ -1,7 +1,8 @@
 * Gazelle5 buffer alone: output swing at 5 GHz into 20 fF and the next inverter
 
 Vdd vdd 0 {vdd}
-* g as the schematic macro settles at slow, mid band code and tune 0.6 V: 0.36 to 0.79 V
+* g as the duty bench's circuit (schematic blocks) settles at slow by 150 ns, mid band code
+* and tune 0.6 V: 0.36 to 0.79 V
 Vg g 0 dc 0.57 sin(0.57 0.22 5e9)
 Vpd pd 0 0
 Vpdb pdb 0 {vdd}
