@@ -1,0 +1,26 @@
+* Gazelle5 buffer alone: output swing at 5 GHz into 20 fF and the next inverter
+
+Vdd vdd 0 {vdd}
+* g as the duty bench's circuit (schematic blocks) settles at slow by 150 ns, mid band code
+* and tune 0.6 V: 0.36 to 0.79 V
+Vg g 0 dc 0.57 sin(0.57 0.22 5e9)
+Vpd pd 0 0
+Vpdb pdb 0 {vdd}
+Xbuf g out pd pdb vdd 0 gazelle5_buffer
+
+Cout out 0 20f
+XNnext next out 0 0 sg13_lv_nmos w=1u l=0.13u
+XPnext next out vdd vdd sg13_lv_pmos w=2u l=0.13u
+Cnext next 0 5f
+
+.control
+set num_threads=1
+save v(out) v(vdd)
+tran 1p 8n
+meas tran out_high max v(out) from=6n to=8n
+meas tran out_low min v(out) from=6n to=8n
+meas tran supply avg v(vdd) from=6n to=8n
+let swing_pct = (out_high - out_low)/supply*100
+echo "buffer_swing_pct = $&swing_pct"
+.endc
+.end

@@ -1,0 +1,581 @@
+# Gazelle5 drawn blocks: core, band switches, buffer and varactor, one GDS each
+
+import os
+import klayout.db as db
+
+# Sizes
+CORE = {
+    "m1_w": 240, "m1_ng": 48,
+    "m2_w": 300, "m2_ng": 60,
+    "cd_side": 38, "cd_count": 4,
+    "cc_side": 11.5,
+    "rb_w": 0.5, "rb_l": 2.5,
+}
+BAND = {"unit_side": 8.5, "switch_w": 40, "switch_ng": 8, "hold_w": 0.5, "hold_l": 96}
+BUFFER = {
+    # name: (kind, w, source, gate, drain, x), each stage under the caps that feed it
+    "devices": [
+        ("XN1", "nmos", 6, "vss", "n1", "s1", 5.0), ("XP1", "pmos", 12, "vdd", "p1", "s1", 7.6),
+        ("XPS1", "pmos", 0.5, "vdd", "pdb", "s1", 10.2), ("XN2", "nmos", 6, "vss", "n2", "s2", 15.5),
+        ("XP2", "pmos", 12, "vdd", "p2", "s2", 18.1), ("XPS2", "pmos", 0.5, "vdd", "pdb", "s2", 20.7),
+        ("XNO", "nmos", 7, "vss", "og", "out", 26.0), ("XPO", "pmos", 14, "vdd", "og", "out", 28.6),
+        ("XPOG", "pmos", 0.5, "vdd", "pdb", "og", 31.2), ("XTN", "nmos", 0.5, "out", "pdb", "fb", 33.8),
+        ("XTP", "pmos", 0.5, "out", "pd", "fb", 36.4), ("XPR", "pmos", 1, "vdd", "pd", "rtop", 39.0),
+        ("XNR", "nmos", 1, "vss", "vbn", "vbn", 41.6), ("XNRP", "nmos", 0.5, "vss", "pd", "vbn", 44.2),
+    ],
+    # name: (side, bottom plate, top plate, x, row, bottom tab x, top tab x), in columns over the stages
+    "caps": [("XCN1", 8, "n1", "g", 0.0, 0, 4.5, None), ("XCP1", 8, "p1", "g", 0.0, 1, 7.0, None),
+             ("XCN2", 8, "n2", "s1", 10.5, 0, 16.6, 11.5), ("XCP2", 8, "p2", "s1", 10.5, 1, 17.4, None),
+             ("XCO", 15, "og", "s2", 21.0, 0, 30.0, 22.0)],
+    # name: (w, l, ends, x); each is drawn as two halves in series, folded under its stage
+    "resistors": [("XRN1", 0.5, 60, "vbn", "n1", 3.5), ("XRP1", 0.5, 60, "s1", "p1", 7.5),
+                  ("XRN2", 0.5, 60, "vbn", "n2", 14.0), ("XRP2", 0.5, 60, "s2", "p2", 18.0),
+                  ("XRF", 0.5, 40, "og", "fb", 27.0), ("XRR", 0.5, 28, "rtop", "vbn", 40.0)],
+    # Nets that swing in opposite phase are kept apart by a quiet track.
+    "tracks": ["n1", "p1", "pd", "s1", "pdb", "n2", "p2", "vbn", "s2", "og", "rtop", "fb", "out"],
+    "track_pitch": 0.9,
+}
+VARACTOR = {"cells": 40, "w": 3.74, "l": 0.3, "rw_w": 2, "rw_l": 7.3, "cw_side": 36, "cw_count": 2}
+
+OUT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "build", "layout")
+
+LAYERS = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "pSD": (14, 0),
+    "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0), "NWell": (31, 0),
+    "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
+    "TopVia1": (125, 0), "TopMetal1": (126, 0),
+}
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
+# cut, cut space, enclosure below, enclosure above, smallest pad above
+CUTS = {
+    "Via1": (0.19, 0.29, 0.05, 0.05, 0.40), "Via2": (0.19, 0.29, 0.05, 0.05, 0.40),
+    "Via3": (0.19, 0.29, 0.05, 0.05, 0.40), "Via4": (0.19, 0.29, 0.05, 0.05, 0.62),
+    "TopVia1": (0.42, 0.42, 0.10, 0.42, 1.64),
+}
+VIA_ABOVE = {"Metal1": "Via1", "Metal2": "Via2", "Metal3": "Via3", "Metal4": "Via4", "Metal5": "TopVia1"}
+
+
+def grid(value):
+    return round(value * 200) / 200
+
+
+class Drawing:
+    def __init__(self, layout, name):
+        self.layout = layout
+        self.cell = layout.create_cell(name)
+
+    def layer(self, name):
+        return self.layout.layer(*LAYERS[name])
+
+    def box(self, name, x1, y1, x2, y2):
+        box = db.DBox(grid(min(x1, x2)), grid(min(y1, y2)), grid(max(x1, x2)), grid(max(y1, y2)))
+        self.cell.shapes(self.layer(name)).insert(box)
+        return box
+
+    def wire(self, name, points, width):
+        """Manhattan wire through points, square ends half its width past each."""
+        half = width / 2
+        for (x1, y1), (x2, y2) in zip(points, points[1:]):
+            self.box(name, min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half)
+
+    def label(self, name, text, x, y):
+        number, _ = LAYERS[name]
+        self.cell.shapes(self.layout.layer(number, 25)).insert(db.DText(text, grid(x), grid(y)))
+
+    def pcell(self, kind, x, y, rotation=0, mirror=False, **params):
+        # One PCell at a time, with its parameters as strings such as '2u', which is what the
+        # kit's PCells read correctly. SVaricap is the exception and takes Nx as an integer.
+        params = {key: value if key == "Nx" else str(value) for key, value in params.items()}
+        variant = self.layout.create_cell(kind, "SG13_dev", params)
+        trans = db.DCplxTrans(1, rotation, mirror, grid(x), grid(y))
+        self.cell.insert(db.DCellInstArray(variant.cell_index(), trans))
+        self.placed = (variant, trans)
+        return trans
+
+    def plate(self):
+        """Top plate of the MIM just placed; its inset from the MIM edge varies with size."""
+        variant, trans = self.placed
+        return variant.dbbox_per_layer(self.layer("TopMetal1")).transformed(trans)
+
+    def cuts(self, via, x1, y1, x2, y2):
+        size, space, _, _, _ = CUTS[via]
+        count_x = max(1, int((x2 - x1 + space) / (size + space) + 1e-6))
+        count_y = max(1, int((y2 - y1 + space) / (size + space) + 1e-6))
+        start_x = grid((x1 + x2) / 2 - (count_x * size + (count_x - 1) * space) / 2)
+        start_y = grid((y1 + y2) / 2 - (count_y * size + (count_y - 1) * space) / 2)
+        for i in range(count_x):
+            for j in range(count_y):
+                x = start_x + i * (size + space)
+                y = start_y + j * (size + space)
+                self.box(via, x, y, x + size, y + size)
+
+    def stack(self, x, y, bottom, top, width=0.0, height=0.0):
+        """Vias from metal bottom to metal top over a box centred on (x, y), with their pads."""
+        for level in range(METALS.index(bottom), METALS.index(top)):
+            via = VIA_ABOVE[METALS[level]]
+            size, _, below, above, pad = CUTS[via]
+            cut_w, cut_h = max(width, size), max(height, size)
+            self.cuts(via, x - cut_w / 2, y - cut_h / 2, x + cut_w / 2, y + cut_h / 2)
+            for metal, enclosure, least in ((METALS[level], below, 0.4), (METALS[level + 1], above, pad)):
+                half_w = max(cut_w / 2 + enclosure, least / 2)
+                half_h = max(cut_h / 2 + enclosure, least / 2)
+                self.box(metal, x - half_w, y - half_h, x + half_w, y + half_h)
+
+    def mos(self, kind, w, ng, x, y, mirror=False, stubs=True):
+        """An sg13_lv MOS with its gate strap below the channel and its terminals brought out.
+
+        With one finger the source (left) and drain (right) leave on Metal1 stubs, or on none
+        if stubs is false. With more, they are collected by two Metal2 bars across the fingers,
+        source low and drain high."""
+        finger = w / ng
+        self.pcell(kind, x, y, mirror=mirror, w=f"{w:g}u", l="0.13u", ng=ng)
+        sign = -1 if mirror else 1
+        width = 0.51 * ng + 0.3
+
+        def place(x1, y1, x2, y2):
+            return x + x1, y + sign * y1, x + x2, y + sign * y2
+
+        first, last = 0.405, 0.405 + 0.51 * (ng - 1)
+        self.box("GatPoly", *place(first - 0.15, -0.62, last + 0.15, -0.18))
+        for j in range(ng):
+            centre = 0.405 + 0.51 * j
+            self.box("Cont", *place(centre - 0.08, -0.48, centre + 0.08, -0.32))
+        gate = self.box("Metal1", *place(min(first - 0.13, (first + last) / 2 - 0.2), -0.53,
+                                         max(last + 0.13, (first + last) / 2 + 0.2), -0.27))
+        if ng == 1 and not stubs:
+            return {"g": gate}
+        if ng == 1:
+            source = self.box("Metal1", *place(-0.6, 0, 0.23, finger))
+            drain = self.box("Metal1", *place(0.58, 0, width + 0.6, finger))
+            return {"g": gate, "s": source, "d": drain}
+        bars = {}
+        for name, level, strips in (("s", 0.5, range(0, ng + 1, 2)), ("d", finger - 0.5, range(1, ng + 1, 2))):
+            for i in strips:
+                centre = 0.15 + 0.51 * i
+                self.box("Metal1", *place(centre - 0.125, level - 0.145, centre + 0.125, level + 0.145))
+                self.box("Via1", *place(centre - 0.095, level - 0.095, centre + 0.095, level + 0.095))
+            bars[name] = self.box("Metal2", *place(0, level - 0.25, width, level + 0.25))
+        return {"g": gate, **bars}
+
+    def save(self):
+        os.makedirs(OUT, exist_ok=True)
+        self.layout.write(os.path.join(OUT, f"{self.cell.name}.gds"))
+
+
+def new_layout():
+    layout = db.Layout()
+    layout.dbu = 0.001
+    layout.technology_name = "sg13g2"
+    return layout
+
+
+# Band switches
+def draw_band():
+    band = Drawing(new_layout(), "gazelle5_band")
+    side = BAND["unit_side"]
+    left = 14.0
+    cap_y = 25.0
+    switch_y = 15.5
+    caps = [left + 1 + 11 * k for k in range(5)]
+
+    # unit caps, dummies at both ends
+    for x in caps:
+        band.pcell("cmim", x, cap_y, w=f"{side:g}u", l=f"{side:g}u")
+
+    # g over the three live units
+    band.box("TopMetal1", 5.6, 35.0, caps[3] + side - 0.47, 37.4)
+    for x in caps[1:4]:
+        band.box("TopMetal1", x + 0.47, cap_y + side - 1.0, x + side - 0.47, 36.0)
+
+    # dummies shorted to vss
+    for x in (caps[0], caps[4]):
+        band.box("Metal5", x - 0.6, 13.0, x + side + 0.6, cap_y)
+        band.box("TopMetal1", x + 0.47, cap_y - 3.0, x + side - 0.47, cap_y + 1.0)
+        band.cuts("TopVia1", x + 1.0, cap_y - 2.6, x + side - 1.0, cap_y - 1.4)
+        band.stack(x + side / 2, 13.5, "Metal1", "Metal5", width=3.0)
+
+    # switches, drains up to their units
+    switches = []
+    for k in (1, 2, 3):
+        x = caps[k] + 2.06
+        pins = band.mos("nmos", BAND["switch_w"], BAND["switch_ng"], x, switch_y)
+        drain = pins["d"]
+        band.stack(drain.center().x, drain.center().y, "Metal2", "Metal5", width=3.8)
+        band.box("Metal5", drain.left, drain.bottom - 0.3, drain.right, cap_y)
+        band.box("Metal2", x - 0.8, pins["s"].bottom, x, pins["s"].top)
+        band.box("Metal2", x - 0.8, 13.3, x - 0.4, pins["s"].top)
+        band.stack(x - 0.6, 13.5, "Metal1", "Metal2")
+        switches.append((x, pins))
+
+    # vss rails and substrate ties
+    band.box("Metal1", left, 13.05, caps[4] + side + 0.5, 13.95)
+    for x in (left + 0.5, caps[1] - 0.5, caps[2] - 0.7, caps[3] - 0.7, caps[4] - 1.0, caps[4] + side - 0.5):
+        band.pcell("ptap1", x, 13.0, w="1u", l="1u")
+    band.box("Metal1", 22.5, 0.6, 43.5, 1.4)
+    for x in (23.0, 27.0, 31.0, 35.0, 39.0, 42.5):
+        band.pcell("ptap1", x - 0.5, 0.5, w="1u", l="1u")
+    band.box("Metal1", 20.0, 0.6, 20.6, 13.95)
+    band.box("Metal1", 20.0, 0.6, 22.5, 1.4)
+
+    # hold resistors, two segments each, s end on the left strip
+    length = BAND["hold_l"] / 2
+    resistor_y = 1.0
+    heads = {}
+    for index, net in enumerate(("s1a", "s0", "s1b")):
+        a = 1.0 + 4 * index
+        for x in (a, a + 2):
+            band.pcell("rppd", x, resistor_y, w=f"{BAND['hold_w']:g}u", l=f"{length:g}u")
+        band.box("Metal1", a + 0.02, resistor_y - 0.43, a + 2.48, resistor_y - 0.13)
+        heads[net] = (a + 0.25, resistor_y + length + 0.28)
+        band.stack(a + 0.25, resistor_y + length + 0.28, "Metal1", "Metal3")
+        band.stack(a + 2.25, resistor_y + length + 0.28, "Metal1", "Metal4")
+    top = resistor_y + length + 0.28
+    band.box("Metal4", 3.05, top - 0.2, 11.45, top + 0.2)
+    band.stack(7.25, top, "Metal4", "TopMetal1")
+    band.box("TopMetal1", 6.43, 35.0, 8.07, top + 0.82)
+
+    # s lines from the switch drains to the resistor heads
+    for (x, pins), net, level in zip(switches, ("s1a", "s0", "s1b"), (20.0, 21.2, 22.4)):
+        head_x, head_y = heads[net]
+        drain_y = pins["d"].center().y
+        band.wire("Metal3", [(x + 1.0, drain_y), (x + 1.0, level), (head_x, level), (head_x, head_y)], 0.5)
+
+    # enable gates, one NAND and inverter for each bit
+    enables = {}
+    for bit, bx in (("1", 24.0), ("0", 36.0)):
+        nb = band.mos("nmos", 1, 1, bx, 3.0)
+        na = band.mos("nmos", 1, 1, bx + 1.8, 3.0)
+        nc = band.mos("nmos", 1, 1, bx + 4.2, 3.0)
+        pb = band.mos("pmos", 1, 1, bx, 7.0)
+        pa = band.mos("pmos", 1, 1, bx + 1.8, 7.0)
+        pc = band.mos("pmos", 2, 1, bx + 4.2, 7.0)
+        # vss and vdd
+        band.box("Metal1", bx - 0.6, 0.6, bx - 0.2, 4.0)
+        band.box("Metal1", bx + 3.6, 0.6, bx + 3.9, 4.0)
+        band.box("Metal1", bx - 0.6, 7.0, bx - 0.2, 10.95)
+        band.box("Metal1", pa["d"].left, 7.0, pc["s"].right, 8.0)
+        band.box("Metal1", pc["s"].left, 7.0, pc["s"].right, 10.95)
+        # pdb and band inputs
+        for device_n, device_p in ((nb, pb), (na, pa)):
+            gx = device_n["g"].center().x
+            band.stack(gx, device_n["g"].center().y, "Metal1", "Metal2")
+            band.stack(gx, device_p["g"].center().y, "Metal1", "Metal2")
+            band.wire("Metal2", [(gx, device_n["g"].center().y), (gx, device_p["g"].center().y)], 0.3)
+        # n
+        band.stack(bx + 2.8, 3.5, "Metal1", "Metal2")
+        band.stack(bx + 1.2, 7.5, "Metal1", "Metal2")
+        band.wire("Metal2", [(bx + 2.8, 3.5), (bx + 2.8, 7.5), (bx + 1.2, 7.5)], 0.3)
+        ngx = nc["g"].center().x
+        band.stack(ngx, nc["g"].center().y, "Metal1", "Metal2")
+        band.stack(ngx, pc["g"].center().y, "Metal1", "Metal2")
+        band.wire("Metal2", [(bx + 2.8, pc["g"].center().y), (ngx, pc["g"].center().y), (ngx, nc["g"].center().y)], 0.3)
+        # en
+        band.stack(bx + 5.3, 3.5, "Metal1", "Metal2")
+        band.stack(bx + 5.3, 8.0, "Metal1", "Metal2")
+        band.wire("Metal2", [(bx + 5.3, 3.5), (bx + 5.3, 8.0)], 0.3)
+        enables[bit] = bx + 5.3
+        band.label("Metal2", "band" + bit, na["g"].center().x, 5.0)
+    band.box("Metal1", 22.5, 10.05, 43.5, 10.95)
+    # The kit grows nBuLay under NWell deeper than 1.5 um, so the ties sit wholly inside it.
+    for x in (24.0, 30.5, 33.0, 37.0, 42.0):
+        band.pcell("ntap1", x - 0.5, 10.0, w="1u", l="1u")
+    band.box("NWell", 22.3, 6.3, 43.7, 12.4)
+    band.stack(24.405, 5.5, "Metal2", "Metal3")
+    band.stack(36.405, 5.5, "Metal2", "Metal3")
+    band.wire("Metal3", [(24.405, 5.5), (36.405, 5.5)], 0.4)
+
+    # enables up to the switch gates
+    gate_y = switches[0][1]["g"].center().y
+    en0 = enables["0"]
+    band.wire("Metal2", [(en0, 8.0), (en0, gate_y)], 0.3)
+    band.stack(en0, gate_y, "Metal1", "Metal2")
+    en1 = enables["1"]
+    band.wire("Metal2", [(en1, 8.0), (en1, gate_y)], 0.3)
+    band.stack(en1, gate_y, "Metal1", "Metal2")
+    far = switches[2][1]["g"].center().x + 0.5
+    band.stack(en1, 12.3, "Metal2", "Metal3")
+    band.stack(far, 12.3, "Metal2", "Metal3")
+    band.wire("Metal3", [(en1, 12.3), (far, 12.3)], 0.4)
+    band.wire("Metal2", [(far, 12.3), (far, gate_y)], 0.3)
+    band.stack(far, gate_y, "Metal1", "Metal2")
+
+    # ports
+    band.label("TopMetal1", "g", 30.0, 36.2)
+    band.label("Metal3", "pdb", 30.0, 5.5)
+    band.label("Metal1", "vdd", 30.0, 10.5)
+    band.label("Metal1", "vss", 30.0, 1.0)
+    band.save()
+    return band
+
+
+# Core
+def draw_core():
+    core = Drawing(new_layout(), "gazelle5_core")
+    nmos_finger = CORE["m1_w"] / CORE["m1_ng"]
+    pmos_finger = CORE["m2_w"] / CORE["m2_ng"]
+    nmos_width = 0.51 * CORE["m1_ng"] + 0.3
+    pmos_width = 0.51 * CORE["m2_ng"] + 0.3
+    side, cc_side = CORE["cd_side"], CORE["cc_side"]
+    assert CORE["cd_count"] == 4
+
+    # d strap between the drains, C_d in two columns beside it
+    cap_left = 0.6
+    pmos_x = cap_left + side + 0.6 + 1.0 + 3.5
+    nmos_x = pmos_x + (pmos_width - nmos_width) / 2
+    nmos_y = side - nmos_finger
+    strap = nmos_y + nmos_finger + 1.5
+    pmos_y = nmos_y + nmos_finger + 3.0 + pmos_finger
+    cap_right = pmos_x + pmos_width + 3.5 + 1.0 + 0.6
+    lower, upper = strap - 2.0 - side, strap + 2.0
+
+    # M1 and M2, drains inward
+    m1 = core.mos("nmos", CORE["m1_w"], CORE["m1_ng"], nmos_x, nmos_y)
+    m2 = core.mos("pmos", CORE["m2_w"], CORE["m2_ng"], pmos_x, pmos_y, mirror=True)
+    low, high = m1["d"].center().y, m2["d"].center().y
+    core.box("Metal3", nmos_x, low - 0.25, nmos_x + nmos_width, high + 0.25)
+    for y in (low, high):
+        core.cuts("Via2", nmos_x + 0.1, y - 0.15, nmos_x + nmos_width - 0.1, y + 0.15)
+    core.stack(nmos_x + nmos_width / 2, strap, "Metal3", "TopMetal1", width=nmos_width - 1.0, height=high - low - 0.6)
+
+    # C_d, top plates on the strap, bottom plates to vss
+    for x in (cap_left, cap_right):
+        for y in (lower, upper):
+            core.pcell("cmim", x, y, w=f"{side:g}u", l=f"{side:g}u")
+        plate = core.plate()
+        core.box("TopMetal1", plate.left, strap - 2.6, plate.right, strap + 2.6)
+    core.box("TopMetal1", cap_left + 0.47, strap - 1.0, cap_right + side - 0.47, strap + 1.0)
+    core.box("Metal5", cap_left - 0.6, lower, cap_left + 1.5, upper + 1.0)
+    core.box("Metal5", cap_right + side - 1.5, lower, cap_right + side + 0.6, upper + 1.0)
+    core.box("Metal5", cap_left - 0.6, nmos_y - 2.5, cap_right + side + 0.6, nmos_y + 0.5)
+
+    # M1 source and substrate ties
+    for x in (nmos_x - 2.0, nmos_x + nmos_width + 1.0):
+        core.pcell("ptap1", x, nmos_y, w="1u", l="1u")
+        core.stack(x + 0.5, nmos_y + 0.5, "Metal1", "Metal5")
+    core.box("Metal2", nmos_x - 2.0, m1["s"].bottom, nmos_x + nmos_width + 2.0, m1["s"].top)
+
+    # M2 source and well ties
+    # The kit grows nBuLay under NWell deeper than 1.5 um, so the ties sit wholly inside it.
+    for x in (pmos_x - 2.0, pmos_x + pmos_width + 1.0):
+        core.pcell("ntap1", x, pmos_y - 1.0, w="1u", l="1u")
+        core.stack(x + 0.5, pmos_y - 0.5, "Metal1", "Metal2")
+    core.box("Metal2", pmos_x - 2.0, m2["s"].bottom, pmos_x + pmos_width + 2.0, m2["s"].top)
+    core.box("NWell", pmos_x - 3.5, pmos_y - pmos_finger - 1.0, pmos_x + pmos_width + 3.5, pmos_y + 1.5)
+
+    # g from M1's gate to C_c
+    riser = nmos_x + nmos_width + 0.6
+    gate_y = m1["g"].center().y
+    core.box("Metal3", nmos_x, gate_y - 0.25, riser + 0.25, gate_y + 0.25)
+    x = nmos_x + 0.405
+    while x < nmos_x + nmos_width - 0.3:
+        core.stack(x, gate_y, "Metal1", "Metal3")
+        x += 2.04
+    cc_x, cc_y = pmos_x + 0.6, pmos_y + 3.0
+    g_y = cc_y + cc_side / 2
+    core.wire("Metal4", [(riser, gate_y), (riser, g_y)], 0.5)
+    core.stack(riser, gate_y, "Metal3", "Metal4")
+    core.stack(riser, g_y, "Metal4", "TopMetal1")
+    core.box("TopMetal1", cc_x + cc_side - 1.0, g_y - 0.85, riser + 0.82, g_y + 0.85)
+
+    # C_c and R_b on gp
+    core.pcell("cmim", cc_x, cc_y, w=f"{cc_side:g}u", l=f"{cc_side:g}u")
+    rb_x = cc_x + cc_side + 2.0
+    core.pcell("rppd", rb_x, cc_y, w=f"{CORE['rb_w']:g}u", l=f"{CORE['rb_l']:g}u")
+    gp_y = m2["g"].center().y
+    x = pmos_x + 0.405
+    while x < nmos_x + nmos_width - 3.0:
+        core.stack(x, gp_y, "Metal1", "Metal5")
+        x += 3.06
+    core.box("Metal5", pmos_x, gp_y - 0.3, rb_x + 0.8, cc_y)
+    core.stack(rb_x + 0.25, cc_y - 0.28, "Metal1", "Metal5")
+    vbp_y = cc_y + CORE["rb_l"] + 0.28
+    core.box("Metal1", rb_x + 0.02, vbp_y - 0.15, rb_x + 0.48, vbp_y + 2.0)
+
+    # g run to the band and varactor
+    top = upper + side + 0.6
+    core.box("TopMetal1", cc_x + cc_side / 2 - 1.0, cc_y + cc_side - 1.0, cc_x + cc_side / 2 + 1.0, top)
+
+    # ports
+    core.label("TopMetal1", "g", cc_x + cc_side / 2, top - 1.0)
+    core.label("TopMetal1", "d", cap_left + side / 2, strap)
+    core.label("Metal1", "vbp", rb_x + 0.25, vbp_y + 1.5)
+    core.label("Metal2", "vdd", pmos_x - 1.5, m2["s"].center().y)
+    core.label("Metal5", "vss", cap_left + side / 2, nmos_y - 1.0)
+    core.save()
+    return core
+
+
+# Buffer
+def draw_buffer():
+    buffer = Drawing(new_layout(), "gazelle5_buffer")
+    pitch = BUFFER["track_pitch"]
+    fold = max(length for _, _, length, *_ in BUFFER["resistors"]) / 2
+    rail_low = fold + 3.0
+    nmos_top = rail_low + 9.0
+    tracks = {net: nmos_top + 1.0 + pitch * index for index, net in enumerate(BUFFER["tracks"])}
+    pmos_bottom = max(tracks.values()) + 1.2
+    reach = {net: [] for net in tracks}
+
+    def to_track(net, x, y, layer):
+        """A vertical on Metal2 (devices) or Metal4 (passives) from (x, y) to the net's track."""
+        buffer.wire(layer, [(x, y), (x, tracks[net])], 0.2)
+        if layer == "Metal2":
+            buffer.stack(x, tracks[net], "Metal2", "Metal3")
+        else:
+            buffer.stack(x, tracks[net], "Metal3", "Metal4")
+        reach[net].append(x)
+
+    # transistors, NMOS below the tracks and PMOS above, gates facing the tracks
+    tallest = max(w for _, kind, w, *_ in BUFFER["devices"] if kind == "pmos")
+    rail_high = pmos_bottom + 0.9 + tallest + 1.2
+    for _, kind, w, source, gate, drain, x in BUFFER["devices"]:
+        # Short pads rather than full-length stubs, because every fF on these nodes costs swing.
+        if kind == "nmos":
+            origin, sign = nmos_top - 0.9, -1
+            pins = buffer.mos("nmos", w, 1, x, origin, mirror=True, stubs=False)
+        else:
+            origin, sign = pmos_bottom + 0.9, 1
+            pins = buffer.mos("pmos", w, 1, x, origin, stubs=False)
+        pad = min(0.5, w)
+        near, far = origin + sign * pad / 2, origin + sign * (w - pad / 2)
+        gate_y = pins["g"].center().y
+        buffer.stack(x + 0.405, gate_y, "Metal1", "Metal2")
+        to_track(gate, x + 0.405, gate_y, "Metal2")
+        for net, strip, outer, via_x in ((source, (-0.6, 0.23), (-0.6, -0.2), x - 0.3), (drain, (0.58, 1.41), (1.0, 1.41), x + 1.1)):
+            if net in ("vss", "vdd"):
+                rail = rail_low if net == "vss" else rail_high
+                buffer.box("Metal1", x + strip[0], far - pad / 2, x + strip[1], far + pad / 2)
+                buffer.box("Metal1", x + outer[0], far, x + outer[1], rail)
+            else:
+                buffer.box("Metal1", x + strip[0], near - pad / 2, x + strip[1], near + pad / 2)
+                buffer.stack(via_x, near, "Metal1", "Metal2")
+                to_track(net, via_x, near, "Metal2")
+    xs = [device[-1] for device in BUFFER["devices"]]
+    left, right = min(xs), max(xs)
+
+    # rails, ties and well
+    buffer.box("Metal1", left - 1.0, rail_low - 0.4, right + 2.0, rail_low + 0.4)
+    buffer.box("Metal1", left - 1.0, rail_high - 0.4, right + 2.0, rail_high + 0.4)
+    for x in xs[::2]:
+        buffer.pcell("ptap1", x + 0.4, rail_low - 0.5, w="1u", l="1u")
+        # The kit grows nBuLay under NWell deeper than 1.5 um, so the ties sit wholly inside it.
+        buffer.pcell("ntap1", x + 0.4, rail_high - 0.5, w="1u", l="1u")
+    buffer.box("NWell", left - 1.4, pmos_bottom - 0.9, right + 3.0, rail_high + 1.8)
+
+    # resistors, folded under their stages with both heads at the top
+    for _, width, length, first, second, x in BUFFER["resistors"]:
+        half = length / 2
+        y = rail_low - 1.8 - half
+        for strip, net in ((x, first), (x + 1.6, second)):
+            buffer.pcell("rppd", strip, y, w=f"{width:g}u", l=f"{half:g}u")
+            buffer.stack(strip + 0.25, y + half + 0.28, "Metal1", "Metal4")
+            to_track(net, strip + 0.25, y + half + 0.28, "Metal4")
+        buffer.box("Metal1", x + 0.02, y - 0.43, x + 2.08, y - 0.13)
+
+    # coupling caps over the PMOS row in two rows, each pair's top plates joined in its column
+    rows = [pmos_bottom + 5.0, pmos_bottom + 17.0]
+    plates = {}
+    for _, side, bottom, top, x, row, bottom_tab, top_tab in BUFFER["caps"]:
+        cap_y = rows[row]
+        buffer.pcell("cmim", x, cap_y, w=f"{side:g}u", l=f"{side:g}u")
+        plates.setdefault(top, []).append(buffer.plate())
+        buffer.box("Metal5", bottom_tab - 0.5, cap_y - 2.4, bottom_tab + 0.5, cap_y)
+        buffer.stack(bottom_tab, cap_y - 1.8, "Metal4", "Metal5")
+        to_track(bottom, bottom_tab, cap_y - 1.8, "Metal4")
+        if top_tab is not None:
+            buffer.box("TopMetal1", top_tab - 1.0, cap_y - 4.6, top_tab + 1.0, cap_y + 1.5)
+            buffer.stack(top_tab, cap_y - 3.6, "Metal4", "TopMetal1")
+            to_track(top, top_tab, cap_y - 3.6, "Metal4")
+    for boxes in plates.values():
+        if len(boxes) > 1:
+            low, high = boxes
+            buffer.box("TopMetal1", low.left + 0.5, low.top - 1.0, low.left + 4.5, high.bottom + 1.0)
+
+    # tracks
+    for net, xs in reach.items():
+        buffer.box("Metal3", min(xs) - 0.2, tracks[net] - 0.1, max(xs) + 0.2, tracks[net] + 0.1)
+
+    # ports
+    buffer.label("TopMetal1", "g", plates["g"][0].left + 2.5, plates["g"][0].top + 2.0)
+    for net in ("out", "pd", "pdb"):
+        buffer.label("Metal3", net, min(reach[net]), tracks[net])
+    buffer.label("Metal1", "vdd", 9.0, rail_high)
+    buffer.label("Metal1", "vss", 9.0, rail_low)
+    buffer.save()
+    return buffer
+
+
+# Varactor
+def draw_varactor():
+    varactor = Drawing(new_layout(), "gazelle5_varactor")
+    columns = 8
+    rows = VARACTOR["cells"] // columns
+    width, height = 2.15, 4.77
+    # Wells 2.5 um apart, because the kit's LVS deck marks each device by its NWell grown by 1 um.
+    pitch_x, pitch_y = width + 2.5, height + 2.73
+    left, bottom = 3.0, 4.0
+    top_row = bottom + pitch_y * (rows - 1)
+
+    # cells, g on Metal2 lines at both gate ends, well on Metal3 columns
+    for j in range(rows):
+        y = bottom + pitch_y * j
+        for i in range(columns):
+            x = left + pitch_x * i
+            varactor.pcell("SVaricap", x, y, model="sg13_hv_svaricap", w=f"{VARACTOR['w']:g}u",
+                           l=f"{VARACTOR['l']:g}u", Nx=1, bn="sub!")
+            varactor.box("NWell", x, y - 0.1, x + width, y + height + 0.1)
+            for gate_y in (0.14, 4.63):
+                varactor.box("Via1", x + 1.06, y + gate_y - 0.095, x + 1.25, y + gate_y + 0.095)
+            varactor.box("Metal1", x + 0.15, y + 2.2, x + 0.49, y + 2.57)
+            varactor.stack(x + 0.32, y + 2.385, "Metal1", "Metal3")
+        last = left + pitch_x * (columns - 1) + 1.56
+        for gate_y in (0.14, 4.63):
+            varactor.box("Metal2", 1.25, y + gate_y - 0.15, last, y + gate_y + 0.15)
+    varactor.box("Metal2", 1.25, bottom, 1.75, top_row + 4.78)
+    well_y = top_row + height + 2.0
+    for i in range(columns):
+        x = left + pitch_x * i + 0.32
+        varactor.box("Metal3", x - 0.2, bottom + 2.385, x + 0.2, well_y)
+    right = left + pitch_x * (columns - 1) + width
+
+    # C_w, top plates on the well bar
+    cap = VARACTOR["cw_side"]
+    caps = [right + 3.0 + (cap + 1.6) * k for k in range(VARACTOR["cw_count"])]
+    for x in caps:
+        varactor.pcell("cmim", x, 2.0, w=f"{cap:g}u", l=f"{cap:g}u")
+        plate = varactor.plate()
+        varactor.box("TopMetal1", x + 2.0, plate.top - 1.0, x + cap - 2.0, cap + 5.6)
+        varactor.box("Metal5", x - 0.6, 0.5, x + cap + 0.6, 2.0)
+        for k in range(1, 6):
+            varactor.stack(x + cap * k / 6, 0.9, "Metal1", "Metal5")
+    varactor.box("Metal3", left + 0.12, well_y - 0.3, right + 1.5, well_y + 0.3)
+    varactor.stack(right + 1.0, well_y, "Metal3", "TopMetal1")
+    varactor.box("TopMetal1", right + 0.18, cap + 3.6, caps[-1] + cap - 2.0, cap + 5.6)
+
+    # R_w from vtune to the well
+    resistor_x, resistor_y = 12.0, well_y + 3.5
+    varactor.pcell("rppd", resistor_x, resistor_y, rotation=270, w=f"{VARACTOR['rw_w']:g}u", l=f"{VARACTOR['rw_l']:g}u")
+    head_y = resistor_y - VARACTOR["rw_w"] / 2
+    well_head = resistor_x + VARACTOR["rw_l"] + 0.28
+    varactor.stack(well_head, head_y, "Metal1", "Metal3")
+    varactor.box("Metal3", well_head - 0.2, well_y, well_head + 0.2, head_y)
+
+    # vss rail and substrate ties
+    varactor.box("Metal1", 1.0, 0.5, caps[-1] + cap + 0.6, 1.3)
+    for x in range(2, int(caps[-1] + cap), 6):
+        varactor.pcell("ptap1", x, 0.4, w="1u", l="1u")
+
+    # ports
+    varactor.label("Metal2", "g", 1.5, bottom + 10.0)
+    varactor.label("Metal1", "vtune", resistor_x - 0.28, head_y)
+    varactor.label("Metal1", "vss", 2.5, 0.9)
+    varactor.label("Metal3", "well", left + 2.0, well_y)
+    varactor.save()
+    return varactor
+
+
+if __name__ == "__main__":
+    draw_band()
+    draw_core()
+    draw_buffer()
+    draw_varactor()
