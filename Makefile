@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/gazelle5.toml
 CORNER ?= typical
 
-.PHONY: all rtl test macro bench signoff plot crossings clean
+.PHONY: all rtl test macro bench signoff plot crossings rules clean
 
 all: rtl
 
@@ -37,6 +37,14 @@ signoff: all
 plot:
 	$(SIGNOFF) sim $(CONFIG) oneport --corner typical
 	PYTHONPATH=. $(PYTHON) benches/oneport_plot.py build/signoff/gazelle5.sim.oneport/spec/oneport/typical doc/oneport.png
+
+# LU.b and wide-line spacing on every drawn cell
+rules:
+	@ls build/layout/*.gds >/dev/null 2>&1 || { echo "rules: no GDS in build/layout" >&2; exit 1; }
+	@status=0; for gds in build/layout/*.gds; do \
+	  echo "== $$gds"; \
+	  $(PYTHON) layout/rules.py "$$gds" --top "$$(basename "$$gds" .gds)" || status=1; \
+	done; exit $$status
 
 clean:
 	rm -rf build
