@@ -12,8 +12,8 @@
 # hides the gap between two wide lines (two 0.5 um Metal4 lines 0.22 um apart
 # pass it), so we turn shielding off and merge the markers. We use projection
 # metrics where it uses Euclidean ones, which flags the same edges on Manhattan
-# layouts. TM2.bR runs in the deck only with its recommended rules on, while
-# here it always runs.
+# layouts. TM2.bR is one of the deck's recommended rules, which its run script
+# can leave out, while here it always runs.
 
 import argparse
 import math
