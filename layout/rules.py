@@ -163,8 +163,8 @@ def wide_space(layout, cell):
         if metal.is_empty():
             continue
 
-        # The deck leaves TopMetal2 under the inductor marker out of the wide
-        # lines, because the kit's inductors are wide spirals at 2 um spacing.
+        # TopMetal2 under the inductor marker is no wide line, as in the deck,
+        # so the turns of a kit inductor are not held to 5 um.
         wide_source = metal - inductor if name == "TopMetal2" else metal
 
         pairs = []

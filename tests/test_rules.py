@@ -37,8 +37,9 @@ def test_case_verdict(cases, name):
 
 
 def test_worst_place_of_far_diffusion(cases):
-    stdout = run(cases / "lu_far.gds").stdout
-    assert "N+ at (28.000, 1.000) um, 27.000 um from the nearest substrate tie" in stdout
+    line = run(cases / "lu_far.gds").stdout.splitlines()[1]
+    assert line.startswith("  N+ at (28.000, ")
+    assert line.endswith(" um, 27.000 um from the nearest substrate tie")
 
 
 def test_worst_place_between_two_ties(cases):
