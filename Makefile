@@ -57,5 +57,13 @@ crossings: deps all
 	-$(SIGNOFF) run crossings/gazelle5_crossings.toml
 	cat build/signoff/gazelle5_crossings/spec/table.md
 
+# LU.b and wide-line spacing on every drawn cell
+rules:
+	@ls build/layout/*.gds >/dev/null 2>&1 || { echo "rules: no GDS in build/layout" >&2; exit 1; }
+	@status=0; for gds in build/layout/*.gds; do \
+	  echo "== $$gds"; \
+	  $(PYTHON) layout/rules.py "$$gds" --top "$$(basename "$$gds" .gds)" || status=1; \
+	done; exit $$status
+
 clean:
 	rm -rf build
