@@ -21,10 +21,15 @@ build/rtl/gazelle5_seq_tb.vvp: rtl/gazelle5_seq.sv rtl/gazelle5_seq_tb.sv
 
 rtl: build/rtl/gazelle5_seq_tb.vvp
 
-# Drawn blocks, one GDS each under build/layout
+# Drawn blocks, one GDS each under build/layout, and the names of the extracted core's
+# M1 and M2 for the benches that read their operating point
 layout:
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/gazelle5_layout.py
 	$(PYTHON) layout/gazelle5_extract.py
+	$(SIGNOFF) extract $(CONFIG) gazelle5_core
+	mkdir -p build/probes
+	$(PYTHON) -m gazelle5 probes build/extracted/gazelle5_core.spice > build/probes/core.tmp
+	mv build/probes/core.tmp build/probes/core.sp
 
 # Unit tests of the measurements, and the sequencer's RTL bench
 test: deps rtl

@@ -4,7 +4,7 @@ Vdd vdd 0 {vdd}
 
 * bias diode with the reference current, as in gazelle5_bias
 Iref vbp 0 100u
-XD vbp vbp vdd vdd sg13_lv_pmos w=5u l=0.13u
+XD vbp vbp vdd vdd sg13_lv_pmos w=3.33u l=0.13u
 
 Xcore d g vbp vdd 0 gazelle5_core
 

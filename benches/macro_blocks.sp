@@ -23,8 +23,6 @@ Lwg g gwire 0.1n
 Rwg gwire gbreak 0.2
 * loop break for the double-injection bench; 0 V elsewhere
 Vbreak gcore gbreak dc 0 ac 0
-Cwg g 0 30f
-Cwd d 0 20f
 Cwb vbp 0 10f
 Cwo out 0 5f
 

@@ -7,6 +7,8 @@
 
 * macro blocks, mid band, tune 0.6 V, settled bias
 .include $ROOT/benches/macro_blocks.sp
+* one instance of M1 and M2 in the simulated netlist, made by make layout
+.include $ROOT/build/probes/core.sp
 
 Vb1 band1 0 0
 Vb0 band0 0 {vdd}
@@ -29,8 +31,8 @@ set wr_vecnames
 * G_m0 for the overlay with equations (1) and (4): M1's gm plus M2's, scaled by the
 * share of the g swing that C_c passes to M2's gate at 5 GHz
 op
-let gm1 = @n.xcore.xm1.nsg13_lv_nmos[gm]
-let gm2 = @n.xcore.xm2.nsg13_lv_pmos[gm]
+let gm1 = @{$m1_device}[gm]*$m1_instances
+let gm2 = @{$m2_device}[gm]*$m2_instances
 
 ac lin 901 1g 10g
 let share = abs(v(xcore.gp)/v(gcore))

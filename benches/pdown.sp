@@ -26,8 +26,6 @@ Xbuf g out pd pdb vdd_buffer 0 gazelle5_buffer
 
 Lwg g gwire 0.1n
 Rwg gwire gcore 0.2
-Cwg g 0 30f
-Cwd d 0 20f
 Cwb vbp 0 10f
 Cwo out 0 5f
 

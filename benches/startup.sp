@@ -4,6 +4,8 @@
 .param vtune=0.6 bit1=0 bit0=0
 .include $ROOT/benches/bench_pins.sp
 .include $ROOT/benches/macro_blocks.sp
+* one instance of M1 and M2 in the simulated netlist, made by make layout
+.include $ROOT/build/probes/core.sp
 Vb1 band1 0 {bit1*vdd}
 Vb0 band0 0 {bit0*vdd}
 Iinject 0 gcore dc 0 ac 0
@@ -31,7 +33,7 @@ foreach code 0 3
 
     op
     * headroom of the header: V_SD above V_SD,sat
-    let margin = v(vdd) - v(d) - @n.xcore.xm2.nsg13_lv_pmos[vdss]
+    let margin = v(vdd) - v(d) - @{$m2_device}[vdss]
     let margin_all = min(margin_all, margin)
 
     alter vbreak ac=1

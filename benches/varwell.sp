@@ -5,6 +5,6 @@
 * for every prefix in varwell, which a deck can set again for its own hierarchy.
 .control
 set varwell = ( xvar.xv )
-set varwell_cells = 40
+set varwell_cells = 56
 set varwell_suffix = ":dsubw"
 .endc

@@ -10,14 +10,12 @@ Xvar g vtune vss gazelle5_varactor
 Xband g band1 band0 pdb vdd vss gazelle5_band
 Xbuf g out pd pdb vdd vss gazelle5_buffer
 
-* estimated wiring, until the parent cell is drawn
-* g runs about 200 um of TopMetal2 from the core to the varactor, band and buffer
+* The g run and the d strap are drawn inside the core, band and varactor cells, and
+* their capacitance comes from extraction. Magic extracts no inductance or resistance
+* here, so the g run's 0.1 nH and 0.2 ohm stay as estimates (about 200 um of TopMetal1).
 Lwg g gwire 0.1n
 Rwg gwire gcore 0.2
-Cwg g vss 30f
-* d strap between M1, M2 and C_d
-Cwd d vss 20f
-* vbp and out
+* estimated wiring of the nets that leave the drawn cells: vbp and out
 Cwb vbp vss 10f
 Cwo out vss 5f
 .ends gazelle5

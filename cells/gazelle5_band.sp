@@ -1,12 +1,13 @@
 * gazelle5_band: two binary-weighted cap_cmim bits on g
 
 .subckt gazelle5_band g band1 band0 pdb vdd vss
-* unit 108 fF with a 40 um switch: about 90 fF of on/off swing and Q near 16
-XC0 g s0 cap_cmim w=8.5u l=8.5u
+* unit 130 fF with a 40 um switch. 108 fF units left the fast corner 1% short of
+* the low end, once the range had 2% to spare at each end.
+XC0 g s0 cap_cmim w=9.3u l=9.3u
 XS0 s0 en0 vss vss sg13_lv_nmos w=40u l=0.13u ng=8
-XC1A g s1a cap_cmim w=8.5u l=8.5u
+XC1A g s1a cap_cmim w=9.3u l=9.3u
 XS1A s1a en1 vss vss sg13_lv_nmos w=40u l=0.13u ng=8
-XC1B g s1b cap_cmim w=8.5u l=8.5u
+XC1B g s1b cap_cmim w=9.3u l=9.3u
 XS1B s1b en1 vss vss sg13_lv_nmos w=40u l=0.13u ng=8
 
 * Off drains rest at g's DC level (near vdd/2) rather than at vdd, so their swing

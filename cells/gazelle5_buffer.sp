@@ -11,7 +11,7 @@
 * vbn mirror reference, about 38 uA at typical
 * At 27 uA (40 um of rppd) the woken macro's out swung only 88% of vdd at slow.
 XPR rtop pd vdd vdd sg13_lv_pmos w=1u l=0.13u
-XRR rtop vbn vss rppd w=0.5u l=28u
+XRR rtop vbn vss rppd w=0.5u l=18u
 XNR vbn vbn vss vss sg13_lv_nmos w=1u l=0.13u
 XNRP vbn pd vss vss sg13_lv_nmos w=0.5u l=0.13u
 

@@ -6,7 +6,7 @@ import sys
 
 import numpy as np
 
-from gazelle5 import MeasureError, loopgain, oneport, pnoise, tuning, wave, wrdata
+from gazelle5 import MeasureError, loopgain, oneport, pnoise, probes, tuning, wave, wrdata
 
 WRDATA = ("Input files are ngspice wrdata files written after 'set wr_singlescale' and "
           "'set wr_vecnames': one header line of vector names, then numeric columns with "
@@ -271,6 +271,17 @@ def run_pnoise(args):
     return figures
 
 
+# device names for the benches
+
+def run_probes(args):
+    try:
+        text = open(args.netlist).read()
+    except OSError as error:
+        raise MeasureError(f"cannot read {args.netlist}: {error.strerror}") from None
+    print(probes.control(probes.core(text, args.cell), args.prefix), end="")
+    return []
+
+
 # argument parsing
 
 def parser():
@@ -428,6 +439,14 @@ def parser():
     sub.add_argument("--offset", type=float, default=1e6, help="offset frequency in Hz (default 1e6)")
     sub.add_argument("--f-white", type=float, default=1e9,
                      help="frequency in Hz where flicker noise is negligible (default 1e9)")
+
+    sub = command("probes", "Names of M1 and M2 for @NAME[param] in a bench", run_probes,
+                  "Prints ngspice control lines that set m1_device and m2_device to one instance "
+                  "in the normal orientation, and m1_instances and m2_instances to the count of "
+                  "equal instances, for a schematic or an extracted core.")
+    sub.add_argument("netlist", help="SPICE netlist that holds the core's subcircuit")
+    sub.add_argument("--cell", default="gazelle5_core", help="subcircuit name (default gazelle5_core)")
+    sub.add_argument("--prefix", default="xcore", help="instance path of the core in the benches (default xcore)")
     return top
 
 

@@ -6,12 +6,12 @@ import klayout.db as db
 # Sizes
 CORE = {
     "m1_w": 240, "m1_ng": 48,
-    "m2_w": 300, "m2_ng": 60,
+    "m2_w": 186.48, "m2_ng": 56,
     "cd_side": 38, "cd_count": 4,
     "cc_side": 11.5,
     "rb_w": 0.5, "rb_l": 2.5,
 }
-BAND = {"unit_side": 8.5, "switch_w": 40, "switch_ng": 8, "hold_w": 0.5, "hold_l": 96}
+BAND = {"unit_side": 9.3, "switch_w": 40, "switch_ng": 8, "hold_w": 0.5, "hold_l": 96}
 BUFFER = {
     # name: (kind, w, source, gate, drain, x), each stage under the caps that feed it
     "devices": [
@@ -30,12 +30,12 @@ BUFFER = {
     # name: (w, l, ends, x); each is drawn as two halves in series, folded under its stage
     "resistors": [("XRN1", 0.5, 60, "vbn", "n1", 3.5), ("XRP1", 0.5, 60, "s1", "p1", 7.5),
                   ("XRN2", 0.5, 60, "vbn", "n2", 14.0), ("XRP2", 0.5, 60, "s2", "p2", 18.0),
-                  ("XRF", 0.5, 40, "og", "fb", 27.0), ("XRR", 0.5, 28, "rtop", "vbn", 40.0)],
+                  ("XRF", 0.5, 40, "og", "fb", 27.0), ("XRR", 0.5, 18, "rtop", "vbn", 40.0)],
     # Nets that swing in opposite phase are kept apart by a quiet track.
     "tracks": ["n1", "p1", "pd", "s1", "pdb", "n2", "p2", "vbn", "s2", "og", "rtop", "fb", "out"],
     "track_pitch": 0.9,
 }
-VARACTOR = {"cells": 40, "w": 3.74, "l": 0.3, "rw_w": 2, "rw_l": 7.3, "cw_side": 36, "cw_count": 2}
+VARACTOR = {"cells": 56, "w": 3.74, "l": 0.3, "rw_w": 2, "rw_l": 7.3, "cw_side": 36, "cw_count": 2}
 
 OUT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "build", "layout")
 
@@ -176,16 +176,20 @@ def draw_band():
     left = 14.0
     cap_y = 25.0
     switch_y = 15.5
-    caps = [left + 1 + 11 * k for k in range(5)]
+    # 0.6 um between bottom plates once they pass 10 um wide (the wide-line rule)
+    pitch = max(11.0, side + 2.0)
+    caps = [left + 1 + pitch * k for k in range(5)]
 
     # unit caps, dummies at both ends
     for x in caps:
         band.pcell("cmim", x, cap_y, w=f"{side:g}u", l=f"{side:g}u")
 
     # g over the three live units
-    band.box("TopMetal1", 5.6, 35.0, caps[3] + side - 0.47, 37.4)
+    # g bar 1.5 um above the plates, clear of the dummies' top plates (TM1.b)
+    g_bar = cap_y + side + 1.5
+    band.box("TopMetal1", 5.6, g_bar, caps[3] + side - 0.47, g_bar + 2.4)
     for x in caps[1:4]:
-        band.box("TopMetal1", x + 0.47, cap_y + side - 1.0, x + side - 0.47, 36.0)
+        band.box("TopMetal1", x + 0.47, cap_y + side - 1.0, x + side - 0.47, g_bar + 1.0)
 
     # dummies shorted to vss
     for x in (caps[0], caps[4]):
@@ -232,13 +236,15 @@ def draw_band():
     top = resistor_y + length + 0.28
     band.box("Metal4", 3.05, top - 0.2, 11.45, top + 0.2)
     band.stack(7.25, top, "Metal4", "TopMetal1")
-    band.box("TopMetal1", 6.43, 35.0, 8.07, top + 0.82)
+    band.box("TopMetal1", 6.43, g_bar, 8.07, top + 0.82)
 
     # s lines from the switch drains to the resistor heads
     for (x, pins), net, level in zip(switches, ("s1a", "s0", "s1b"), (20.0, 21.2, 22.4)):
         head_x, head_y = heads[net]
         drain_y = pins["d"].center().y
         band.wire("Metal3", [(x + 1.0, drain_y), (x + 1.0, level), (head_x, level), (head_x, head_y)], 0.5)
+        # labelled, so that benches can probe the switch drains of the extracted cell
+        band.label("Metal3", net, head_x, level)
 
     # enable gates, one NAND and inverter for each bit
     enables = {}
@@ -300,7 +306,7 @@ def draw_band():
     band.stack(far, gate_y, "Metal1", "Metal2")
 
     # ports
-    band.label("TopMetal1", "g", 30.0, 36.2)
+    band.label("TopMetal1", "g", 30.0, g_bar + 1.2)
     band.label("Metal3", "pdb", 30.0, 5.5)
     band.label("Metal1", "vdd", 30.0, 10.5)
     band.label("Metal1", "vss", 30.0, 1.0)
@@ -509,7 +515,8 @@ def draw_buffer():
 def draw_varactor():
     varactor = Drawing(new_layout(), "gazelle5_varactor")
     columns = 8
-    rows = VARACTOR["cells"] // columns
+    rows, spare = divmod(VARACTOR["cells"], columns)
+    assert not spare, "the varactor array holds whole rows of 8 cells"
     width, height = 2.15, 4.77
     # Wells 2.5 um apart, because the kit's LVS deck marks each device by its NWell grown by 1 um.
     pitch_x, pitch_y = width + 2.5, height + 2.73
@@ -540,17 +547,20 @@ def draw_varactor():
 
     # C_w, top plates on the well bar
     cap = VARACTOR["cw_side"]
-    caps = [right + 3.0 + (cap + 1.6) * k for k in range(VARACTOR["cw_count"])]
+    # 0.6 um between the two wide bottom plates (Metal5 beside a line over 10 um wide)
+    caps = [right + 3.0 + (cap + 2.0) * k for k in range(VARACTOR["cw_count"])]
+    # the bar that joins the top plates runs at the well strap's height, above the plates
+    bar_y = max(cap + 3.6, well_y - 1.0)
     for x in caps:
         varactor.pcell("cmim", x, 2.0, w=f"{cap:g}u", l=f"{cap:g}u")
         plate = varactor.plate()
-        varactor.box("TopMetal1", x + 2.0, plate.top - 1.0, x + cap - 2.0, cap + 5.6)
+        varactor.box("TopMetal1", x + 2.0, plate.top - 1.0, x + cap - 2.0, bar_y + 2.0)
         varactor.box("Metal5", x - 0.6, 0.5, x + cap + 0.6, 2.0)
         for k in range(1, 6):
             varactor.stack(x + cap * k / 6, 0.9, "Metal1", "Metal5")
     varactor.box("Metal3", left + 0.12, well_y - 0.3, right + 1.5, well_y + 0.3)
     varactor.stack(right + 1.0, well_y, "Metal3", "TopMetal1")
-    varactor.box("TopMetal1", right + 0.18, cap + 3.6, caps[-1] + cap - 2.0, cap + 5.6)
+    varactor.box("TopMetal1", right + 0.18, bar_y, caps[-1] + cap - 2.0, bar_y + 2.0)
 
     # R_w from vtune to the well
     resistor_x, resistor_y = 12.0, well_y + 3.5

@@ -1,0 +1,91 @@
+"""Names of the core's devices in a netlist, schematic or extracted.
+
+The extracted core has every finger of M1 and M2 as a device of its own, numbered
+by the extractor. Benches that read a device's operating point take one instance in
+the normal orientation and the instance count, from the very netlist they simulate.
+"""
+
+import re
+from dataclasses import dataclass
+
+from gazelle5 import MeasureError
+
+# terminal order of the kit's MOS subcircuits: drain gate source bulk
+ROLES = {
+    "m1": ("sg13_lv_nmos", ("d", "g", "vss")),
+    "m2": ("sg13_lv_pmos", ("d", "gp", "vdd")),
+}
+
+
+@dataclass
+class Device:
+    name: str
+    instances: int
+
+
+def subcircuit(text, cell):
+    """Lines of one subcircuit, continuation lines joined."""
+    joined = re.sub(r"\n\+", " ", text)
+    found = re.search(rf"^\.subckt\s+{re.escape(cell)}\b[^\n]*\n(.*?)^\.ends\b", joined, re.M | re.S | re.I)
+    if not found:
+        raise MeasureError(f"no subcircuit {cell} in the netlist")
+    return [line for line in found[1].splitlines() if line.strip() and not line.startswith("*")]
+
+
+def width(words):
+    for word in words:
+        key, _, value = word.partition("=")
+        if key.lower() == "w":
+            return value.lower()
+    return None
+
+
+def core(text, cell="gazelle5_core"):
+    """M1 and M2 of the core: one instance in the normal orientation and the instance count.
+
+    Every instance of a role must have the same width, so that the count scales one
+    instance's operating point to the whole device.
+    """
+    lines = subcircuit(text, cell)
+    result = {}
+    for role, (model, (drain, gate, source)) in ROLES.items():
+        normal, count, widths = None, 0, set()
+        for line in lines:
+            words = line.split()
+            if len(words) < 6 or words[5].lower() != model:
+                continue
+            nodes = [node.lower() for node in words[1:5]]
+            if nodes[1] != gate or {nodes[0], nodes[2]} != {drain, source}:
+                continue
+            count += 1
+            widths.add(width(words[6:]))
+            if normal is None and nodes[0] == drain and nodes[2] == source:
+                normal = words[0].lower()
+        if normal is None:
+            raise MeasureError(f"{cell} has no {model} with drain {drain}, gate {gate} and source {source}")
+        if len(widths) != 1:
+            raise MeasureError(f"{cell}: the {model} instances of {role} differ in width ({sorted(map(str, widths))})")
+        result[role] = Device(normal, count)
+    return result
+
+
+def resistors(text, cell="gazelle5_core", model="rppd"):
+    """Instance names of the poly resistors of a subcircuit."""
+    names = []
+    for line in subcircuit(text, cell):
+        words = line.split()
+        if len(words) >= 4 and model in (word.lower() for word in words[3:5]):
+            names.append(words[0].lower())
+    return names
+
+
+def control(devices, prefix="xcore"):
+    """ngspice control lines that name one instance of each device for @NAME[param],
+    with the instance count that scales it to the whole device."""
+    lines = [".control"]
+    for role, device in devices.items():
+        model = ROLES[role][0]
+        lines.append(f"set {role}_device = n.{prefix}.{device.name}.n{model}")
+        lines.append(f"set {role}_instances = {device.instances}")
+    lines.append(".endc")
+    return "\n".join(lines) + "\n"
