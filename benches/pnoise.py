@@ -20,7 +20,9 @@ OFFSET = 1e6
 # band and tune search for 5.0 GHz
 TARGET = 5.0e9
 TOLERANCE = 0.005
-CLOSE = 0.003
+# A single run within 1% is close enough to aim the tune pair, whose own slope
+# then corrects the aim. This saves a run at every corner.
+CLOSE = 0.01
 START_BAND, START_TUNE = 1, 0.6
 TUNE_RANGE = (0.2, 1.0)
 SEARCH_RUNS = 4
