@@ -2,6 +2,7 @@
 """CPU and wall time of each bench of the sign-off configuration, one corner, one run each."""
 
 import argparse
+import re
 import resource
 import subprocess
 import sys
@@ -23,6 +24,14 @@ def commit():
     dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
                            capture_output=True, text=True).stdout.strip()
     return head.stdout.strip() + ("-dirty" if dirty else "")
+
+
+def outcome(code, log):
+    """'ran' when the bench ran to its end, even if a row was missed; 'failed' otherwise."""
+    rows = re.findall(r"(?m)^row \S+, (met|missed|not measured)\b", log)
+    if code == 0 or (rows and "not measured" not in rows):
+        return "ran"
+    return "failed"
 
 
 def children_cpu():
@@ -60,19 +69,21 @@ def main():
                                    "--out", str(out / name)], cwd=ROOT, stdout=log, stderr=subprocess.STDOUT)
         cpu, wall = children_cpu() - before, time.monotonic() - start
         budget = 60 * BUDGET_MINUTES.get(name, DEFAULT_BUDGET_MINUTES)
-        rows.append((name, done.returncode, cpu, wall, budget))
-        print(f"times: {name} exit {done.returncode}, {cpu:.1f} s CPU, {wall:.1f} s wall", flush=True)
+        status = outcome(done.returncode, (out / f"{name}.log").read_text(errors="replace"))
+        rows.append((name, status, cpu, wall, budget))
+        print(f"times: {name} {status}, {cpu:.1f} s CPU, {wall:.1f} s wall", flush=True)
 
     lines = [f"Bench run times at {args.corner}, commit {revision}, one `signoff sim` run each.", "",
-             "| Bench | Exit | CPU s | Wall s | Budget s | Within |", "|---|---|---|---|---|---|"]
-    for name, code, cpu, wall, budget in rows:
-        lines.append(f"| {name} | {code} | {cpu:.1f} | {wall:.1f} | {budget} | {'yes' if cpu <= budget else 'no'} |")
+             "| Bench | Run | CPU s | Wall s | Budget s | Within |", "|---|---|---|---|---|---|"]
+    for name, status, cpu, wall, budget in rows:
+        lines.append(f"| {name} | {status} | {cpu:.1f} | {wall:.1f} | {budget} | {'yes' if cpu <= budget else 'no'} |")
     table = "\n".join(lines) + "\n"
     (out / "times.md").write_text(table)
     print(table, end="")
 
-    # A bench that did not run to its end has no meaningful time.
-    return 1 if any(code != 0 for _, code, _, _, _ in rows) else 0
+    # A bench that did not run to its end has no meaningful time. A missed row is
+    # the sign-off's business, not this table's.
+    return 1 if any(status != "ran" for _, status, _, _, _ in rows) else 0
 
 
 if __name__ == "__main__":

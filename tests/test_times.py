@@ -5,9 +5,9 @@ from pathlib import Path
 
 ROOT = Path(__file__).parent.parent
 
-# Stands in for signoff: burns CPU for a fixed count, writes what it used, and fails the bench named broken.
-FAKE = f"""#!{sys.executable}
-import resource, sys
+# Stands in for signoff: burns CPU for a fixed count, writes what it used, misses the row of
+# the bench named missed and cannot measure the one named broken.
+FAKE = f"#!{sys.executable}\n" + """import resource, sys
 from pathlib import Path
 total = 0
 for number in range(3_000_000):
@@ -16,7 +16,9 @@ usage = resource.getrusage(resource.RUSAGE_SELF)
 out = Path(sys.argv[sys.argv.index("--out") + 1])
 out.mkdir(parents=True, exist_ok=True)
 (out / "cpu.txt").write_text(str(usage.ru_utime + usage.ru_stime))
-sys.exit(1 if sys.argv[3] == "broken" else 0)
+verdict = {"missed": "missed", "broken": "not measured"}.get(sys.argv[3], "met")
+print(f"row {sys.argv[3]}_row, {verdict} on the schematic")
+sys.exit(0 if verdict == "met" else 1)
 """
 
 
@@ -26,7 +28,7 @@ def run_times(tmp_path, *arguments):
     (tools / "signoff").write_text(FAKE)
     (tools / "signoff").chmod(0o755)
     config = tmp_path / "project.toml"
-    config.write_text('[[bench]]\nname = "fast"\n\n[[bench]]\nname = "macro"\n\n[[bench]]\nname = "broken"\n')
+    config.write_text("".join(f'[[bench]]\nname = "{name}"\n\n' for name in ("fast", "macro", "missed", "broken")))
     environment = {**os.environ, "PATH": f"{tools}:{os.environ['PATH']}"}
     return subprocess.run([sys.executable, str(ROOT / "benches/times.py"), "--config", str(config),
                            "--out", str(tmp_path / "times"), *arguments],
@@ -48,17 +50,24 @@ def test_table_of_times(tmp_path):
     for name in table:
         own = float((tmp_path / "times" / name / "cpu.txt").read_text())
         exit_code, cpu, wall, budget, within = table[name]
-        assert exit_code == "0"
+        assert exit_code == "ran"
         assert own * 0.9 <= float(cpu) <= own + 0.5
         assert float(wall) >= 0.9 * float(cpu)
     assert table["macro"][3] == "900" and table["fast"][3] == "180"
     assert "commit" in (tmp_path / "times/times.md").read_text().splitlines()[0]
 
 
+def test_missed_row_still_ran(tmp_path):
+    done = run_times(tmp_path, "--benches", "missed")
+    assert done.returncode == 0, done.stderr
+    assert rows(tmp_path)["missed"][0] == "ran"
+
+
 def test_failed_bench_fails(tmp_path):
-    done = run_times(tmp_path, "--benches", "broken")
+    done = run_times(tmp_path, "--benches", "missed", "broken")
     assert done.returncode == 1
-    assert rows(tmp_path)["broken"][0] == "1"
+    assert rows(tmp_path)["broken"][0] == "failed"
+    assert rows(tmp_path)["missed"][0] == "ran"
 
 
 def test_unknown_bench_fails(tmp_path):
