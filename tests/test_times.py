@@ -51,7 +51,7 @@ def test_table_of_times(tmp_path):
         own = float((tmp_path / "times" / name / "cpu.txt").read_text())
         exit_code, cpu, wall, budget, within = table[name]
         assert exit_code == "ran"
-        assert own * 0.9 <= float(cpu) <= own + 0.5
+        assert own - 0.06 <= float(cpu) <= own + 0.5
         assert float(wall) >= 0.9 * float(cpu)
     assert table["macro"][3] == "900" and table["fast"][3] == "180"
     assert "commit" in (tmp_path / "times/times.md").read_text().splitlines()[0]
