@@ -21,7 +21,7 @@ OFFSET = 1e6
 TARGET = 5.0e9
 TOLERANCE = 0.005
 # A single run within 1% is close enough to aim the tune pair, whose own slope
-# then corrects the aim. This saves a run at every corner.
+# then corrects the aim.
 CLOSE = 0.01
 START_BAND, START_TUNE = 1, 0.6
 TUNE_RANGE = (0.2, 1.0)
