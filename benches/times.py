@@ -12,7 +12,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 
-# core-minutes a corner, from the plan's CPU budget
+# core-minutes a corner or mismatch sample, from the plan's CPU budget
 BUDGET_MINUTES = {"macro": 15}
 DEFAULT_BUDGET_MINUTES = 3
 
@@ -24,6 +24,21 @@ def commit():
     dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
                            capture_output=True, text=True).stdout.strip()
     return head.stdout.strip() + ("-dirty" if dirty else "")
+
+
+def load(config):
+    """Bench names, and the mismatch samples that the rows on each bench's figures ask for."""
+    with open(config, "rb") as stream:
+        top = tomllib.load(stream)
+    specs = list(top.get("spec", []))
+    for path in [top["include"]] if isinstance(top.get("include"), str) else top.get("include", []):
+        with open(ROOT / path, "rb") as stream:
+            specs += tomllib.load(stream).get("spec", [])
+    samples = {}
+    for spec in specs:
+        bench = spec.get("figure", "").split(".")[0]
+        samples[bench] = max(samples.get(bench, 1), int(spec.get("samples", 1)))
+    return [bench["name"] for bench in top.get("bench", [])], samples
 
 
 def outcome(code, log):
@@ -45,10 +60,10 @@ def main():
     parser.add_argument("--corner", default="typical")
     parser.add_argument("--benches", nargs="+", help="these benches only (default: every bench of the configuration)")
     parser.add_argument("--out", default="build/times", help="folder for the runs and the table")
+    parser.add_argument("--samples", type=int, help="this many mismatch samples in place of each row's")
     args = parser.parse_args()
 
-    with open(ROOT / args.config, "rb") as stream:
-        names = [bench["name"] for bench in tomllib.load(stream).get("bench", [])]
+    names, samples = load(ROOT / args.config)
     if not names:
         sys.exit(f"times: {args.config} lists no bench")
     for name in args.benches or []:
@@ -65,15 +80,20 @@ def main():
         # Sequential on purpose: CPU time of the children is read before and after each run.
         before, start = children_cpu(), time.monotonic()
         with open(out / f"{name}.log", "w") as log:
-            done = subprocess.run(["signoff", "sim", args.config, name, "--corner", args.corner,
-                                   "--out", str(out / name)], cwd=ROOT, stdout=log, stderr=subprocess.STDOUT)
+            # one core, so that wall and CPU time compare and runs do not crowd the machine
+            command = ["signoff", "sim", args.config, name, "--corner", args.corner, "-j", "1", "--out", str(out / name)]
+            if args.samples is not None:
+                command += ["--samples", str(args.samples)]
+            done = subprocess.run(command, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT)
         cpu, wall = children_cpu() - before, time.monotonic() - start
-        budget = 60 * BUDGET_MINUTES.get(name, DEFAULT_BUDGET_MINUTES)
+        count = samples.get(name, 1) if args.samples is None else min(samples.get(name, 1), max(args.samples, 1))
+        budget = 60 * BUDGET_MINUTES.get(name, DEFAULT_BUDGET_MINUTES) * count
         status = outcome(done.returncode, (out / f"{name}.log").read_text(errors="replace"))
         rows.append((name, status, cpu, wall, budget))
         print(f"times: {name} {status}, {cpu:.1f} s CPU, {wall:.1f} s wall", flush=True)
 
-    lines = [f"Bench run times at {args.corner}, commit {revision}, one `signoff sim` run each.", "",
+    sampled = "" if args.samples is None else f", {args.samples} mismatch samples where a row has any"
+    lines = [f"Bench run times at {args.corner}, commit {revision}, one `signoff sim` run each{sampled}.", "",
              "| Bench | Run | CPU s | Wall s | Budget s | Within |", "|---|---|---|---|---|---|"]
     for name, status, cpu, wall, budget in rows:
         lines.append(f"| {name} | {status} | {cpu:.1f} | {wall:.1f} | {budget} | {'yes' if cpu <= budget else 'no'} |")

@@ -28,7 +28,9 @@ def run_times(tmp_path, *arguments):
     (tools / "signoff").write_text(FAKE)
     (tools / "signoff").chmod(0o755)
     config = tmp_path / "project.toml"
-    config.write_text("".join(f'[[bench]]\nname = "{name}"\n\n' for name in ("fast", "macro", "missed", "broken")))
+    (tmp_path / "limits.toml").write_text('[[spec]]\nname = "jitter"\nfigure = "fast.jitter_ps"\nsamples = 4\n')
+    config.write_text(f'include = "{tmp_path / "limits.toml"}"\n\n'
+                      + "".join(f'[[bench]]\nname = "{name}"\n\n' for name in ("fast", "macro", "missed", "broken")))
     environment = {**os.environ, "PATH": f"{tools}:{os.environ['PATH']}"}
     return subprocess.run([sys.executable, str(ROOT / "benches/times.py"), "--config", str(config),
                            "--out", str(tmp_path / "times"), *arguments],
@@ -53,7 +55,7 @@ def test_table_of_times(tmp_path):
         assert exit_code == "ran"
         assert own - 0.06 <= float(cpu) <= own + 0.5
         assert float(wall) >= 0.9 * float(cpu)
-    assert table["macro"][3] == "900" and table["fast"][3] == "180"
+    assert table["macro"][3] == "900" and table["fast"][3] == "720"
     assert "commit" in (tmp_path / "times/times.md").read_text().splitlines()[0]
 
 
@@ -75,3 +77,11 @@ def test_unknown_bench_fails(tmp_path):
     assert done.returncode != 0
     assert "no bench nonesuch" in done.stderr
     assert not (tmp_path / "times/times.md").exists()
+
+
+def test_samples_scale_the_budget(tmp_path):
+    done = run_times(tmp_path, "--benches", "fast", "macro", "--samples", "2")
+    assert done.returncode == 0, done.stderr
+    table = rows(tmp_path)
+    assert table["fast"][3] == "360" and table["macro"][3] == "900"
+    assert "2 mismatch samples" in (tmp_path / "times/times.md").read_text()
