@@ -42,7 +42,7 @@ plot: deps
 	$(SIGNOFF) sim $(CONFIG) oneport --corner typical
 	PYTHONPATH=. $(PYTHON) benches/oneport_plot.py build/signoff/gazelle5.sim.oneport/spec/oneport/typical doc/oneport.png
 
-# CPU and wall seconds of every bench at one corner, for example make times BENCHES="pnoise tuning" SAMPLES=1
+# CPU and wall seconds of every bench at one corner, for example make times BENCHES="pnoise tuning" SAMPLES=2
 times: deps
 	$(PYTHON) benches/times.py --config $(CONFIG) --corner $(CORNER) $(if $(BENCHES),--benches $(BENCHES)) $(if $(SAMPLES),--samples $(SAMPLES))
 

@@ -92,7 +92,7 @@ def main():
         rows.append((name, status, cpu, wall, budget))
         print(f"times: {name} {status}, {cpu:.1f} s CPU, {wall:.1f} s wall", flush=True)
 
-    sampled = "" if args.samples is None else f", {args.samples} mismatch samples where a row has any"
+    sampled = "" if args.samples is None else f" with --samples {args.samples}"
     lines = [f"Bench run times at {args.corner}, commit {revision}, one `signoff sim` run each{sampled}.", "",
              "| Bench | Run | CPU s | Wall s | Budget s | Within |", "|---|---|---|---|---|---|"]
     for name, status, cpu, wall, budget in rows:

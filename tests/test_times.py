@@ -84,4 +84,4 @@ def test_samples_scale_the_budget(tmp_path):
     assert done.returncode == 0, done.stderr
     table = rows(tmp_path)
     assert table["fast"][3] == "360" and table["macro"][3] == "900"
-    assert "2 mismatch samples" in (tmp_path / "times/times.md").read_text()
+    assert "with --samples 2" in (tmp_path / "times/times.md").read_text()
