@@ -52,9 +52,9 @@ plot: deps
 	$(SIGNOFF) sim $(CONFIG) oneport --corner typical
 	PYTHONPATH=. $(PYTHON) benches/oneport_plot.py build/signoff/gazelle5.sim.oneport/spec/oneport/typical doc/oneport.png
 
-# CPU and wall seconds of every bench at one corner, for example make times BENCHES="pnoise tuning"
+# CPU and wall seconds of every bench at one corner, for example make times BENCHES="pnoise tuning" SAMPLES=2
 times: deps
-	$(PYTHON) benches/times.py --config $(CONFIG) --corner $(CORNER) $(if $(BENCHES),--benches $(BENCHES))
+	$(PYTHON) benches/times.py --config $(CONFIG) --corner $(CORNER) $(if $(BENCHES),--benches $(BENCHES)) $(if $(SAMPLES),--samples $(SAMPLES))
 
 # Each block's shortest bench at the crossings of the specification's ranges, outside CI.
 # Rows that miss there are printed by signoff; the table goes into the design notes.
