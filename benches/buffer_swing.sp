@@ -1,9 +1,9 @@
 * Gazelle5 buffer alone: output swing at 5 GHz into 20 fF and the next inverter
 
 Vdd vdd 0 {vdd}
-* g as the duty bench's circuit (schematic blocks) settles at slow by 150 ns, mid band code
-* and tune 0.6 V: 0.36 to 0.79 V
-Vg g 0 dc 0.57 sin(0.57 0.22 5e9)
+* g as the macro's extracted core and tank swing at slow, mid band (tuning bench): 0.37 V
+* peak to peak about 0.585 V
+Vg g 0 dc 0.585 sin(0.585 0.185 5e9)
 Vpd pd 0 0
 Vpdb pdb 0 {vdd}
 Xbuf g out pd pdb vdd 0 gazelle5_buffer

@@ -6,6 +6,7 @@ import re
 import resource
 import subprocess
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -13,7 +14,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from gazelle5 import MeasureError, noiseraw, tuning, wave, wrdata  # noqa: E402
+from gazelle5 import MeasureError, noiseraw, probes, tuning, wave, wrdata  # noqa: E402
 
 OFFSET = 1e6
 
@@ -59,12 +60,13 @@ SETTLED_STOP = 24e-9
 HALF_CYCLES = 20
 MAX_DRIFT = 1e6
 
-# devices by group; names are the instance paths of benches/macro_blocks.sp
+# Devices by group; names are the instance paths of benches/macro_blocks.sp. In the
+# core they go by model, because the extracted core numbers every finger on its own.
 CORE_GROUPS = {
-    "m1": r"^n\.xcore\.xm1\.",
-    "m2": r"^n\.xcore\.xm2\.",
+    "m1": r"^n\.xcore\.\w+\.nsg13_lv_nmos",
+    "m2": r"^n\.xcore\.\w+\.nsg13_lv_pmos",
     "coil": r"^r\.xcoil\.",
-    "rb": r"^n\.xcore\.xrb\.",
+    "rb": r"^n\.xcore\.\w+\.nr\d",
     "varactor": r"^n\.xvar\.xv\d",
     "band": r"\.xband\.",
     "buffer": r"\.xbuf\.",
@@ -145,10 +147,32 @@ def run(folder, name, text, outputs):
 
 # kick into g, as in the other benches
 KICK = "Ikick 0 g pulse(0 1m 0.1n 10p 10p 50p)"
-M1 = "@n.xcore.xm1.nsg13_lv_nmos"
-M2 = "@n.xcore.xm2.nsg13_lv_pmos"
-IDS = (f"let im1 = {M1}[ids]", f"let im2 = abs({M2}[ids])", f"let gm1 = {M1}[gm]", f"let gm2 = {M2}[gm]")
-SAVE = f"save v(g) {M1}[ids] {M2}[ids] {M1}[gm] {M2}[gm]"
+
+
+@dataclass
+class Core:
+    """Control lines that read M1 and M2: one instance in the normal orientation,
+    scaled by the count of equal instances (one in the schematic, every finger once
+    extracted)."""
+    ids: tuple
+    save: str
+    icore: str
+
+
+def core_lines(netlist):
+    try:
+        devices = probes.core(Path(netlist).read_text())
+    except OSError as error:
+        raise BenchError(f"cannot read {netlist}: {error.strerror}") from None
+    except MeasureError as error:
+        raise BenchError(str(error)) from None
+    m1 = f"@n.xcore.{devices['m1'].name}.nsg13_lv_nmos"
+    m2 = f"@n.xcore.{devices['m2'].name}.nsg13_lv_pmos"
+    n1, n2 = devices["m1"].instances, devices["m2"].instances
+    return Core(ids=(f"let im1 = {m1}[ids]*{n1}", f"let im2 = abs({m2}[ids])*{n2}",
+                     f"let gm1 = {m1}[gm]*{n1}", f"let gm2 = {m2}[gm]*{n2}"),
+                save=f"save v(g) {m1}[ids] {m2}[ids] {m1}[gm] {m2}[gm]",
+                icore=f"let icore = abs({m2}[ids])*{n2}")
 
 
 def injection_times():
@@ -162,7 +186,8 @@ def isf_deck(header, netlist, band, tune):
         points += [f"{time - HALF_WIDTH:.6e} 0", f"{time:.6e} {peak:.6e}", f"{time + HALF_WIDTH:.6e} 0"]
     stop = injection_times()[-1] + SPACING
     lines = [KICK, "Iinj 0 g pwl(" + " ".join(points) + ")"]
-    control = [SAVE, f"tran {STEP:.3e} {stop:.6e} 0 {STEP:.3e}", *IDS, "wrdata isf.txt v(g) im1 im2 gm1 gm2"]
+    core = core_lines(netlist)
+    control = [core.save, f"tran {STEP:.3e} {stop:.6e} 0 {STEP:.3e}", *core.ids, "wrdata isf.txt v(g) im1 im2 gm1 gm2"]
     return deck("ISF injections into g", header, netlist, lines, control, band, tune), stop
 
 
@@ -172,7 +197,7 @@ def settled_deck(header, netlist, name, band, tune, iref):
     control = [
         f"alter iref_in dc={iref:.6e}",
         "op",
-        f"let icore = abs({M2}[ids])",
+        core_lines(netlist).icore,
         f'echo "icore $&icore" > {name}_op.txt',
         "save v(g)",
         f"tran {STEP:.3e} {SETTLED_STOP:.3e} 0 {STEP:.3e}",
@@ -188,7 +213,7 @@ def noise_deck(header, netlist, f_osc, band, tune):
     control = [
         "set filetype=ascii",
         "op",
-        *IDS,
+        *core_lines(netlist).ids,
         'echo "gm1 $&gm1" > noise_op.txt',
         'echo "gm2 $&gm2" >> noise_op.txt',
         "noise v(g) iprobe dec 10 1e4 1e8 1",
