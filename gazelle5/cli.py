@@ -275,9 +275,12 @@ def run_pnoise(args):
 
 def run_probes(args):
     try:
-        text = open(args.netlist).read()
+        with open(args.netlist) as stream:
+            text = stream.read()
     except OSError as error:
         raise MeasureError(f"cannot read {args.netlist}: {error.strerror}") from None
+    except UnicodeDecodeError:
+        raise MeasureError(f"{args.netlist} is not a text netlist") from None
     print(probes.control(probes.core(text, args.cell), args.prefix), end="")
     return []
 
