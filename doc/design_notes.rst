@@ -26,9 +26,13 @@ slow and 1.45 at fast. The loop gain scales with
 G_m0 times the coil's reactance at f_sr, and C_g is fixed by the tuning range, so more
 gain needs a larger L with less capacitance on g, or more current. Both are bounded,
 the first by the varactor and band capacitance that the tuning rows need and the second
-by the active-current limit and the headroom at slow. The row stays open in
-``signoff/pending`` with these figures. The oscillator starts at every corner in the
-tuning bench.
+by the active-current limit and the headroom at slow. The fourth sizing, which cut the core's current for the active-current limit (see the
+note on the core current below), reads 1.31 at typical, 1.17 at slow and 1.41 at fast
+on the extracted core (sign-off run at commit 8c88500). More gain from a smaller C_d or
+a larger C_c made the oscillating current run away, because M2's mean current follows
+the amplitude. The row stays open in ``signoff/pending`` with these figures. The
+oscillator starts at every corner and every crossing in the tuning bench, but at slow
+it swings g by only 0.33 V peak to peak.
 
 Varicap well diode at high temperature
 --------------------------------------
@@ -64,8 +68,11 @@ The noise that matters is on M2's gate, about 4.6 nV/rtHz at 1 MHz in the same r
 most of it R_b's own thermal noise, because C_c is open at 1 MHz and nothing else holds
 gp. With a pushing of 60 MHz/mA and gm2 near 43 mS, gp reaches the frequency at about 2.6 GHz/V, far above
 the varactor's K_vco that set the 5 nV/rtHz rule. R_b cannot simply shrink, because it
-loads gp at 5 GHz and cuts M2's share of the swing. No fix is in place yet. The item
-is listed in ``signoff/pending`` under bias_noise.
+loads gp at 5 GHz and cuts M2's share of the swing. No fix is in place yet. With the
+narrower M2 (gm2 34 mS) and the settled pushing, the extracted core's bias line reads
+-110.1 dBc/Hz at typical and the total -104.4 (pnoise bench, typical, on the tree of
+commit 8c88500 before it was committed). The item is listed in ``signoff/pending``
+under bias_noise.
 
 Fast-charge switch left vbp short
 ---------------------------------
@@ -136,3 +143,276 @@ inverter is AC-coupled again and self-biased, which holds the duty near 50%. It 
 typical with a probe in the buffer's supply, before its reference was raised) and
 loads g more, which moved the oscillator down by 2% (duty bench records, typical) and
 the start-up loop gain from 1.43 to 1.37 (startup bench, typical).
+
+Active current read before the bias had settled
+-----------------------------------------------
+
+The macro bench took the active current from the woken macro over its last five
+reference cycles, 167 to 199 ns after release. The bias filter has a time constant of
+about 11 us (6 Mohm against 1.8 pF), so vbp is still a few mV off then, and the first
+sign-off run read 8.48 mA against the 8.5 mA limit (sign-off run at commit 930a4b2). The
+supply bench, which probes each block's supply in one settled transient, read 8.97 mA for
+the same cells at typical: 7.76 mA in the core, 1.11 mA in the buffer, 0.10 mA in the bias
+and 1.6 uA in the sequencer while it counts (supply bench, typical, on the cells of commit
+03ad6aa). The macro bench now takes ``i_vdd_ma`` from its settled copy, which has no
+sequencer, and prints the woken macro's figure as ``i_wake_ma`` beside it.
+
+Core current rising with the amplitude
+--------------------------------------
+
+The core drew 5.67 mA at its operating point and 7.76 mA oscillating (supply bench,
+typical, cells of commit 03ad6aa). M2's gate follows g through C_c, so its mean current
+grows with the swing, and the amplitude in turn grows with that current. The core is
+not current-limited, and anything that raises the loop gain raises the current steeply.
+The trials below were run on scratch copies of those cells. The start-up figures come
+from the startup bench at typical and slow, the currents from the supply bench at
+typical, and the phase noise from the pnoise bench of commit 03ad6aa at band 1 and
+0.35 V. None of the copies were kept.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Loop gain, typical / slow
+     - Core / macro current, mA
+     - Phase noise, dBc/Hz
+   * - none (M2 300 um in 5 um fingers)
+     - 1.36 / 1.23
+     - 7.76 / 8.97
+     - -100.2
+   * - C_d 10% smaller
+     - 1.45 / 1.33
+     - 11.21 / 12.47
+     -
+   * - C_d a quarter smaller
+     - 1.61 / 1.48
+     - (osc_ratio 1.034, over 1.03)
+     -
+   * - M2 150 um in 2.5 um fingers
+     - 1.33 / 1.20
+     - 6.61 / 7.81
+     - -104.4
+   * - M2 200 um in 3.33 um fingers
+     - 1.35 / 1.23
+     - 7.20 / 8.41
+     - -102.1
+   * - M2 186 um in 56 fingers of 3.33 um
+     - 1.31 / 1.19
+     - 6.39 / 7.58
+     - -103.3
+   * - the same with C_d 5% smaller
+     - 1.36 / 1.22
+     - 6.76 / 7.96
+     - -101.9
+   * - the same with C_c 12% larger
+     - 1.32 / 1.19
+     - 6.71 / 7.91
+     - -102.0
+
+Narrower fingers run M2 at a higher current density, so its overdrive is larger against
+the same gate swing and its mean current rises less. More loop gain made the phase noise
+worse here, because the pushing rose with it (48 against 35 MHz/mA). We kept the
+56-finger M2 at 3.33 um. The start-up loop gain fell from 1.23 to about 1.19 at slow,
+and the row stays open.
+
+Reference starved by a narrow mirror diode
+------------------------------------------
+
+The mirror diode must match M2's finger, and at 2.5 um it carries 40 uA/um. At slow its
+V_SG left the iref pin so low that the bench's sink had -29 mV of headroom (bias bench,
+slow, on a scratch copy). With 3.33 um fingers and a 16 um power-down switch in place
+of the 8 um one, the sink has 16.7 mV (bias bench, slow, scratch copy of the chosen
+sizes).
+
+Tuning margin after extraction
+------------------------------
+
+The tank was widened for the 2% margin that the project's rows ask for at each end.
+These runs used the tuning bench of commit 03ad6aa on scratch copies with the coil at
+1.1 nH:
+
+- 9 um band units and 40 varactor cells covered 4.45 to 5.40 GHz at slow, with an 8 MHz
+  hole between two bands there.
+- 8.75 um units and 44 cells gave 5.316 GHz at the top of slow and 4.664 GHz at the
+  bottom of fast, a ratio of 1.140 against the 1.150 that 2% at both ends needs.
+- 9.1 um units and 48 cells gave a ratio of 1.200 within typical (4.42 to 5.30 GHz) and
+  reached about 1.149 across the corners.
+
+The band units are now 9.3 um and the varactor has 56 cells. Extraction then added about
+105 fF of wiring on g against the 30 fF that had been estimated, most of it the varicap
+PCells' own gate metal over their wells (38 fF). With the coil still at 1.1 nH the
+extracted tank covered 4.10 to 4.85 GHz at slow and 4.31 to 5.00 GHz at fast, a ratio of
+1.124 across the corners (tuning bench records of a run that failed on the band's
+unlabelled nets, read before the labels were added). That meets the specification's
+1.105 but not the 1.150 of the margin rows. The coil was re-centred to 0.905 nH (Q of 10
+kept), which leaves the margin rows open with the figures in ``signoff/pending``.
+
+Extracted core numbers its fingers
+----------------------------------
+
+Magic writes each finger of M1 and M2 as a device of its own (48 and 56), numbered in no
+fixed order, so ``@n.xcore.xm2...`` names nothing once the core is drawn. ``make layout``
+now writes ``build/probes/core.sp`` from the extracted core, which names one finger of
+each in its normal orientation and the finger count. The startup and oneport decks
+include it, and the pnoise bench reads the same names from the netlist it is given.
+The netlist that ``signoff extract`` writes was compared with the one a ``signoff sim``
+run simulates, and their 110 device lines are the same. A stale name makes ngspice
+fail, never pass.
+
+Wide-line spacing between MIM plates
+------------------------------------
+
+The project's rule script found Metal5 0.4 um apart between the two C_w bottom plates,
+where a line over 10 um wide and a run over 10 um need 0.6 um. The kit's deck passed it,
+because its wide-line check is shielded. The same happened in the band once its units
+grew to 9.3 um, where the plates pass 10 um wide with 0.5 um between them. Both now keep
+0.6 um or more (``make rules``).
+
+Kit deck misses two wide lines and long N+ strips
+-------------------------------------------------
+
+We measure LU.b and the wide-line spacing rules with our own script as well as with the
+kit's KLayout deck, because the deck is looser than the rule text in two places. Its
+LU.b flags an N+ shape only when no part of it comes within 20 um of a substrate tie, so
+an N+ strip running from 3 to 29 um away from its only tie passes. Its wide-line checks
+are shielded, which hides the gap between two wide lines, so two 0.5 um Metal4 lines
+0.22 um apart over a 3 um run pass M4.e. Both were seen with the kit deck run on the
+drawn test cases of ``tests/cases/layouts.py``. Our script flags every part of an N+
+area beyond 20 um and checks wide-line gaps without shielding, and it reports each
+violation's worst place in the cell's own um. It counts only the ties inside the checked
+cell, so a block that leans on a neighbour's tie fails here. The planted layout fault
+leaves out the tie at the far end of M1. The kit's deck passes that core and our script
+reports N+ 26 um from the nearest tie.
+
+Ties next to the kit's own buried layer
+---------------------------------------
+
+The first band drawing failed NBL.a and NBL.b near the NWell ties. The kit's deck grows
+nBuLay under any NWell more than 1.5 um from its edge, and the 1 um ntap1 carries its
+own nBuLay. A tie near the well edge left thin or notched pieces, and two ties 1 um
+apart were too close. Each tie now sits wholly inside the grown region, so the NWell
+reaches at least 1.24 um past every tie.
+
+Top plate inset changes with the MIM size
+-----------------------------------------
+
+TopMetal1 notch errors (TM1.b) came up in the core where the strap met C_d. The 8.5 um
+unit insets its top plate by 0.47 um, but the 38 um PCell insets it by only 0.1 um. The
+script now reads the plate from the placed PCell. In the band the g bar also had to move
+up with the 9.3 um units, 1.5 um above the plates, to clear the dummies' top plates.
+
+SVaricap needs an integer Nx and room around each well
+------------------------------------------------------
+
+With Nx given as a string the PCell raises a TypeError and KLayout carries on, leaving a
+broken device. The kit's LVS deck marks each varicap by its NWell grown by 1 um, so the
+wells sit 2.5 um apart to keep the devices separate. The array holds whole rows of eight
+cells. With 52 cells the script first drew 48, and LVS caught it.
+
+Drawn buffer short of swing at slow
+-----------------------------------
+
+At slow the extracted core swings g by only 0.37 V peak to peak, against 0.7 V at
+typical and 1.25 V at fast (tuning bench records, extracted core). The schematic buffer
+turned a 0.22 V peak sine at g into a full swing at slow, but the drawn one reached 77% of
+vdd. Its own wiring on s1, s2 and og, 13 to 14 fF each, takes the margin. Rearranging the
+stages and tracks recovered only 5 points. A shorter reference resistor (28 to 18 um of
+rppd, about 50% more stage current) gave 83.6%, and at the real 0.185 V peak the drawn
+buffer reached 78 to 83% for references of 14 down to 7 um (buffer_swing bench, slow).
+Probing the stages showed why. Each split-gate stage has a gain of only 1.4 to 1.5 at
+slow, and its output rests at vdd less the PMOS's V_SG, about 0.35 V, so the NMOS clips
+in triode. More current raises V_SG and lowers that level further. Wider PMOS devices
+(20 and 24 um) cost more in capacitance than they gave (47 to 56%). The extracted macro
+at slow swung 82.7% of vdd with the drawn buffer (macro bench, slow, coil at 1.1 nH). The
+gain stages need a redesign with room on the schematic first. Until then the sign-off
+configuration keeps the buffer's schematic with the 18 um reference, and the drawn
+buffer is signed off for DRC and LVS in its own configuration with its swing row open.
+
+Crossings
+---------
+
+``make crossings`` ran each block's shortest bench once at the crossings that the three
+sign-off corners leave out, with the drawn core, band and varactor extracted and the
+buffer's schematic, as in the sign-off. The columns are slow and cold (ss, 1.08 V,
+-20 C, wcs passives), fast and hot at the low supply (ff, 1.08 V, 85 C, bcs), ss devices
+with bcs passives (1.08 V, -20 C), and ff devices with wcs passives (1.32 V, 85 C). The
+run was made on commit 8c88500, with the coil at 0.905 nH, before the last re-centring.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row (limit)
+     - slow, cold
+     - ff, 1.08 V, 85 C
+     - ss, bcs
+     - ff, wcs
+   * - startup (at least 2)
+     - 1.170
+     - 1.322
+     - 1.331
+     - 1.260
+   * - core_headroom (at least 0 mV)
+     - 202
+     - 285
+     - 202
+     - 504
+   * - band_weighting (1.9 to 2.1)
+     - 1.963
+     - 1.956
+     - 1.957
+     - 1.966
+   * - varactor_swing (at least 100 fF)
+     - 158.5
+     - 159.0
+     - 153.0
+     - 164.9
+   * - tuning_low (at most 4.75 GHz)
+     - 4.512
+     - 4.713
+     - 4.718
+     - 4.517
+   * - tuning_high (at least 5.25 GHz)
+     - 5.335
+     - 5.492
+     - 5.472
+     - 5.371
+   * - tuning_gap (0 MHz)
+     - 0
+     - 0
+     - 0
+     - 0
+   * - device_voltage (at most 1.5 V)
+     - 1.090
+     - 1.101
+     - 1.094
+     - 1.340
+   * - bias_headroom (at least 0 mV)
+     - 16.5
+     - 81.7
+     - 16.5
+     - 312.3
+   * - bias_noise (at most 5 nV/rtHz)
+     - 2.64
+     - 4.06
+     - 3.33
+     - 3.25
+   * - duty (45 to 55%)
+     - 53.05
+     - 52.13
+     - 53.92
+     - 50.95
+   * - powerdown_current (at most 2 uA)
+     - 0.00
+     - 0.74
+     - 0.00
+     - 0.89
+   * - fast_window (at most 45 ns)
+     - 47.69
+     - 47.63
+     - 47.69
+     - 47.61
+
+Every block works at every crossing. The two rows that miss there, the start-up loop gain
+and the fast window, are the same that stay open at the sign-off corners, and both are
+listed in ``signoff/pending``. The duty row ran one sample at each crossing, with no
+mismatch. The run took 14 minutes on 8 cores, beside a sign-off run.

@@ -107,9 +107,12 @@ schematic, named beside each figure.
        about 30 fF and 0.1 nH on g (1.5% of frequency) would be missing from every
        extracted result.
      - high
-     - Until the parent cell is drawn, the top level carries estimated wire loads on g,
-       d, vbp and out. The parent cell, its DRC, LVS and extraction are not built yet.
-     - Listed in ``signoff/pending`` (layout of the parent cell).
+     - The g run and the d strap are drawn inside the core, with C_d on both sides, and
+       the band and varactor carry their own g wiring, so extraction gives their
+       capacitance (about 105 fF on g). The g run's 0.1 nH and 0.2 ohm stay as estimates,
+       because Magic extracts neither, and vbp and out keep estimated loads.
+     - Every bench on the extracted core, band and varactor. The placement of the blocks
+       together is listed in ``signoff/pending`` (layout_parent).
    * - 12
      - pd is the sequencer's only reset. Powering up with pd low leaves its flip-flops in
        any state, and ready can report a good clock while C_byp still charges through
@@ -118,3 +121,66 @@ schematic, named beside each figure.
      - pd must be held high at every power-up until vdd and ref are valid. The README's
        port table says so, and the datasheet must repeat it when it is written.
      - None by simulation. The rule stands in the port table.
+   * - 13
+     - The pnoise bench used band 1 and 0.35 V at every corner, which oscillates at
+       4.94, 4.83 and 5.05 GHz, while the row is specified at 5.0 GHz.
+     - medium
+     - A bounded search of at most four runs and two tune pairs puts the oscillator within
+       0.5% of 5.0 GHz and fails otherwise. The bench prints the band code, tune and
+       frequency found.
+     - The pnoise bench at every corner, and the search cases in ``tests/test_tuning.py``.
+   * - 14
+     - Pushing and K_vco came from 14 ns records that still drifted by about 5 MHz every
+       2 ns. At fast the pushing read 21.6 MHz/mA against 9.6 settled.
+     - medium
+     - 24 ns records measured over their last 40 cycles, whose two halves must agree
+       within 1 MHz and 2% of amplitude, or the bench fails.
+     - ``pnoise.settle_drift_mhz``, and ``tests/test_settled.py``.
+   * - 15
+     - In the tuning deck a failed ``meas`` keeps its last value in ngspice, so a band
+       code that stops oscillating could print its neighbour's frequency. The frequency
+       was also taken between crossings 30 and 50 from t = 0, while the amplitude grew.
+     - high
+     - The deck has no ``meas``. Its vectors are destroyed before each pass, and each
+       record is measured in Python over its settled end, failing without oscillation.
+     - A scratch copy with band 2 loaded by 20 ohm and 10 pF made the bench fail with
+       its rows unmeasured. On ngspice 45 the old deck failed on that case too, so the
+       reuse did not show there. ``tuning.settle_drift_mhz`` and ``g_amp_min_v``.
+   * - 16
+     - The active current was taken from the woken macro 200 ns after release, while vbp
+       was still settling, and read 8.48 mA where the settled macro drew 8.97 mA against
+       the 8.5 mA limit.
+     - high
+     - The macro bench takes ``i_vdd_ma`` from its settled copy. The core was resized
+       for current (design notes, core current rising with the amplitude).
+     - ``macro.i_vdd_ma`` with the rows active_current and active_current_margin, and the
+       supply bench's table by block.
+   * - 17
+     - The extracted core has every finger of M1 and M2 as a device of its own, so the
+       benches' device probes named nothing once the core was drawn.
+     - high
+     - ``make layout`` writes the names of one finger of each and their count from the
+       extracted core, and the pnoise bench reads them from its own netlist.
+     - The startup, oneport and pnoise benches on the extracted core, and
+       ``tests/test_probes.py``.
+   * - 18
+     - Neighbouring bands overlap by 1.14% at typical and 0.44% at slow, against the
+       plan's 1.5% (tuning bench of the schematic, before the tank was resized).
+     - medium
+     - None yet. The overlap is printed at every corner.
+     - ``tuning.overlap_min_pct``.
+   * - 19
+     - Only CI installed the Python packages, so ``make test`` and ``make macro`` failed on
+       a fresh machine.
+     - low
+     - One ``requirements.txt``, installed by ``make deps`` before every target that runs
+       Python, and by CI.
+     - ``make test`` in CI.
+   * - 20
+     - The run times in the README were taken by hand and no bench's CPU time was ever
+       measured.
+     - low
+     - ``make times`` runs every bench once and tables its CPU and wall seconds with the
+       commit.
+     - The README's run-time table.
+

@@ -78,19 +78,27 @@ The main job, the whole macro woken from power-down at typical:
 
     make macro
 
-The tests (measurement unit tests and the sequencer's RTL bench):
+The tests (measurement unit tests, the rule script's drawn cases and the sequencer's RTL
+bench):
 
     make test
 
-`make bench BENCH=tuning CORNER=slow` runs one bench at one corner, and `make signoff`
-runs the whole sign-off. CI runs `.ci/run`.
+Each target installs the Python packages of `requirements.txt` first (`make deps`).
+`make layout` draws the core, band switches, buffer and varactor into `build/layout/`,
+extracts the varactor and names the extracted core's devices for the benches.
+`make rules` runs the project's own LU.b and wide-line spacing check on every drawn cell.
+`make bench BENCH=tuning CORNER=slow` runs one bench at one corner, `make signoff` runs
+the whole sign-off, `make times` tables the CPU time of each bench, and `make crossings`
+runs each block's shortest bench at the crossings of the specification's ranges (outside
+CI). CI runs `.ci/run`.
 
 ## Tools
 
 The project needs `signoff`, the sign-off command installed on the build machine. Only
 a run of `signoff run signoff/gazelle5.toml` whose last line is `SIGNOFF PASS` is a
 sign-off. The benches also need ngspice 45 with OSDI and d_cosim, Icarus Verilog, the
-IHP SG13G2 kit under `PDK_ROOT`, and Python 3 with numpy, scipy, matplotlib and pytest.
+IHP SG13G2 kit under `PDK_ROOT`, KLayout, Magic and Netgen, and Python 3 with the packages
+of `requirements.txt` (numpy, scipy, matplotlib, pytest and the klayout module).
 
 ## Ports
 
@@ -118,6 +126,8 @@ is still settling.
 | rtl/ | the wake-up sequencer and its Icarus testbench |
 | benches/ | ngspice decks and bench scripts |
 | gazelle5/ | Python measurements and the phase-noise estimator |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| tests/ | unit tests, with inputs in tests/cases/ |
+| layout/ | the klayout.db drawing of the core, band switches, buffer and varactor, the varactor's own extraction, and the rule script for LU.b and wide-line spacing |
+| signoff/ | the sign-off configurations (the macro and each drawn cell), the locked limits and the pending list |
+| crossings/ | the configuration of `make crossings` |
+| tests/ | unit tests, with inputs in tests/cases/ and the planted faults in tests/faults/ |
 | doc/ | design review, design notes and plots |
