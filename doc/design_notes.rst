@@ -28,7 +28,7 @@ gain needs a larger L with less capacitance on g, or more current. Both are boun
 the first by the varactor and band capacitance that the tuning rows need and the second
 by the active-current limit and the headroom at slow. The fourth sizing, which cut the core's current for the active-current limit (see the
 note on the core current below), reads 1.31 at typical, 1.17 at slow and 1.41 at fast
-on the extracted core (sign-off run at commit 8c88500). More gain from a smaller C_d or
+on the extracted core (sign-off run at commit 6682632). More gain from a smaller C_d or
 a larger C_c made the oscillating current run away, because M2's mean current follows
 the amplitude. The row stays open in ``signoff/pending`` with these figures. The
 oscillator starts at every corner and every crossing in the tuning bench, but at slow
@@ -70,8 +70,7 @@ gp. With a pushing of 60 MHz/mA and gm2 near 43 mS, gp reaches the frequency at 
 the varactor's K_vco that set the 5 nV/rtHz rule. R_b cannot simply shrink, because it
 loads gp at 5 GHz and cuts M2's share of the swing. No fix is in place yet. With the
 narrower M2 (gm2 34 mS) and the settled pushing, the extracted core's bias line reads
--110.1 dBc/Hz at typical and the total -104.4 (pnoise bench, typical, on the tree of
-commit 8c88500 before it was committed). The item is listed in ``signoff/pending``
+-109.5 dBc/Hz at typical and the total -103.8 (sign-off run at commit 6682632). The item is listed in ``signoff/pending``
 under bias_noise.
 
 Fast-charge switch left vbp short
@@ -244,8 +243,10 @@ PCells' own gate metal over their wells (38 fF). With the coil still at 1.1 nH t
 extracted tank covered 4.10 to 4.85 GHz at slow and 4.31 to 5.00 GHz at fast, a ratio of
 1.124 across the corners (tuning bench records of a run that failed on the band's
 unlabelled nets, read before the labels were added). That meets the specification's
-1.105 but not the 1.150 of the margin rows. The coil was re-centred to 0.905 nH (Q of 10
-kept), which leaves the margin rows open with the figures in ``signoff/pending``.
+1.105 but not the 1.150 of the margin rows. The coil was re-centred to 0.92 nH (Q of 10
+kept), which leaves 4.707 GHz at fast and 5.293 GHz at slow, about 0.9% inside the
+specification at each end (sign-off run at commit 6682632). The margin rows stay open
+with those figures in ``signoff/pending``.
 
 Extracted core numbers its fingers
 ----------------------------------

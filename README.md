@@ -27,48 +27,95 @@ reference times the wake-up.
 
 ## Results
 
-Schematic transistors, from `signoff run signoff/gazelle5.toml` at commit 930a4b2, 2026-12-24. Rows
-that are not met yet are listed, with their reasons, in `signoff/pending`.
+From `signoff run signoff/gazelle5.toml` at commit 6682632, 2026-12-25. The core, band
+switches and varactor are simulated from their extracted layouts. The bias, clamp, coil,
+sequencer cells and the buffer are schematic (the drawn buffer is not yet in this run,
+see `signoff/pending`). Rows that are not met yet are listed, with their reasons, in
+`signoff/pending`.
 
 | Row | Limit | Worst figure | At | Status |
 |---|---|---|---|---|
-| function_typical (macro.f_out_ghz) | 4.75 to 5.25 GHz | 5.014 GHz | typical | met |
-| function_corners (macro.swing_pct) | at least 90% of vdd | 94.4% | slow | met |
-| oneport_peak (oneport.peak_ratio) | 1.0 to 1.10 | 1.067 | typical | met |
-| oneport_placement (oneport.osc_ratio) | 0.97 to 1.03 | 1.010 | typical | met |
-| startup (startup.loop_gain) | at least 2 | 1.23 | slow | open, see pending |
-| tuning_low (tuning.low_ghz) | at most 4.75 GHz | 4.698 GHz | fast | met |
-| tuning_high (tuning.high_ghz) | at least 5.25 GHz | 5.305 GHz | slow | met |
+| function_typical (macro.f_out_ghz) | 4.75 to 5.25 GHz | 4.994 GHz | typical | met |
+| function_corners (macro.swing_pct) | at least 90% of vdd | 92.5% | slow | met |
+| oneport_peak (oneport.peak_ratio) | 1.0 to 1.10 | 1.071 | typical | met |
+| oneport_placement (oneport.osc_ratio) | 0.97 to 1.03 | 1.013 | typical | met |
+| startup (startup.loop_gain) | at least 2 | 1.17 | slow | open, see pending |
+| tuning_low (tuning.low_ghz) | at most 4.75 GHz | 4.707 GHz | fast | met |
+| tuning_high (tuning.high_ghz) | at least 5.25 GHz | 5.293 GHz | slow | met |
 | tuning_gap (tuning.gap_mhz) | 0 MHz | 0 MHz | every corner | met |
-| phase_noise (pnoise.pn_1mhz_dbc, estimate) | at most -100 dBc/Hz | -100.2 dBc/Hz | typical | met |
-| wakeup (macro.t_wake_ns) | at most 100 ns | 69.3 ns | slow | met |
-| powerdown_current (pdown.i_vdd_ua) | at most 2 uA | 1.20 uA | fast | met |
-| active_current (macro.i_vdd_ma) | at most 8.5 mA | 8.48 mA | typical | met |
-| duty (duty.duty_pct, 20 samples) | 45 to 55% | 52.8% | typical | met |
+| phase_noise (pnoise.pn_1mhz_dbc, estimate) | at most -100 dBc/Hz | -103.3 dBc/Hz | slow | met |
+| wakeup (macro.t_wake_ns) | at most 100 ns | 72.5 ns | slow | met |
+| powerdown_current (pdown.i_vdd_ua) | at most 2 uA | 0.89 uA | fast | met |
+| active_current (macro.i_vdd_ma) | at most 8.5 mA | 8.02 mA | typical | met |
+| duty (duty.duty_pct, 20 samples a corner) | 45 to 55% | 53.7% | slow, sample 19 | met |
 | model_agreement | at most 1% | | | not built |
 | sequencer_bench, sequencer_reset (seq) | 0 failures, 0 unknown outputs | 0, 0 | | met |
 | flow_setup, flow_hold, flow_violations | | | | not built |
-| phase_noise_stretch, wakeup_stretch | -106 dBc/Hz, 50 ns | -100.2 dBc/Hz, 69.3 ns | typical, slow | missed (stretch) |
+| phase_noise_stretch, wakeup_stretch | -106 dBc/Hz, 50 ns | -103.3 dBc/Hz, 72.5 ns | slow | missed (stretch) |
 
-Project rows from the design review: vbp noise 3.93 nV/rtHz at fast (at most 5), bias
-headroom 44 mV at slow and core headroom 226 mV at slow (at least 0), largest sg13_lv
-terminal-pair voltage 1.35 V at fast (at most 1.5), band bit ratio 2.03 to 2.04 (1.9 to
-2.1), varactor step 121 fF at slow (at least 100), sequencer power-down current 23 nA at
-fast (at most 300), R_fb power-down current 3 nA (at most 100). Two are open: the fast
-window ends 47.7 ns after release against the plan's 45 ns, and M2 leaks 1026 nA at fast
-against its 1000 nA budget.
+The phase-noise estimate is -103.8, -103.3 and -105.5 dBc/Hz at typical, slow and fast,
+each within 0.5% of 5.0 GHz (band 1 at 0.63 V, band 0 at 0.28 V and band 1 at 0.26 V),
+and the wake-up takes 48.5, 72.5 and 35.3 ns.
 
-Note the thin margins: active current is 17 uA under its limit at typical and the phase
-noise estimate 0.2 dB under its limit at typical.
+Project rows. The margins kept for the layout: phase noise at most -103 dBc/Hz (met,
+-103.3 at slow), active current at most 8.2 mA (met, 8.02 mA), and tuning with 2% to
+spare at each end (open, 4.707 GHz at fast against 4.655 and 5.293 GHz at slow against
+5.355). From the design review: vbp noise 4.07 nV/rtHz at fast (at most 5), bias
+headroom 16.5 mV and core headroom 202 mV at slow (at least 0), largest sg13_lv
+terminal-pair voltage 1.35 V at fast (at most 1.5), band bit ratio 1.960 to 1.963 (1.9 to
+2.1), varactor step 158.5 fF at slow (at least 100), M2's power-down leakage 670 nA at
+fast (at most 1000), sequencer power-down current 22 nA at fast (at most 300) and R_fb
+power-down current 3 nA (at most 100). The fast window ends 47.7 ns after release
+against the plan's 45 ns and stays open.
 
-In single-bench `signoff sim` runs timed by hand, each bench took about one CPU minute a
-corner or less, except the macro (about six CPU minutes a corner) and the duty bench
-(about 26 CPU seconds a sample). The spec group of the sign-off run took 401 s on
-8 cores.
+The drawn cells, each from its own `signoff run signoff/gazelle5_CELL.toml` at commit
+6682632, with zero DRC errors and an LVS match:
 
-The core's small-signal conductance from the oneport bench of the same sign-off run (typical, drawn by `benches/oneport_plot.py`; `make plot` redraws it)
-against equations (1) and (4) of Cha and Lee, with G_m0 from the operating point, L of
-the coil and the g wire, C_g from the series resonance and R_s from the gate branch:
+| Cell | Area | Wiring from extraction | Row | Worst figure |
+|---|---|---|---|---|
+| gazelle5_core | 9440 um² | 135 fF | core_transconductance at least 60 mS | 70.2 mS at slow |
+| gazelle5_band | 3445 um² | 110 fF | band_weighting 1.9 to 2.1 | 1.960 at fast |
+| gazelle5_varactor | 6755 um² | 88 fF (own extraction) | varactor_swing at least 100 fF | 158.5 fF at slow |
+| gazelle5_buffer | 3824 um² | 124 fF | buffer_swing at least 90% of vdd | 74.9% at slow, open |
+
+Together they take 0.023 mm². The drawn core (`make plot` redraws it):
+
+![Drawn core](doc/core_layout.png)
+
+Supply current by block at typical, from one settled transient of the supply bench
+(`signoff sim signoff/gazelle5.toml supply --corner typical` at commit 6682632):
+
+| Block | Current |
+|---|---|
+| core | 6.80 mA (5.21 mA at its operating point) |
+| buffer | 1.14 mA |
+| bias | 0.097 mA |
+| sequencer | 1.6 uA, while it counts |
+| band switches and clamp | under 0.01 mA |
+| macro | 8.03 mA |
+
+Run times, from the run folders of the same sign-off run, where each ngspice run had a
+core of its own. Budgets are the plan's.
+
+| Bench | Time a corner or sample | Budget |
+|---|---|---|
+| macro | 1183 to 1590 s | 900 s |
+| tuning | 413 to 420 s | 180 s |
+| pnoise | 364 to 404 s (CPU, printed by the bench) | 180 s |
+| duty | 105 to 112 s a sample | 180 s |
+| pdown | 73 s | 180 s |
+| bias | 24 s | 180 s |
+| startup, oneport, tank, seq_cosim | 6 s or less | 180 s |
+
+The extracted core has every finger of M1 and M2 as a device of its own, which makes the
+macro, tuning and pnoise benches over their budgets. The whole run took 29.5 minutes on
+8 cores. `make times` tables each bench's CPU time when run on its own.
+
+The extracted core's small-signal conductance from the oneport bench (`signoff sim
+signoff/gazelle5.toml oneport --corner typical` at commit 6682632, drawn by
+`benches/oneport_plot.py`; `make plot` redraws it) against
+equations (1) and (4) of Cha and Lee, with G_m0 from the operating point, L of the coil
+and the g wire, C_g from the series resonance and R_s from the gate branch:
 
 ![Core conductance](doc/oneport.png)
 
