@@ -57,25 +57,16 @@ def test_plate_reports_tier_and_run(cases):
 
 # files that cannot be checked
 
-def test_missing_file(cases):
-    result = run(cases / "absent.gds")
+@pytest.mark.parametrize("name, message", [
+    ("absent.gds", "cannot read"),
+    # the reader's own warnings go to stdout, but no figure may follow them
+    ("garbled.gds", "cannot read"),
+    ("no_activ.gds", "Activ (1/0)"),
+])
+def test_unreadable_file_fails_with_no_figure(cases, name, message):
+    result = run(cases / name)
     assert result.returncode == 2
-    assert "cannot read" in result.stderr
-    assert " = " not in result.stdout
-
-
-def test_garbled_file(cases):
-    # The reader's own warnings go to stdout, but no figure may follow them
-    result = run(cases / "garbled.gds")
-    assert result.returncode == 2
-    assert "cannot read" in result.stderr
-    assert " = " not in result.stdout
-
-
-def test_missing_layer(cases):
-    result = run(cases / "no_activ.gds")
-    assert result.returncode == 2
-    assert "Activ (1/0)" in result.stderr
+    assert message in result.stderr
     assert " = " not in result.stdout
 
 
