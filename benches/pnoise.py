@@ -179,25 +179,24 @@ def injection_times():
     return SETTLE + SPACING * np.arange(INJECTIONS)
 
 
-def isf_deck(header, netlist, band, tune):
+def isf_deck(header, netlist, core, band, tune):
     peak = CHARGE / HALF_WIDTH
     points = ["0 0"]
     for time in injection_times():
         points += [f"{time - HALF_WIDTH:.6e} 0", f"{time:.6e} {peak:.6e}", f"{time + HALF_WIDTH:.6e} 0"]
     stop = injection_times()[-1] + SPACING
     lines = [KICK, "Iinj 0 g pwl(" + " ".join(points) + ")"]
-    core = core_lines(netlist)
     control = [core.save, f"tran {STEP:.3e} {stop:.6e} 0 {STEP:.3e}", *core.ids, "wrdata isf.txt v(g) im1 im2 gm1 gm2"]
     return deck("ISF injections into g", header, netlist, lines, control, band, tune), stop
 
 
-def settled_deck(header, netlist, name, band, tune, iref):
+def settled_deck(header, netlist, core, name, band, tune, iref):
     """Transient for one settled frequency, with the op-point core current beside it."""
     lines = [KICK]
     control = [
         f"alter iref_in dc={iref:.6e}",
         "op",
-        core_lines(netlist).icore,
+        core.icore,
         f'echo "icore $&icore" > {name}_op.txt',
         "save v(g)",
         f"tran {STEP:.3e} {SETTLED_STOP:.3e} 0 {STEP:.3e}",
@@ -206,14 +205,14 @@ def settled_deck(header, netlist, name, band, tune, iref):
     return deck(name, header, netlist, lines, control, band, tune)
 
 
-def noise_deck(header, netlist, f_osc, band, tune):
+def noise_deck(header, netlist, core, f_osc, band, tune):
     """Contributions into g at low frequency and at f_osc, and the densities on the
     nodes that set M2's gate and the varactor's well."""
     lines = ["Iprobe 0 g dc 0 ac 1"]
     control = [
         "set filetype=ascii",
         "op",
-        *core_lines(netlist).ids,
+        *core.ids,
         'echo "gm1 $&gm1" > noise_op.txt',
         'echo "gm2 $&gm2" >> noise_op.txt',
         "noise v(g) iprobe dec 10 1e4 1e8 1",
@@ -245,12 +244,12 @@ def pairs(path):
 class Runs:
     """Settled runs of one corner, each from its own operating point."""
 
-    def __init__(self, header, netlist, folder):
-        self.header, self.netlist, self.folder = header, netlist, folder
+    def __init__(self, header, netlist, core, folder):
+        self.header, self.netlist, self.core, self.folder = header, netlist, core, folder
         self.results = []
 
     def measure(self, name, band, tune, iref=IREF):
-        run(self.folder, name, settled_deck(self.header, self.netlist, name, band, tune, iref),
+        run(self.folder, name, settled_deck(self.header, self.netlist, self.core, name, band, tune, iref),
             [f"{name}.txt", f"{name}_op.txt"])
         table = wrdata.read(self.folder / f"{name}.txt")
         if table.scale[-1] < 0.999 * SETTLED_STOP:
@@ -324,7 +323,8 @@ def main():
     header, netlist, folder = environment()
 
     # band and tune for 5.0 GHz, K_vco there
-    runs = Runs(header, netlist, folder)
+    core = core_lines(netlist)
+    runs = Runs(header, netlist, core, folder)
     setting = tuning.find(lambda name, band, tune: runs.measure(name, band, tune)[0].frequency, TARGET,
                           (START_BAND, START_TUNE), TOLERANCE, CLOSE, SLOPE_GUESS, BAND_STEP_GUESS,
                           TUNE_RANGE, TUNE_STEP, SEARCH_RUNS, PAIRS)
@@ -332,7 +332,7 @@ def main():
     amplitude = 0.5 * (runs.results[-1].amplitude + runs.results[-2].amplitude)
 
     # ISF and drain currents
-    text, _ = isf_deck(header, netlist, band, tune)
+    text, _ = isf_deck(header, netlist, core, band, tune)
     run(folder, "isf", text, ["isf.txt"])
     record = wrdata.read(folder / "isf.txt")
     last = wave.cycles(record.scale, record.real("v(g)"), None, injection_times()[-1] + 4 * PERIOD_GUESS, None)
@@ -344,7 +344,7 @@ def main():
                          f"from {TARGET / 1e9:g} GHz")
 
     # .noise at the op point
-    run(folder, "noise", noise_deck(header, netlist, f_osc, band, tune),
+    run(folder, "noise", noise_deck(header, netlist, core, f_osc, band, tune),
         ["noise_lf.raw", "noise_hf.raw", "noise_op.txt", "nodes.txt"])
     at_op = pairs(folder / "noise_op.txt")
     window = record.scale >= last.start[0]
