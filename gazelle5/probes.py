@@ -69,16 +69,6 @@ def core(text, cell="gazelle5_core"):
     return result
 
 
-def resistors(text, cell="gazelle5_core", model="rppd"):
-    """Instance names of the poly resistors of a subcircuit."""
-    names = []
-    for line in subcircuit(text, cell):
-        words = line.split()
-        if len(words) >= 4 and model in (word.lower() for word in words[3:5]):
-            names.append(words[0].lower())
-    return names
-
-
 def control(devices, prefix="xcore"):
     """ngspice control lines that name one instance of each device for @NAME[param],
     with the instance count that scales it to the whole device."""

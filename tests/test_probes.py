@@ -52,11 +52,6 @@ def test_control_lines_name_the_osdi_device():
     assert text.startswith(".control\n") and text.endswith(".endc\n")
 
 
-def test_resistors():
-    assert probes.resistors(SCHEMATIC) == ["xrb"]
-    assert probes.resistors(EXTRACTED) == ["x6"]
-
-
 def test_only_reversed_fingers_fails():
     text = EXTRACTED.replace("X3 d g vss vss", "X3 vss g d vss")
     with pytest.raises(MeasureError, match="no sg13_lv_nmos with drain d"):
