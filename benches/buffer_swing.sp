@@ -9,6 +9,8 @@ Vpdb pdb 0 {vdd}
 Xbuf g out pd pdb vdd 0 gazelle5_buffer
 
 Cout out 0 20f
+* estimated wiring of out beyond the cell, as in the top level
+Cwo out 0 5f
 XNnext next out 0 0 sg13_lv_nmos w=1u l=0.13u
 XPnext next out vdd vdd sg13_lv_pmos w=2u l=0.13u
 Cnext next 0 5f

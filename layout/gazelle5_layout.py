@@ -13,27 +13,14 @@ CORE = {
 }
 BAND = {"unit_side": 9.3, "switch_w": 40, "switch_ng": 8, "hold_w": 0.5, "hold_l": 96}
 BUFFER = {
-    # name: (kind, w, source, gate, drain, x), each stage under the caps that feed it
-    "devices": [
-        ("XN1", "nmos", 6, "vss", "n1", "s1", 5.0), ("XP1", "pmos", 12, "vdd", "p1", "s1", 7.6),
-        ("XPS1", "pmos", 0.5, "vdd", "pdb", "s1", 10.2), ("XN2", "nmos", 6, "vss", "n2", "s2", 15.5),
-        ("XP2", "pmos", 12, "vdd", "p2", "s2", 18.1), ("XPS2", "pmos", 0.5, "vdd", "pdb", "s2", 20.7),
-        ("XNO", "nmos", 7, "vss", "og", "out", 26.0), ("XPO", "pmos", 14, "vdd", "og", "out", 28.6),
-        ("XPOG", "pmos", 0.5, "vdd", "pdb", "og", 31.2), ("XTN", "nmos", 0.5, "out", "pdb", "fb", 33.8),
-        ("XTP", "pmos", 0.5, "out", "pd", "fb", 36.4), ("XPR", "pmos", 1, "vdd", "pd", "rtop", 39.0),
-        ("XNR", "nmos", 1, "vss", "vbn", "vbn", 41.6), ("XNRP", "nmos", 0.5, "vss", "pd", "vbn", 44.2),
+    # gain stages: NMOS and PMOS as (w, fingers), coupling cap side, bias resistor length
+    "stages": [
+        {"n": (8, 2), "p": (12, 4), "cap": 8, "bias": 30},
+        {"n": (7, 2), "p": (10.5, 4), "cap": 8, "bias": 30},
     ],
-    # name: (side, bottom plate, top plate, x, row, bottom tab x, top tab x), in columns over the stages
-    "caps": [("XCN1", 8, "n1", "g", 0.0, 0, 4.5, None), ("XCP1", 8, "p1", "g", 0.0, 1, 7.0, None),
-             ("XCN2", 8, "n2", "s1", 10.5, 0, 16.6, 11.5), ("XCP2", 8, "p2", "s1", 10.5, 1, 17.4, None),
-             ("XCO", 15, "og", "s2", 21.0, 0, 30.0, 22.0)],
-    # name: (w, l, ends, x); each is drawn as two halves in series, folded under its stage
-    "resistors": [("XRN1", 0.5, 60, "vbn", "n1", 3.5), ("XRP1", 0.5, 60, "s1", "p1", 7.5),
-                  ("XRN2", 0.5, 60, "vbn", "n2", 14.0), ("XRP2", 0.5, 60, "s2", "p2", 18.0),
-                  ("XRF", 0.5, 40, "og", "fb", 27.0), ("XRR", 0.5, 18, "rtop", "vbn", 40.0)],
-    # Nets that swing in opposite phase are kept apart by a quiet track.
-    "tracks": ["n1", "p1", "pd", "s1", "pdb", "n2", "p2", "vbn", "s2", "og", "rtop", "fb", "out"],
-    "track_pitch": 0.9,
+    "output": {"n": (10, 2), "p": (20, 4), "cap": 18, "feedback": 20},
+    "switch_w": 0.5,
+    "reference": {"top": 1, "resistor": 24, "diode": 1},
 }
 VARACTOR = {"cells": 56, "w": 3.74, "l": 0.3, "rw_w": 2, "rw_l": 7.3, "cw_side": 36, "cw_count": 2}
 
@@ -413,100 +400,223 @@ def draw_core():
 
 # Buffer
 def draw_buffer():
+    """Signal flows left to right: coupling caps, the stage's NMOS and PMOS with their drains
+    meeting in the middle, its bias resistors, then the next stage's caps."""
     buffer = Drawing(new_layout(), "gazelle5_buffer")
-    pitch = BUFFER["track_pitch"]
-    fold = max(length for _, _, length, *_ in BUFFER["resistors"]) / 2
-    rail_low = fold + 3.0
-    nmos_top = rail_low + 9.0
-    tracks = {net: nmos_top + 1.0 + pitch * index for index, net in enumerate(BUFFER["tracks"])}
-    pmos_bottom = max(tracks.values()) + 1.2
-    reach = {net: [] for net in tracks}
+    mid = 12.0
+    vss_y, vdd_y, vbn_y = mid - 7.6, mid + 7.6, mid - 6.8
+    buses = {("pdb", "low"): mid - 8.7, ("pd", "low"): mid - 9.6,
+             ("pdb", "high"): mid + 8.7, ("pd", "high"): mid + 9.6}
+    taps = {"ptap1": [], "ntap1": []}
+    wells = []
+    reach = {key: [] for key in buses}
+    vbn_reach = []
 
-    def to_track(net, x, y, layer):
-        """A vertical on Metal2 (devices) or Metal4 (passives) from (x, y) to the net's track."""
-        buffer.wire(layer, [(x, y), (x, tracks[net])], 0.2)
-        if layer == "Metal2":
-            buffer.stack(x, tracks[net], "Metal2", "Metal3")
-        else:
-            buffer.stack(x, tracks[net], "Metal3", "Metal4")
-        reach[net].append(x)
+    def bus(net, side, x, y):
+        """A Metal2 drop from (x, y) to one of the pd and pdb buses."""
+        level = buses[(net, side)]
+        buffer.wire("Metal2", [(x, y), (x, level)], 0.2)
+        buffer.stack(x, level, "Metal2", "Metal3")
+        reach[(net, side)].append(x)
 
-    # transistors, NMOS below the tracks and PMOS above, gates facing the tracks
-    tallest = max(w for _, kind, w, *_ in BUFFER["devices"] if kind == "pmos")
-    rail_high = pmos_bottom + 0.9 + tallest + 1.2
-    for _, kind, w, source, gate, drain, x in BUFFER["devices"]:
-        # Short pads rather than full-length stubs, because every fF on these nodes costs swing.
-        if kind == "nmos":
-            origin, sign = nmos_top - 0.9, -1
-            pins = buffer.mos("nmos", w, 1, x, origin, mirror=True, stubs=False)
-        else:
-            origin, sign = pmos_bottom + 0.9, 1
-            pins = buffer.mos("pmos", w, 1, x, origin, stubs=False)
-        pad = min(0.5, w)
-        near, far = origin + sign * pad / 2, origin + sign * (w - pad / 2)
-        gate_y = pins["g"].center().y
-        buffer.stack(x + 0.405, gate_y, "Metal1", "Metal2")
-        to_track(gate, x + 0.405, gate_y, "Metal2")
-        for net, strip, outer, via_x in ((source, (-0.6, 0.23), (-0.6, -0.2), x - 0.3), (drain, (0.58, 1.41), (1.0, 1.41), x + 1.1)):
-            if net in ("vss", "vdd"):
-                rail = rail_low if net == "vss" else rail_high
-                buffer.box("Metal1", x + strip[0], far - pad / 2, x + strip[1], far + pad / 2)
-                buffer.box("Metal1", x + outer[0], far, x + outer[1], rail)
-            else:
-                buffer.box("Metal1", x + strip[0], near - pad / 2, x + strip[1], near + pad / 2)
-                buffer.stack(via_x, near, "Metal1", "Metal2")
-                to_track(net, via_x, near, "Metal2")
-    xs = [device[-1] for device in BUFFER["devices"]]
-    left, right = min(xs), max(xs)
+    def to_vbn(x, y):
+        buffer.wire("Metal2", [(x, y), (x, vbn_y)], 0.2)
+        buffer.stack(x, vbn_y, "Metal2", "Metal3")
+        vbn_reach.append(x)
 
-    # rails, ties and well
-    buffer.box("Metal1", left - 1.0, rail_low - 0.4, right + 2.0, rail_low + 0.4)
-    buffer.box("Metal1", left - 1.0, rail_high - 0.4, right + 2.0, rail_high + 0.4)
-    for x in xs[::2]:
-        buffer.pcell("ptap1", x + 0.4, rail_low - 0.5, w="1u", l="1u")
-        # The kit grows nBuLay under NWell deeper than 1.5 um, so the ties sit wholly inside it.
-        buffer.pcell("ntap1", x + 0.4, rail_high - 0.5, w="1u", l="1u")
-    buffer.box("NWell", left - 1.4, pmos_bottom - 0.9, right + 3.0, rail_high + 1.8)
+    def stage(x, n, p):
+        """Folded NMOS below and PMOS above the middle, drains joined there; gate ends returned."""
+        (wn, ngn), (wp, ngp) = n, p
+        fn, fp = wn / ngn, wp / ngp
+        nmos = buffer.mos("nmos", wn, ngn, x, mid - 0.8 - fn)
+        pmos = buffer.mos("pmos", wp, ngp, x, mid + 0.8 + fp, mirror=True)
+        buffer.box("Metal2", x, nmos["d"].bottom, x + 0.51 * ngn + 0.3, pmos["d"].top)
+        # sources out to the left and on to their rails
+        for pins, rail in ((nmos, vss_y), (pmos, vdd_y)):
+            level = pins["s"].center().y
+            buffer.box("Metal2", x - 0.9, level - 0.25, x, level + 0.25)
+            buffer.box("Metal2", x - 0.9, min(level, rail), x - 0.4, max(level, rail))
+            buffer.stack(x - 0.65, rail, "Metal1", "Metal2")
+        gates = []
+        for pins in (nmos, pmos):
+            strap = pins["g"]
+            level = strap.center().y
+            buffer.box("Metal1", x - 2.0, level - 0.13, strap.right, level + 0.13)
+            gates.append((level, strap.right))
+        taps["ptap1"].append(x + 0.3)
+        taps["ntap1"].append(x + 0.3)
+        wells.append((x - 1.2, x + 0.51 * ngp + 0.9))
+        return gates
 
-    # resistors, folded under their stages with both heads at the top
-    for _, width, length, first, second, x in BUFFER["resistors"]:
+    def cap_gate(x_cap, x_device, level):
+        """Metal5 tab from a coupling cap's bottom plate to the gate stack left of the device."""
+        buffer.stack(x_device - 1.8, level, "Metal1", "Metal5")
+        buffer.box("Metal5", x_cap, level - 0.5, x_device - 1.49, level + 0.5)
+
+    def resistor(x, length, heads_at, level):
+        """rppd in two halves side by side, its heads at level, at the top or bottom."""
         half = length / 2
-        y = rail_low - 1.8 - half
-        for strip, net in ((x, first), (x + 1.6, second)):
-            buffer.pcell("rppd", strip, y, w=f"{width:g}u", l=f"{half:g}u")
-            buffer.stack(strip + 0.25, y + half + 0.28, "Metal1", "Metal4")
-            to_track(net, strip + 0.25, y + half + 0.28, "Metal4")
-        buffer.box("Metal1", x + 0.02, y - 0.43, x + 2.08, y - 0.13)
+        y = level + 0.28 if heads_at == "bottom" else level - 0.28 - half
+        for strip in (x, x + 1.6):
+            buffer.pcell("rppd", strip, y, w="0.5u", l=f"{half:g}u")
+        far = y + half + 0.28 if heads_at == "bottom" else y - 0.28
+        buffer.box("Metal1", x + 0.02, far - 0.15, x + 2.08, far + 0.15)
+        return x + 0.25, x + 1.85
 
-    # coupling caps over the PMOS row in two rows, each pair's top plates joined in its column
-    rows = [pmos_bottom + 5.0, pmos_bottom + 17.0]
-    plates = {}
-    for _, side, bottom, top, x, row, bottom_tab, top_tab in BUFFER["caps"]:
-        cap_y = rows[row]
-        buffer.pcell("cmim", x, cap_y, w=f"{side:g}u", l=f"{side:g}u")
-        plates.setdefault(top, []).append(buffer.plate())
-        buffer.box("Metal5", bottom_tab - 0.5, cap_y - 2.4, bottom_tab + 0.5, cap_y)
-        buffer.stack(bottom_tab, cap_y - 1.8, "Metal4", "Metal5")
-        to_track(bottom, bottom_tab, cap_y - 1.8, "Metal4")
-        if top_tab is not None:
-            buffer.box("TopMetal1", top_tab - 1.0, cap_y - 4.6, top_tab + 1.0, cap_y + 1.5)
-            buffer.stack(top_tab, cap_y - 3.6, "Metal4", "TopMetal1")
-            to_track(top, top_tab, cap_y - 3.6, "Metal4")
-    for boxes in plates.values():
-        if len(boxes) > 1:
-            low, high = boxes
-            buffer.box("TopMetal1", low.left + 0.5, low.top - 1.0, low.left + 4.5, high.bottom + 1.0)
+    def switch(kind, w, x, left, gate, right):
+        """One-finger device beside the middle, gate outward; rail terminals go to their rail,
+        others come back as Metal2 points."""
+        if kind == "nmos":
+            origin, rail = mid - 0.8 - w, vss_y
+            pins = buffer.mos("nmos", w, 1, x, origin, stubs=False)
+            centre = origin + w / 2
+        else:
+            origin, rail = mid + 0.8 + w, vdd_y
+            pins = buffer.mos("pmos", w, 1, x, origin, mirror=True, stubs=False)
+            centre = origin - w / 2
+            wells.append((x - 0.9, x + 1.7))
+        (taps["ptap1"] if kind == "nmos" else taps["ntap1"]).append(x + 0.1)
+        pad = min(0.5, w)
+        points = {}
+        for net, strip, outer, via_x in ((left, (-0.6, 0.23), (-0.6, -0.2), x - 0.3),
+                                         (right, (0.58, 1.41), (1.0, 1.41), x + 1.1)):
+            buffer.box("Metal1", x + strip[0], centre - pad / 2, x + strip[1], centre + pad / 2)
+            if net in ("vss", "vdd"):
+                buffer.box("Metal1", x + outer[0], centre, x + outer[1], rail)
+            else:
+                buffer.stack(via_x, centre, "Metal1", "Metal2")
+                points[net] = (via_x, centre)
+        level = pins["g"].center().y
+        buffer.stack(x + 0.405, level, "Metal1", "Metal2")
+        points[gate] = (x + 0.405, level)
+        return points
 
-    # tracks
-    for net, xs in reach.items():
-        buffer.box("Metal3", min(xs) - 0.2, tracks[net] - 0.1, max(xs) + 0.2, tracks[net] + 0.1)
+    def stack_up(x, level):
+        """Metal2 to TopMetal1, for an output that feeds the next coupling caps."""
+        buffer.stack(x, level, "Metal2", "TopMetal1")
 
-    # ports
-    buffer.label("TopMetal1", "g", plates["g"][0].left + 2.5, plates["g"][0].top + 2.0)
-    for net in ("out", "pd", "pdb"):
-        buffer.label("Metal3", net, min(reach[net]), tracks[net])
-    buffer.label("Metal1", "vdd", 9.0, rail_high)
-    buffer.label("Metal1", "vss", 9.0, rail_low)
+    # gain stages
+    x_cap = 1.0
+    for index, sizes in enumerate(BUFFER["stages"], 1):
+        side = sizes["cap"]
+        out, n_gate, p_gate = f"s{index}", f"n{index}", f"p{index}"
+        # The previous output comes up between the two caps into their joined top plates.
+        for y in (mid - 1.5 - side, mid + 1.5):
+            buffer.pcell("cmim", x_cap, y, w=f"{side:g}u", l=f"{side:g}u")
+        buffer.box("TopMetal1", x_cap + 0.5, mid - 2.5, x_cap + 2.7, mid + 2.5)
+        if index > 1:
+            stack_up(x_cap + 1.6, mid)
+        if index == 1:
+            buffer.label("TopMetal1", "g", x_cap + 1.6, mid)
+        x = x_cap + side + 3.2
+        (n_level, n_end), (p_level, p_end) = stage(x, sizes["n"], sizes["p"])
+        cap_gate(x_cap + side, x, n_level)
+        cap_gate(x_cap + side, x, p_level)
+
+        # bias resistors: vbn to the NMOS gate below, the stage output to the PMOS gate above
+        x_res = x + 4.0
+        n_head, vbn_head = resistor(x_res, sizes["bias"], "bottom", n_level)
+        p_head, out_head = resistor(x_res + 3.6, sizes["bias"], "top", p_level)
+        buffer.box("Metal1", n_end - 0.2, n_level - 0.13, n_head, n_level + 0.13)
+        buffer.box("Metal1", p_end - 0.2, p_level - 0.13, p_head, p_level + 0.13)
+        buffer.stack(vbn_head, n_level, "Metal1", "Metal2")
+        to_vbn(vbn_head, n_level)
+        buffer.stack(out_head, p_level, "Metal1", "Metal2")
+        buffer.wire("Metal2", [(out_head, p_level), (out_head, mid)], 0.2)
+
+        # park switch to vdd, then up to the next caps
+        x_park = x_res + 7.5
+        points = switch("pmos", BUFFER["switch_w"], x_park, "vdd", "pdb", out)
+        bus("pdb", "high", *points["pdb"])
+        x_top = x_park + 2.5
+        x_cap = x_top + 2.2
+        last = index == len(BUFFER["stages"])
+        buffer.wire("Metal2", [(x + 1.0, mid), (x_top if last else x_cap + 1.6, mid)], 0.6)
+        buffer.wire("Metal2", [points[out], (points[out][0], mid)], 0.2)
+        if last:
+            stack_up(x_top, mid)
+            buffer.box("TopMetal1", x_top - 0.82, mid - 1.0, x_cap + 2.7, mid + 1.0)
+
+    # output inverter, its gates on the bottom plate of the big coupling cap
+    sizes = BUFFER["output"]
+    side = sizes["cap"]
+    buffer.pcell("cmim", x_cap, mid - side / 2, w=f"{side:g}u", l=f"{side:g}u")
+    x = x_cap + side + 3.2
+    (n_level, n_end), (p_level, p_end) = stage(x, sizes["n"], sizes["p"])
+    cap_gate(x_cap + side, x, n_level)
+    cap_gate(x_cap + side, x, p_level)
+
+    # og parked at vdd, drain on the left next to the PMOS gate
+    x_park = x + 3.2
+    points = switch("pmos", BUFFER["switch_w"], x_park, "og", "pdb", "vdd")
+    bus("pdb", "high", *points["pdb"])
+    og_x, og_y = points["og"]
+    buffer.wire("Metal2", [(og_x, og_y), (og_x, p_level)], 0.2)
+    buffer.stack(og_x, p_level, "Metal1", "Metal2")
+    buffer.box("Metal1", p_end - 0.2, p_level - 0.13, og_x, p_level + 0.13)
+
+    # R_fb from og to fb, heads at the NMOS gate
+    x_res = x_park + 2.6
+    og_head, fb_head = resistor(x_res, sizes["feedback"], "bottom", n_level)
+    buffer.box("Metal1", n_end - 0.2, n_level - 0.13, og_head, n_level + 0.13)
+
+    # transmission gate from fb to out
+    x_gate = x_res + 4.0
+    lower = switch("nmos", BUFFER["switch_w"], x_gate, "fb", "pdb", "out")
+    upper = switch("pmos", BUFFER["switch_w"], x_gate, "fb", "pd", "out")
+    bus("pdb", "low", *lower["pdb"])
+    bus("pd", "high", *upper["pd"])
+    buffer.stack(fb_head, n_level, "Metal1", "Metal3")
+    fb_x = lower["fb"][0]
+    buffer.wire("Metal3", [(fb_head, n_level), (fb_x, n_level), (fb_x, upper["fb"][1])], 0.2)
+    for point in (lower["fb"], upper["fb"]):
+        buffer.stack(*point, "Metal2", "Metal3")
+    out_x = lower["out"][0]
+    buffer.wire("Metal2", [(x + 1.0, mid), (out_x, mid)], 0.6)
+    buffer.wire("Metal2", [lower["out"], upper["out"]], 0.2)
+    buffer.label("Metal2", "out", out_x, mid)
+
+    # vbn reference: pd switch, rppd and diode
+    reference = BUFFER["reference"]
+    x_ref = x_gate + 3.5
+    top = switch("pmos", reference["top"], x_ref, "vdd", "pd", "rtop")
+    bus("pd", "high", *top["pd"])
+    diode = switch("nmos", reference["diode"], x_ref, "vss", "gate", "vbn")
+    to_vbn(*diode["gate"])
+    to_vbn(*diode["vbn"])
+    x_res = x_ref + 2.6
+    rtop_head, vbn_head = resistor(x_res, reference["resistor"], "top", mid + 1.0)
+    buffer.stack(rtop_head, mid + 1.0, "Metal1", "Metal2")
+    buffer.wire("Metal2", [(rtop_head, mid + 1.0), (rtop_head, top["rtop"][1]), top["rtop"]], 0.2)
+    buffer.stack(vbn_head, mid + 1.0, "Metal1", "Metal2")
+    to_vbn(vbn_head, mid + 1.0)
+    x_park = x_res + 4.0
+    park = switch("nmos", BUFFER["switch_w"], x_park, "vss", "pd", "vbn")
+    bus("pd", "low", *park["pd"])
+    to_vbn(*park["vbn"])
+    right = x_park + 3.0
+
+    # buses, rails, ties and wells
+    for (net, side), xs in reach.items():
+        end = right if net == "pd" else right + 1.0
+        xs = xs + [end]
+        buffer.box("Metal3", min(xs) - 0.2, buses[(net, side)] - 0.1, max(xs) + 0.2, buses[(net, side)] + 0.1)
+        buffer.stack(end, buses[(net, side)], "Metal3", "Metal4")
+    for net, x in (("pd", right), ("pdb", right + 1.0)):
+        buffer.wire("Metal4", [(x, buses[(net, "low")]), (x, buses[(net, "high")])], 0.2)
+        buffer.label("Metal3", net, x, buses[(net, "high")])
+    buffer.box("Metal3", min(vbn_reach) - 0.2, vbn_y - 0.1, max(vbn_reach) + 0.2, vbn_y + 0.1)
+    buffer.box("Metal1", 0.0, vss_y - 0.4, right + 2.0, vss_y + 0.4)
+    buffer.box("Metal1", 0.0, vdd_y - 0.4, right + 2.0, vdd_y + 0.4)
+    for x in taps["ptap1"]:
+        buffer.pcell("ptap1", x, vss_y - 0.5, w="1u", l="1u")
+    for x in taps["ntap1"]:
+        # The kit grows nBuLay under NWell deeper than 1.5 um, so the ties sit wholly inside it.
+        buffer.pcell("ntap1", x, vdd_y - 0.5, w="1u", l="1u")
+    for left, right_edge in wells:
+        buffer.box("NWell", left, mid + 0.45, right_edge, vdd_y + 1.8)
+    buffer.label("Metal1", "vdd", 0.5, vdd_y)
+    buffer.label("Metal1", "vss", 0.5, vss_y)
     buffer.save()
     return buffer
 
