@@ -18,7 +18,7 @@ BUFFER = {
         {"n": (8, 2), "p": (12, 4), "cap": 8, "bias": 30},
         {"n": (7, 2), "p": (10.5, 4), "cap": 8, "bias": 30},
     ],
-    "output": {"n": (10, 2), "p": (20, 4), "cap": 18, "feedback": 20},
+    "output": {"n": (10, 2), "p": (20, 4), "cap": 18, "feedback": 20, "trim": 25},
     "switch_w": 0.5,
     "reference": {"top": 1, "resistor": 24, "diode": 1},
 }
@@ -453,15 +453,18 @@ def draw_buffer():
         buffer.stack(x_device - 1.8, level, "Metal1", "Metal5")
         buffer.box("Metal5", x_cap, level - 0.5, x_device - 1.49, level + 0.5)
 
-    def resistor(x, length, heads_at, level):
-        """rppd in two halves side by side, its heads at level, at the top or bottom."""
-        half = length / 2
-        y = level + 0.28 if heads_at == "bottom" else level - 0.28 - half
-        for strip in (x, x + 1.6):
-            buffer.pcell("rppd", strip, y, w="0.5u", l=f"{half:g}u")
-        far = y + half + 0.28 if heads_at == "bottom" else y - 0.28
-        buffer.box("Metal1", x + 0.02, far - 0.15, x + 2.08, far + 0.15)
-        return x + 0.25, x + 1.85
+    def resistor(x, length, heads_at, level, strips=2, kind="rppd"):
+        """Poly resistor folded into an even number of strips side by side, both heads at level."""
+        part = length / strips
+        y = level + 0.28 if heads_at == "bottom" else level - 0.28 - part
+        far = y + part + 0.28 if heads_at == "bottom" else y - 0.28
+        for index in range(strips):
+            buffer.pcell(kind, x + 1.6 * index, y, w="0.5u", l=f"{part:g}u")
+        for index in range(strips - 1):
+            end = far if index % 2 == 0 else level
+            left = x + 1.6 * index
+            buffer.box("Metal1", left + 0.02, end - 0.15, left + 2.08, end + 0.15)
+        return x + 0.25, x + 1.6 * (strips - 1) + 0.25
 
     def switch(kind, w, x, left, gate, right):
         """One-finger device beside the middle, gate outward; rail terminals go to their rail,
@@ -555,8 +558,16 @@ def draw_buffer():
     buffer.stack(og_x, p_level, "Metal1", "Metal2")
     buffer.box("Metal1", p_end - 0.2, p_level - 0.13, og_x, p_level + 0.13)
 
+    # pull-up from og to vdd, which trims the duty that the clipped s2 skews (design notes)
+    x_trim = x_park + 2.6
+    og_trim, vdd_trim = resistor(x_trim, sizes["trim"], "top", p_level, strips=4, kind="rhigh")
+    buffer.stack(og_x, p_level, "Metal2", "Metal3")
+    buffer.stack(og_trim, p_level, "Metal1", "Metal3")
+    buffer.wire("Metal3", [(og_x, p_level), (og_trim, p_level)], 0.2)
+    buffer.box("Metal1", vdd_trim - 0.23, p_level, vdd_trim + 0.23, vdd_y)
+
     # R_fb from og to fb, heads at the NMOS gate
-    x_res = x_park + 2.6
+    x_res = x_trim + 6.8
     og_head, fb_head = resistor(x_res, sizes["feedback"], "bottom", n_level)
     buffer.box("Metal1", n_end - 0.2, n_level - 0.13, og_head, n_level + 0.13)
 
