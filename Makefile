@@ -47,11 +47,12 @@ bench: deps
 signoff: deps all
 	$(SIGNOFF) run $(CONFIG)
 
-# Datasheet plots: the core conductance (typical) and the drawn core
+# Datasheet plots: the core conductance (typical), the drawn core and the drawn buffer
 plot: deps layout
 	$(SIGNOFF) sim $(CONFIG) oneport --corner typical
 	PYTHONPATH=. $(PYTHON) benches/oneport_plot.py build/signoff/gazelle5.sim.oneport/spec/oneport/typical doc/oneport.png
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -rd cell=gazelle5_core -rd png=doc/core_layout.png -r layout/gazelle5_png.py
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -rd cell=gazelle5_buffer -rd png=doc/buffer_layout.png -rd height=330 -r layout/gazelle5_png.py
 
 # CPU and wall seconds of every bench at one corner, for example make times BENCHES="pnoise tuning" SAMPLES=2
 times: deps

@@ -45,7 +45,7 @@ XPO out og vdd vdd sg13_lv_pmos w=20u l=0.13u ng=4
 XNO out og vss vss sg13_lv_nmos w=10u l=0.13u ng=2
 XRF og fb vss rppd w=0.5u l=20u
 * The second stage clips at its low end, which left out high about 54% of the period at
-* typical and slow. A pull-up from og, about 6 times R_fb, lifts og's bias by the trim.
+* typical and slow. A pull-up from og, about 6.5 times R_fb, lifts og's bias to even it out.
 * rhigh keeps its capacitance on og a fifth of what the same rppd would add.
 XRU og vdd vss rhigh w=0.5u l=25u
 XTN fb pdb out vss sg13_lv_nmos w=0.5u l=0.13u

@@ -314,20 +314,66 @@ Drawn buffer short of swing at slow
 -----------------------------------
 
 At slow the extracted core swings g by only 0.37 V peak to peak, against 0.7 V at
-typical and 1.25 V at fast (tuning bench records, extracted core). The schematic buffer
-turned a 0.22 V peak sine at g into a full swing at slow, but the drawn one reached 77% of
-vdd. Its own wiring on s1, s2 and og, 13 to 14 fF each, takes the margin. Rearranging the
-stages and tracks recovered only 5 points. A shorter reference resistor (28 to 18 um of
-rppd, about 50% more stage current) gave 83.6%, and at the real 0.185 V peak the drawn
-buffer reached 78 to 83% for references of 14 down to 7 um (buffer_swing bench, slow).
-Probing the stages showed why. Each split-gate stage has a gain of only 1.4 to 1.5 at
-slow, and its output rests at vdd less the PMOS's V_SG, about 0.35 V, so the NMOS clips
-in triode. More current raises V_SG and lowers that level further. Wider PMOS devices
-(20 and 24 um) cost more in capacitance than they gave (47 to 56%). The extracted macro
-at slow swung 82.7% of vdd with the drawn buffer (macro bench, slow, coil at 1.1 nH). The
-gain stages need a redesign with room on the schematic first. Until then the sign-off
-configuration keeps the buffer's schematic with the 18 um reference, and the drawn
-buffer is signed off for DRC and LVS in its own configuration with its swing row open.
+typical and 1.25 V at fast (tuning bench records, extracted core). The first split-gate
+buffer turned a 0.22 V peak sine at g into a full swing at slow on its schematic, but
+drawn it reached 74.9% of vdd for the real 0.185 V peak (its own sign-off run at commit
+6682632). More reference current, wider PMOS devices and a rearrangement of its tracks
+each bought a few points at most (buffer_swing bench, slow, on working copies of that
+drawing).
+
+Probing an extraction of the resized cell in its old floorplan showed where the swing
+went. Its output swung 87.3% of vdd at slow, and taking the extracted wiring off any
+one of s1, s2, og or out raised that to 96 to 97%, while taking it off all of them gave
+a full swing (buffer_swing bench, slow, on an edited copy of the extracted netlist). No
+single stage was short of gain. Every node of the signal path carried 10 to 14 fF of
+wiring from a channel of 13 tracks that every net crossed, and the gate nodes 7 to 9 fF
+more, which the schematic never saw. Three changes followed.
+
+- Every wide device is folded so that its drain is the shared middle strip, the NMOS in
+  two fingers and the PMOS in four, which halves the drain junction on s1, s2 and out.
+  The stages were re-tapered at the same time: 8/12 um in the first stage, whose 20 um
+  of gate loads g about as much as the earlier 6/12 um, 7/10.5 um in the second, and
+  10/20 um at the output behind an 18 um coupling cap.
+- The bias resistors went from 60 to 30 um and R_fb from 40 to 20 um, which halves
+  their body capacitance on the gate nodes. At 16 um their loading of those nodes cost
+  more than the capacitance saved.
+- The cell was redrawn with the signal running from left to right. Each stage has its
+  coupling caps, then its NMOS below and PMOS above the middle with their drains joined
+  there, then its bias resistors and park switch. Its output runs on Metal2 into the
+  gap between the next stage's two caps and comes up into their joined top plates.
+
+The wiring on s1 fell from 14.1 to 8.7 fF, on s2 from 13.2 to 8.9 fF, on out from 10.0
+to 5.6 fF and on the gate nodes to 4 to 5 fF. og keeps 12.8 fF, most of it the bottom
+plate of its 18 um cap. The cell shrank from 3820 to 2370 um². The buffer bench now
+also loads out with the 5 fF of wiring that the top level estimates beyond the cell,
+because with the same schematic buffer the bench read 98.7% at slow where the macro
+read 92.5% (buffer_swing bench on the schematic at commit 3ca0707, and the sign-off run
+at commit 6682632). With that load the drawn buffer swung 98.2% of vdd at slow (its own
+sign-off run at commit 4811da0), and the main configuration now simulates it extracted.
+
+Duty skewed by the redrawn buffer
+---------------------------------
+
+With the redrawn buffer in the macro, out was high for 54.2 to 54.8% of the period at
+typical, 54.3 to 55.6% at slow and 52.0 to 52.4% at fast (duty bench, 60 samples,
+sign-off run at commit 4811da0). The spread across the mismatch samples stayed under 1.5
+points, so the error is systematic. The split-gate stages rest low (s1 and s2 near
+0.36 V at slow) and clip at their low end, so og spends longer below the output
+inverter's trip point than above it. R_fb holds og at the mean of out, which corrects
+only about half of such an error. A wider stage-2 PMOS, which rests s2 higher, or
+a divider that biases it higher, moved the duty by less than 0.6 points, and a narrower
+output PMOS by 0.8 points per 4 um (buffer alone with a sine at g, on the schematic and
+the extraction).
+
+A pull-up from og to vdd, about 6.5 times R_fb, lifts og's bias so that the two halves
+of the period come out even. It is a 25 um rhigh resistor. The same resistance in rppd
+(130 um) centred the duty too, but its body capacitance on og cost 5 points of swing at
+slow, against 2 points for rhigh. rhigh spreads more over the corners than the rppd of
+R_fb, which moves the trim by a few tenths of a point, and its wcs value weakens the
+trim at slow, where the stages clip most. The buffer alone now gives 50.4, 50.3 and
+48.8% at typical, slow and fast for the slow corner's 0.185 V peak at g, and swings
+96.3% of vdd at slow (its own sign-off run at commit 0092a02). In power-down og is
+parked at vdd, so the pull-up has vdd at both ends.
 
 Crossings
 ---------

@@ -183,4 +183,30 @@ schematic, named beside each figure.
      - ``make times`` runs every bench once and tables its CPU and wall seconds with the
        commit.
      - The README's run-time table.
-
+   * - 21
+     - The buffer bench loaded out with 20 fF and the next inverter but not the 5 fF of
+       wiring that the top level estimates on out, and read 98.7% of vdd at slow for the
+       schematic buffer where the macro read 92.5% (buffer_swing bench on the schematic
+       at commit 3ca0707, sign-off run at commit 6682632).
+     - medium
+     - The bench carries the same 5 fF. The buffer was redesigned and redrawn for the
+       swing that the drawing had lost (design notes, drawn buffer short of swing at
+       slow).
+     - The buffer_swing row of the buffer's own configuration, and function_corners on
+       the extracted buffer.
+   * - 22
+     - The redrawn buffer's gain stages clip at their low end, and out was high for up to
+       55.6% of the period at slow against the 55% limit (sign-off run at commit
+       4811da0).
+     - high
+     - An rhigh pull-up from og to vdd trims the output inverter's bias (design notes,
+       duty skewed by the redrawn buffer).
+     - The duty row, 20 mismatch samples at each corner.
+   * - 23
+     - ngspice cut its time step at slow below the printed resolution of the macro bench's
+       record, so three rows carried the same time and the wave measurement stopped on a
+       scale that was not strictly increasing (sign-off run at commit 0092a02).
+     - medium
+     - Rows with the same printed time are merged into the last of them. A scale that
+       falls still stops the measurement.
+     - ``tests/test_wrdata.py``.

@@ -119,8 +119,18 @@ def read(path, min_rows=2, monotonic=True):
             index += 1
         names.append(name)
 
-    if monotonic and np.any(np.diff(columns[names[0]]) <= 0):
-        raise DataError(f"{path}: scale {names[0]!r} is not strictly increasing")
+    if monotonic:
+        # ngspice can cut its step below the printed resolution of the scale, so rows with
+        # the same printed time are merged into the last of them. A scale that falls is
+        # still an error.
+        step = np.diff(columns[names[0]])
+        if np.any(step < 0):
+            row = int(np.nonzero(step < 0)[0][0]) + 2
+            raise DataError(f"{path}: scale {names[0]!r} is not strictly increasing (it falls at data row {row})")
+        keep = np.append(step > 0, True)
+        if keep.sum() < min_rows:
+            raise DataError(f"{path}: {int(keep.sum())} distinct points of {names[0]!r}, at least {min_rows} needed")
+        columns = {name: values[keep] for name, values in columns.items()}
     return Table(path, names, columns)
 
 

@@ -1,5 +1,5 @@
 # Picture of a drawn cell for the docs, with the kit's layer colours
-# klayout -zz -rd cell=gazelle5_core -rd png=doc/core_layout.png -r layout/gazelle5_png.py
+# klayout -zz -rd cell=gazelle5_core -rd png=doc/core_layout.png [-rd height=300] -r layout/gazelle5_png.py
 
 import os
 
@@ -16,4 +16,4 @@ view.max_hier()
 view.zoom_fit()
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
-view.save_image(png, 900, 900)
+view.save_image(png, 900, int(globals().get("height", 900)))

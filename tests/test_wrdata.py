@@ -71,6 +71,16 @@ def test_bad_text(tmp_path, text, message):
         wrdata.read(path)
 
 
+def test_repeated_times_merged(tmp_path):
+    # three rows at one printed time, as in the macro bench's record at slow
+    path = tmp_path / "wake.dat"
+    path.write_text("time v(out)\n1.41848e-07 0.0129\n1.4185e-07 0.01055\n1.4185e-07 0.01054\n"
+                    "1.4185e-07 0.01053\n1.41852e-07 0.0082\n")
+    table = wrdata.read(path)
+    assert list(table.scale) == [1.41848e-07, 1.4185e-07, 1.41852e-07]
+    assert list(table.get("v(out)")) == [0.0129, 0.01053, 0.0082]
+
+
 def test_write_round_trip(tmp_path):
     f = np.array([1e9, 2e9, 3e9])
     y = np.array([1 + 2j, -3 + 0.5j, 0.25 - 1j]) * 1e-3

@@ -20,7 +20,7 @@ reference times the wake-up.
                  +-- VARACTOR --+                                     +-- d -- C_d
   band[1:0] ---- BAND ----------+------------------------ M1 ---------+
                                 +------------ COIL (L, R_s) ----------+
-  g -- BUFFER (C_ac, self-biased inverter with footer, output inverter) -- out
+  g -- BUFFER (two split-gate gain stages, self-biased output inverter) -- out
   pd, ref -- SEQUENCER (d_cosim, kit standard cells at its edges) -- fast, ready
   pd -- CLAMP
 ```
