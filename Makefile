@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/gazelle5.toml
 CORNER ?= typical
 
-.PHONY: all deps rtl layout test macro bench signoff plot times crossings rules clean
+.PHONY: all deps rtl layout test macro bench signoff plot datasheet-plots times crossings rules clean
 
 all: rtl layout
 
@@ -53,6 +53,13 @@ plot: deps layout
 	PYTHONPATH=. $(PYTHON) benches/oneport_plot.py build/signoff/gazelle5.sim.oneport/spec/oneport/typical doc/oneport.png
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -rd cell=gazelle5_core -rd png=doc/core_layout.png -r layout/gazelle5_png.py
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -rd cell=gazelle5_buffer -rd png=doc/buffer_layout.png -rd height=330 -r layout/gazelle5_png.py
+
+# Datasheet plots of tuning and wake-up from a sign-off run's folders, for example RUN=/tmp/ci/main/build/signoff/gazelle5
+RUN ?= build/signoff/gazelle5
+LABEL ?= sign-off run
+datasheet-plots: deps
+	$(PYTHON) benches/tuning_plot.py $(RUN)/spec/tuning doc/tuning.png --label "tune ends by band code, extracted cells, $(LABEL)"
+	PYTHONPATH=. $(PYTHON) benches/wake_plot.py $(RUN)/spec/macro/slow doc/wakeup.png --label "out after pd falls at slow (ss, 1.08 V, -20 C), extracted cells, $(LABEL)"
 
 # CPU and wall seconds of every bench at one corner, for example make times BENCHES="pnoise tuning" SAMPLES=2
 times: deps

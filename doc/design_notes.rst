@@ -379,11 +379,11 @@ Crossings
 ---------
 
 ``make crossings`` ran each block's shortest bench once at the crossings that the three
-sign-off corners leave out, with the drawn core, band and varactor extracted and the
-buffer's schematic, as in the sign-off. The columns are slow and cold (ss, 1.08 V,
--20 C, wcs passives), fast and hot at the low supply (ff, 1.08 V, 85 C, bcs), ss devices
-with bcs passives (1.08 V, -20 C), and ff devices with wcs passives (1.32 V, 85 C). The
-run was made on commit 8c88500, with the coil at 0.905 nH, before the last re-centring.
+sign-off corners leave out, with the drawn core, band, varactor and buffer extracted, as
+in the sign-off. The columns are slow and cold (ss, 1.08 V, -20 C, wcs passives), fast
+and hot at the low supply (ff, 1.08 V, 85 C, bcs), ss devices with bcs passives (1.08 V,
+-20 C), and ff devices with wcs passives (1.32 V, 85 C). The run was made on commit
+7ea1eaa.
 
 .. list-table::
    :header-rows: 1
@@ -394,10 +394,10 @@ run was made on commit 8c88500, with the coil at 0.905 nH, before the last re-ce
      - ss, bcs
      - ff, wcs
    * - startup (at least 2)
-     - 1.170
-     - 1.322
-     - 1.331
-     - 1.260
+     - 1.160
+     - 1.311
+     - 1.315
+     - 1.246
    * - core_headroom (at least 0 mV)
      - 202
      - 285
@@ -414,24 +414,24 @@ run was made on commit 8c88500, with the coil at 0.905 nH, before the last re-ce
      - 153.0
      - 164.9
    * - tuning_low (at most 4.75 GHz)
-     - 4.512
-     - 4.713
-     - 4.718
-     - 4.517
+     - 4.476
+     - 4.676
+     - 4.680
+     - 4.482
    * - tuning_high (at least 5.25 GHz)
-     - 5.335
-     - 5.492
-     - 5.472
-     - 5.371
+     - 5.290
+     - 5.448
+     - 5.426
+     - 5.329
    * - tuning_gap (0 MHz)
      - 0
      - 0
      - 0
      - 0
    * - device_voltage (at most 1.5 V)
-     - 1.090
+     - 1.089
      - 1.101
-     - 1.094
+     - 1.093
      - 1.340
    * - bias_headroom (at least 0 mV)
      - 16.5
@@ -444,15 +444,15 @@ run was made on commit 8c88500, with the coil at 0.905 nH, before the last re-ce
      - 3.33
      - 3.25
    * - duty (45 to 55%)
-     - 53.05
-     - 52.13
-     - 53.92
-     - 50.95
+     - 50.97
+     - 49.09
+     - 50.11
+     - 49.55
    * - powerdown_current (at most 2 uA)
      - 0.00
-     - 0.74
-     - 0.00
-     - 0.89
+     - 0.76
+     - -0.00
+     - 0.92
    * - fast_window (at most 45 ns)
      - 47.69
      - 47.63
@@ -462,4 +462,6 @@ run was made on commit 8c88500, with the coil at 0.905 nH, before the last re-ce
 Every block works at every crossing. The two rows that miss there, the start-up loop gain
 and the fast window, are the same that stay open at the sign-off corners, and both are
 listed in ``signoff/pending``. The duty row ran one sample at each crossing, with no
-mismatch. The run took 14 minutes on 8 cores, beside a sign-off run.
+mismatch. The run took 8 minutes on 8 cores, beside two other jobs. An earlier run, with
+the buffer's schematic and the coil at 0.905 nH (commit 8c88500), missed the same two
+rows and no other.

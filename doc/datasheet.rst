@@ -1,0 +1,271 @@
+Gazelle5 datasheet
+==================
+
+Gazelle5 is a 5 GHz LC voltage-controlled oscillator macro on IHP SG13G2 for the clock
+PLL of a 10 Gb/s optical link. A complementary Colpitts core (an NMOS M1 under a PMOS
+header M2 whose gate is AC-coupled from the tank) drives a lumped coil with a band-switched
+MIM array and an accumulation-mode varactor. A buffer turns the tank's gate swing into a
+CMOS clock for the divider. The macro powers down between bursts and wakes within 100 ns,
+timed by a small sequencer clocked by the reference.
+
+Figures below come from the sign-off run of ``.ci/run`` on a clean clone of commit
+7ea1eaa. The core, band switches, varactor and buffer are simulated from their extracted
+layouts, the bias, clamp, coil and sequencer cells from their schematics. The phase noise
+is an estimate from the ISF and ``.noise`` densities, because ngspice has no periodic noise
+analysis.
+
+Block diagram
+-------------
+
+::
+
+                               vdd
+                                |
+  iref --[pd]-- BIAS -- vbp -- R_b --+
+                                     |
+                          C_c       M2 (header)
+  vtune -- R_w --+-- C_w   g ---||--- gate of M2
+                 +-- VARACTOR --+           +-- d -- C_d
+  band[1:0] ---- BAND ----------+---- M1 ---+
+                                +-- COIL ---+
+  g -- BUFFER (two split-gate gain stages, self-biased output inverter) -- out
+  pd, ref -- SEQUENCER -- fast (bias fast charge), ready
+  pd -- CLAMP (parks d, g, vbp and the buffer)
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Type
+     - Range
+     - Function
+   * - vdd
+     - supply
+     - 1.08 to 1.32 V
+     - the only supply
+   * - vss
+     - ground
+     - 0 V
+     - substrate and ground
+   * - iref
+     - current input
+     - 100 uA drawn out of the pin
+     - mirror reference from the PLL's bias generator
+   * - vtune
+     - analog input
+     - 0.2 to 1.0 V
+     - fine tuning from the loop filter
+   * - band[1:0]
+     - CMOS inputs
+     - code 0 to 3
+     - coarse band, code 0 highest
+   * - pd
+     - CMOS input, asynchronous
+     - 1 = power-down
+     - sleep between bursts
+   * - ref
+     - CMOS clock input
+     - 156.25 MHz
+     - reference clock, times the wake-up
+   * - out
+     - CMOS output
+     - 0 to vdd
+     - 5 GHz clock, specified into 20 fF
+   * - ready
+     - CMOS output
+     - 0 or vdd
+     - high once the wake-up sequence has run
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Devices and passives
+     - vdd
+     - Temperature
+   * - typical
+     - tt
+     - 1.20 V
+     - 27 C
+   * - slow
+     - ss, wcs resistors and capacitors
+     - 1.08 V
+     - -20 C
+   * - fast
+     - ff, bcs resistors and capacitors
+     - 1.32 V
+     - 85 C
+
+Electrical characteristics
+--------------------------
+
+Frequency, swing, current and wake-up are taken at band code 1 and vtune 0.6 V with out
+loaded by 20 fF, 5 fF of wiring and the next inverter.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - typical
+     - slow
+     - fast
+     - Source
+   * - Output frequency
+     - 4.993 GHz
+     - 4.875 GHz
+     - 5.112 GHz
+     - extracted, macro bench
+   * - Tuning range, all codes and vtune 0.2 to 1.0 V
+     - 4.578 to 5.377 GHz
+     - 4.476 to 5.290 GHz
+     - 4.707 to 5.465 GHz
+     - extracted, tuning bench
+   * - Smallest overlap of neighbouring codes
+     - 1.8%
+     - 1.0%
+     - 2.0%
+     - extracted, tuning bench
+   * - Phase noise at 1 MHz from 5.0 GHz
+     - -103.5 dBc/Hz
+     - -103.1 dBc/Hz
+     - -105.6 dBc/Hz
+     - extracted, estimate
+   * - Supply pushing at 5.0 GHz
+     - 47 MHz/mA
+     - 23 MHz/mA
+     - 32 MHz/mA
+     - extracted, pnoise bench
+   * - Output swing
+     - 104.8% of vdd
+     - 94.8% of vdd
+     - 103.2% of vdd
+     - extracted, macro bench
+   * - Duty cycle, 20 mismatch samples
+     - 50.8 to 51.6%
+     - 50.4 to 52.1%
+     - 48.6 to 49.1%
+     - extracted, duty bench
+   * - Active supply current
+     - 8.07 mA
+     - 5.74 mA
+     - 11.53 mA
+     - extracted, macro bench
+   * - Power-down supply current
+     - 0.01 uA
+     - 0.001 uA
+     - 0.92 uA
+     - extracted, pdown bench
+   * - Wake-up, pd falling to the settled output
+     - 49.0 ns
+     - 73.7 ns
+     - 36.0 ns
+     - extracted, macro bench
+   * - ready after pd falls
+     - 112.5 ns
+     - 112.5 ns
+     - 112.4 ns
+     - macro bench
+   * - Start-up loop gain, worst of four code and tune ends
+     - 1.29
+     - 1.16
+     - 1.39
+     - extracted, startup bench
+
+The specification asks for a start-up loop gain of at least 2, and the macro does not
+meet that. It starts and settles at every corner, but with less margin than asked for
+(``signoff/pending``). The drawn core, band switches, varactor and buffer take 0.022 mm².
+
+Tuning by band code, in GHz at the ends of vtune:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - typical, 0.2 V
+     - typical, 1.0 V
+     - slow, 0.2 V
+     - slow, 1.0 V
+     - fast, 0.2 V
+     - fast, 1.0 V
+   * - 0
+     - 5.056
+     - 5.377
+     - 4.993
+     - 5.290
+     - 5.153
+     - 5.465
+   * - 1
+     - 4.871
+     - 5.149
+     - 4.791
+     - 5.044
+     - 4.981
+     - 5.256
+   * - 2
+     - 4.713
+     - 4.959
+     - 4.621
+     - 4.841
+     - 4.834
+     - 5.080
+   * - 3
+     - 4.578
+     - 4.798
+     - 4.476
+     - 4.671
+     - 4.707
+     - 4.929
+
+.. image:: tuning.png
+
+``make datasheet-plots`` draws this plot and the wake-up plot below from a sign-off run's
+folders.
+
+Power-down and wake-up
+----------------------
+
+While pd is high the macro draws under 1 uA. M2's gate and vbp sit at vdd, d and g at
+vss, the iref pin is cut from the bias diode, the band switches are off, og is parked at
+vdd and out and ready are low. The sequencer is held in reset with its clock stopped.
+
+When pd falls the bias and the clamp release at once. The sequencer synchronises the
+release to ref, closes the bias's fast-charge switch for six reference cycles (fast falls
+about 48 ns after release) and raises ready about 18 reference cycles after release, two
+in the synchroniser and sixteen in its counter. The oscillation settles well
+before ready rises at every corner, so a divider that waits for ready sees a clean clock.
+Before that, out can make a few slow excursions while the buffer's bias settles, as the
+plot below shows at slow.
+
+pd must be held high at every power-up until vdd and ref are valid. The sequencer has no
+power-on reset of its own, and it starts its count only from a falling pd with ref
+running.
+
+.. image:: wakeup.png
+
+Core
+----
+
+The core's small-signal conductance seen at d against equations (1) and (4) of Cha and
+Lee, at typical:
+
+.. image:: oneport.png
+
+.. image:: core_layout.png
+
+.. image:: buffer_layout.png
+
+The one-port plot is from ``signoff sim signoff/gazelle5.toml oneport --corner typical`` at
+commit 6682632, whose core is the one drawn here.
+
+Not yet in this datasheet
+-------------------------
+
+The Verilog-A model, the sequencer's routed netlist, the tuning curves between the tune
+ends (a 50 mV sweep) and the phase-noise estimate against offset are not built yet. They
+are listed in ``signoff/pending``.

@@ -27,60 +27,64 @@ reference times the wake-up.
 
 ## Results
 
-From `signoff run signoff/gazelle5.toml` at commit 6682632, 2026-12-25. The core, band
-switches and varactor are simulated from their extracted layouts. The bias, clamp, coil,
-sequencer cells and the buffer are schematic (the drawn buffer is not yet in this run,
-see `signoff/pending`). Rows that are not met yet are listed, with their reasons, in
-`signoff/pending`.
+From the sign-off run of `.ci/run` on a clean clone of commit 7ea1eaa, 2026-12-25. The
+core, band switches, varactor and buffer are simulated from their extracted layouts. The
+bias, clamp, coil and sequencer cells are schematic. Rows that are not met yet are
+listed, with their reasons, in `signoff/pending`.
+The datasheet, `doc/datasheet.rst`, gives the same figures by corner for a PLL designer.
 
 | Row | Limit | Worst figure | At | Status |
 |---|---|---|---|---|
-| function_typical (macro.f_out_ghz) | 4.75 to 5.25 GHz | 4.994 GHz | typical | met |
-| function_corners (macro.swing_pct) | at least 90% of vdd | 92.5% | slow | met |
-| oneport_peak (oneport.peak_ratio) | 1.0 to 1.10 | 1.071 | typical | met |
-| oneport_placement (oneport.osc_ratio) | 0.97 to 1.03 | 1.013 | typical | met |
-| startup (startup.loop_gain) | at least 2 | 1.17 | slow | open, see pending |
+| function_typical (macro.f_out_ghz) | 4.75 to 5.25 GHz | 4.993 GHz | typical | met |
+| function_corners (macro.swing_pct) | at least 90% of vdd | 94.8% | slow | met |
+| oneport_peak (oneport.peak_ratio) | 1.0 to 1.10 | 1.072 | typical | met |
+| oneport_placement (oneport.osc_ratio) | 0.97 to 1.03 | 1.012 | typical | met |
+| startup (startup.loop_gain) | at least 2 | 1.16 | slow | open, see pending |
 | tuning_low (tuning.low_ghz) | at most 4.75 GHz | 4.707 GHz | fast | met |
-| tuning_high (tuning.high_ghz) | at least 5.25 GHz | 5.293 GHz | slow | met |
+| tuning_high (tuning.high_ghz) | at least 5.25 GHz | 5.290 GHz | slow | met |
 | tuning_gap (tuning.gap_mhz) | 0 MHz | 0 MHz | every corner | met |
-| phase_noise (pnoise.pn_1mhz_dbc, estimate) | at most -100 dBc/Hz | -103.3 dBc/Hz | slow | met |
-| wakeup (macro.t_wake_ns) | at most 100 ns | 72.5 ns | slow | met |
-| powerdown_current (pdown.i_vdd_ua) | at most 2 uA | 0.89 uA | fast | met |
-| active_current (macro.i_vdd_ma) | at most 8.5 mA | 8.02 mA | typical | met |
-| duty (duty.duty_pct, 20 samples a corner) | 45 to 55% | 53.7% | slow, sample 19 | met |
+| phase_noise (pnoise.pn_1mhz_dbc, estimate) | at most -100 dBc/Hz | -103.1 dBc/Hz | slow | met |
+| wakeup (macro.t_wake_ns) | at most 100 ns | 73.7 ns | slow | met |
+| powerdown_current (pdown.i_vdd_ua) | at most 2 uA | 0.92 uA | fast | met |
+| active_current (macro.i_vdd_ma) | at most 8.5 mA | 8.07 mA | typical | met |
+| duty (duty.duty_pct, 20 samples a corner) | 45 to 55% | 48.6 to 52.1% | fast, slow | met |
 | model_agreement | at most 1% | | | not built |
 | sequencer_bench, sequencer_reset (seq) | 0 failures, 0 unknown outputs | 0, 0 | | met |
 | flow_setup, flow_hold, flow_violations | | | | not built |
-| phase_noise_stretch, wakeup_stretch | -106 dBc/Hz, 50 ns | -103.3 dBc/Hz, 72.5 ns | slow | missed (stretch) |
+| phase_noise_stretch, wakeup_stretch | -106 dBc/Hz, 50 ns | -103.1 dBc/Hz, 73.7 ns | slow | missed (stretch) |
 
-The phase-noise estimate is -103.8, -103.3 and -105.5 dBc/Hz at typical, slow and fast,
-each within 0.5% of 5.0 GHz (band 1 at 0.63 V, band 0 at 0.28 V and band 1 at 0.26 V),
-and the wake-up takes 48.5, 72.5 and 35.3 ns.
+The phase-noise estimate is -103.5, -103.1 and -105.6 dBc/Hz at typical, slow and fast,
+each within 0.5% of 5.0 GHz (band 1 at 0.64 V, band 0 at 0.29 V and band 1 at 0.25 V),
+and the wake-up takes 49.0, 73.7 and 36.0 ns. The duty spans 50.8 to 51.6% at typical,
+50.4 to 52.1% at slow and 48.6 to 49.1% at fast.
 
 Project rows. The margins kept for the layout: phase noise at most -103 dBc/Hz (met,
--103.3 at slow), active current at most 8.2 mA (met, 8.02 mA), and tuning with 2% to
-spare at each end (open, 4.707 GHz at fast against 4.655 and 5.293 GHz at slow against
-5.355). From the design review: vbp noise 4.07 nV/rtHz at fast (at most 5), bias
-headroom 16.5 mV and core headroom 202 mV at slow (at least 0), largest sg13_lv
-terminal-pair voltage 1.35 V at fast (at most 1.5), band bit ratio 1.960 to 1.963 (1.9 to
-2.1), varactor step 158.5 fF at slow (at least 100), M2's power-down leakage 670 nA at
-fast (at most 1000), sequencer power-down current 22 nA at fast (at most 300) and R_fb
-power-down current 3 nA (at most 100). The fast window ends 47.7 ns after release
-against the plan's 45 ns and stays open.
+-103.1 at slow), active current at most 8.2 mA (met, 8.07 mA), and tuning with 2% to
+spare at each end (open, 4.707 GHz at fast against 4.655 and 5.290 GHz at slow against
+5.355, out of reach after three recorded attempts in `doc/attempts/`). From the design
+review: vbp noise 4.07 nV/rtHz at fast (at most 5), bias headroom 16.5 mV and core
+headroom 202 mV at slow (at least 0), largest sg13_lv terminal-pair voltage 1.35 V at
+fast (at most 1.5), band bit ratio 1.960 to 1.963 (1.9 to 2.1), varactor step 158.5 fF
+at slow (at least 100), M2's power-down leakage 670 nA at fast (at most 1000), sequencer
+power-down current 24 nA at fast (at most 300) and R_fb power-down current 1.5 nA (at
+most 100). The fast window ends 47.7 ns after release against the plan's 45 ns and stays
+open.
 
-The drawn cells, each from its own `signoff run signoff/gazelle5_CELL.toml` at commit
-6682632, with zero DRC errors and an LVS match:
+The drawn cells, each from its own `signoff run signoff/gazelle5_CELL.toml` in the same
+CI run, with zero DRC errors and an LVS match:
 
 | Cell | Area | Wiring from extraction | Row | Worst figure |
 |---|---|---|---|---|
 | gazelle5_core | 9440 um² | 135 fF | core_transconductance at least 60 mS | 70.2 mS at slow |
 | gazelle5_band | 3445 um² | 110 fF | band_weighting 1.9 to 2.1 | 1.960 at fast |
 | gazelle5_varactor | 6755 um² | 88 fF (own extraction) | varactor_swing at least 100 fF | 158.5 fF at slow |
-| gazelle5_buffer | 3824 um² | 124 fF | buffer_swing at least 90% of vdd | 74.9% at slow, open |
+| gazelle5_buffer | 2528 um² | 118 fF | buffer_swing at least 90% of vdd | 96.3% at slow |
 
-Together they take 0.023 mm². The drawn core (`make plot` redraws it):
+Together they take 0.022 mm². The drawn core and buffer (`make plot` redraws them):
 
 ![Drawn core](doc/core_layout.png)
+
+![Drawn buffer](doc/buffer_layout.png)
 
 Supply current by block at typical, from one settled transient of the supply bench
 (`signoff sim signoff/gazelle5.toml supply --corner typical` at commit 6682632):
@@ -94,21 +98,21 @@ Supply current by block at typical, from one settled transient of the supply ben
 | band switches and clamp | under 0.01 mA |
 | macro | 8.03 mA |
 
-Run times, from the run folders of the same sign-off run, where each ngspice run had a
-core of its own. Budgets are the plan's.
+Run times, from the run folders of the same CI run, where each ngspice run had a core of
+its own. Budgets are the plan's.
 
 | Bench | Time a corner or sample | Budget |
 |---|---|---|
-| macro | 1183 to 1590 s | 900 s |
-| tuning | 413 to 420 s | 180 s |
-| pnoise | 364 to 404 s (CPU, printed by the bench) | 180 s |
-| duty | 105 to 112 s a sample | 180 s |
-| pdown | 73 s | 180 s |
-| bias | 24 s | 180 s |
-| startup, oneport, tank, seq_cosim | 6 s or less | 180 s |
+| macro | 1374 to 1827 s | 900 s |
+| tuning | 515 to 522 s | 180 s |
+| pnoise | 428 to 470 s (CPU, printed by the bench) | 180 s |
+| duty | 106 to 168 s a sample | 180 s |
+| pdown | 60 to 70 s | 180 s |
+| bias | 21 to 22 s | 180 s |
+| startup, oneport, tank, seq_cosim | 8 s or less | 180 s |
 
 The extracted core has every finger of M1 and M2 as a device of its own, which makes the
-macro, tuning and pnoise benches over their budgets. The whole run took 29.5 minutes on
+macro, tuning and pnoise benches over their budgets. The whole run took 34 minutes on
 8 cores. `make times` tables each bench's CPU time when run on its own.
 
 The extracted core's small-signal conductance from the oneport bench (`signoff sim
@@ -137,7 +141,9 @@ extracts the varactor and names the extracted core's devices for the benches.
 `make bench BENCH=tuning CORNER=slow` runs one bench at one corner, `make signoff` runs
 the whole sign-off, `make times` tables the CPU time of each bench, and `make crossings`
 runs each block's shortest bench at the crossings of the specification's ranges (outside
-CI). CI runs `.ci/run`.
+CI). `make plot` redraws the one-port plot and the pictures of the drawn core and buffer, and
+`make datasheet-plots RUN=FOLDER` draws the datasheet's tuning and wake-up plots from a
+sign-off run's folder. CI runs `.ci/run`.
 
 ## Tools
 
@@ -177,4 +183,4 @@ is still settling.
 | signoff/ | the sign-off configurations (the macro and each drawn cell), the locked limits and the pending list |
 | crossings/ | the configuration of `make crossings` |
 | tests/ | unit tests, with inputs in tests/cases/ and the planted faults in tests/faults/ |
-| doc/ | design review, design notes and plots |
+| doc/ | datasheet, design review, design notes, the recorded attempts on out-of-reach rows, and plots |
