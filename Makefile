@@ -6,9 +6,9 @@ SIGNOFF ?= signoff
 CONFIG := signoff/gazelle5.toml
 CORNER ?= typical
 
-.PHONY: all deps rtl layout test macro bench signoff plot datasheet-plots times crossings rules clean
+.PHONY: all deps rtl flow layout test macro bench signoff plot datasheet-plots times crossings rules clean
 
-all: rtl layout
+all: rtl flow layout
 
 # Python packages
 deps:
@@ -20,6 +20,10 @@ build/rtl/gazelle5_seq_tb.vvp: rtl/gazelle5_seq.sv rtl/gazelle5_seq_tb.sv
 	iverilog -g2012 -Wall -o $@ $^
 
 rtl: build/rtl/gazelle5_seq_tb.vvp
+
+# Sequencer through the stock OpenROAD flow into build/flow, on at most 3 cores
+flow:
+	bash flow/gazelle5_seq.sh
 
 # Drawn blocks, one GDS each under build/layout, and the names of the extracted core's
 # M1 and M2 for the benches that read their operating point

@@ -135,6 +135,9 @@ bench):
     make test
 
 Each target installs the Python packages of `requirements.txt` first (`make deps`).
+`make flow` takes the sequencer through the kit's stock OpenROAD flow into `build/flow/`
+(`flow/gazelle5_seq.sh`, on 3 cores, about 75 s), times it at the slow and fast corners
+with a 5% derate and writes the routed netlist that the seq_routed bench simulates.
 `make layout` draws the core, band switches, buffer and varactor into `build/layout/`,
 extracts the varactor and names the extracted core's devices for the benches.
 `make rules` runs the project's own LU.b and wide-line spacing check on every drawn cell.
@@ -150,7 +153,8 @@ sign-off run's folder. CI runs `.ci/run`.
 The project needs `signoff`, the sign-off command installed on the build machine. Only
 a run of `signoff run signoff/gazelle5.toml` whose last line is `SIGNOFF PASS` is a
 sign-off. The benches also need ngspice 45 with OSDI and d_cosim, Icarus Verilog, the
-IHP SG13G2 kit under `PDK_ROOT`, KLayout, Magic and Netgen, and Python 3 with the packages
+IHP SG13G2 kit under `PDK_ROOT`, KLayout, Magic and Netgen, OpenROAD and Yosys with
+OpenROAD-flow-scripts in `FLOW_HOME`, and Python 3 with the packages
 of `requirements.txt` (numpy, scipy, matplotlib, pytest and the klayout module).
 
 ## Ports
@@ -177,6 +181,7 @@ is still settling.
 |---|---|
 | cells/ | one hand-written subcircuit a block, and the top level gazelle5.sp |
 | rtl/ | the wake-up sequencer and its Icarus testbench |
+| flow/ | the sequencer's OpenROAD flow: script, configuration, SDC and the corner timing |
 | benches/ | ngspice decks and bench scripts |
 | gazelle5/ | Python measurements and the phase-noise estimator |
 | layout/ | the klayout.db drawing of the core, band switches, buffer and varactor, the varactor's own extraction, and the rule script for LU.b and wide-line spacing |
