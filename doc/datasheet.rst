@@ -266,6 +266,9 @@ commit 6682632, whose core is the one drawn here.
 Not yet in this datasheet
 -------------------------
 
-The Verilog-A model, the sequencer's routed netlist, the tuning curves between the tune
-ends (a 50 mV sweep) and the phase-noise estimate against offset are not built yet. They
-are listed in ``signoff/pending``.
+The Verilog-A model, the tuning curves between the tune ends (a 50 mV sweep) and the
+phase-noise estimate against offset are not built yet, and the macro's benches still run
+the sequencer as RTL rather than as its routed netlist. They are listed in
+``signoff/pending``. The routed sequencer alone draws 0.443 uA in power-down at fast
+(seq_routed bench at commit dfc10b5), which would bring the macro's power-down current at
+fast to about 1.3 uA, inside the 2 uA limit.

@@ -375,6 +375,19 @@ trim at slow, where the stages clip most. The buffer alone now gives 50.4, 50.3 
 96.3% of vdd at slow (its own sign-off run at commit 0092a02). In power-down og is
 parked at vdd, so the pull-up has vdd at both ends.
 
+Routed sequencer leaks in power-down
+------------------------------------
+
+Through the stock flow the sequencer becomes 47 kit cells, 11 of them clock buffers,
+on a die of 96 by 98 um that the stock power grid needs. Simulated from the kit's
+standard-cell SPICE with its edge cells, it draws 0.443 uA in power-down at fast against
+the plan's 0.3 uA, and 10.5 nA at typical (seq_routed bench at commit dfc10b5). The
+pdown_sequencer row, which sees only the edge cells around the d_cosim model, reads
+22 nA, so it could not show this. The macro's power-down current at fast would rise from
+0.92 to about 1.3 uA, inside the specification's 2 uA. A smaller clock tree, or a supply
+switch on the logic, is the fix that we have not made yet, and the project row
+pdown_sequencer_routed stays open.
+
 Crossings
 ---------
 

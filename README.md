@@ -50,7 +50,7 @@ The datasheet, `doc/datasheet.rst`, gives the same figures by corner for a PLL d
 | duty (duty.duty_pct, 20 samples a corner) | 45 to 55% | 48.6 to 52.1% | fast, slow | met |
 | model_agreement | at most 1% | | | not built |
 | sequencer_bench, sequencer_reset (seq) | 0 failures, 0 unknown outputs | 0, 0 | | met |
-| flow_setup, flow_hold, flow_violations | | | | not built |
+| flow_setup, flow_hold, flow_violations | no negative slack, 0 violations | 2.30 ns setup, 0.129 ns hold, 0 | slow, fast | met (flow bench, see below) |
 | phase_noise_stretch, wakeup_stretch | -106 dBc/Hz, 50 ns | -103.1 dBc/Hz, 73.7 ns | slow | missed (stretch) |
 
 The phase-noise estimate is -103.5, -103.1 and -105.6 dBc/Hz at typical, slow and fast,
@@ -69,6 +69,14 @@ at slow (at least 100), M2's power-down leakage 670 nA at fast (at most 1000), s
 power-down current 24 nA at fast (at most 300) and R_fb power-down current 1.5 nA (at
 most 100). The fast window ends 47.7 ns after release against the plan's 45 ns and stays
 open.
+
+The flow rows come from `signoff sim signoff/gazelle5.toml flow` at commit dfc10b5, not
+from the CI run above. The flow's DRC runs without the deck's global density rules
+(every metal, Activ and GatPoly over the whole layout and in 800 um windows), because a
+96 um block with no fill of its own misses them all and they hold for the chip after its
+fill. With the routed sequencer in kit cells (seq_routed bench) the sequencer draws
+0.443 uA in power-down at fast against the plan's 0.3 uA, and this project row is open.
+The macro's benches still place the sequencer as RTL through d_cosim.
 
 The drawn cells, each from its own `signoff run signoff/gazelle5_CELL.toml` in the same
 CI run, with zero DRC errors and an LVS match:
