@@ -95,16 +95,16 @@ Together they take 0.022 mm². The drawn core and buffer (`make plot` redraws th
 ![Drawn buffer](doc/buffer_layout.png)
 
 Supply current by block at typical, from one settled transient of the supply bench
-(`signoff sim signoff/gazelle5.toml supply --corner typical` at commit 6682632):
+(`signoff sim signoff/gazelle5.toml supply --corner typical` at commit c1c439c, 140 s):
 
 | Block | Current |
 |---|---|
-| core | 6.80 mA (5.21 mA at its operating point) |
-| buffer | 1.14 mA |
+| core | 6.77 mA (5.21 mA at its operating point) |
+| buffer | 1.22 mA |
 | bias | 0.097 mA |
 | sequencer | 1.6 uA, while it counts |
 | band switches and clamp | under 0.01 mA |
-| macro | 8.03 mA |
+| macro | 8.08 mA |
 
 Run times, from the run folders of the same CI run, where each ngspice run had a core of
 its own. Budgets are the plan's.
