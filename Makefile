@@ -6,9 +6,9 @@ SIGNOFF ?= signoff
 CONFIG := signoff/gazelle5.toml
 CORNER ?= typical
 
-.PHONY: all deps rtl flow layout test macro bench signoff plot datasheet-plots times crossings rules clean
+.PHONY: all deps rtl model flow layout test macro bench signoff plot datasheet-plots times crossings rules clean
 
-all: rtl flow layout
+all: rtl model flow layout
 
 # Python packages
 deps:
@@ -24,6 +24,13 @@ rtl: build/rtl/gazelle5_seq_tb.vvp
 # Sequencer through the stock OpenROAD flow into build/flow, on at most 3 cores
 flow:
 	bash flow/gazelle5_seq.sh
+
+# Verilog-A model of the macro, for ngspice's osdi command
+build/model/gazelle5.osdi: model/gazelle5.va
+	mkdir -p build/model
+	openvaf $< -o $@
+
+model: build/model/gazelle5.osdi
 
 # Drawn blocks, one GDS each under build/layout, and the names of the extracted core's
 # M1 and M2 for the benches that read their operating point

@@ -388,6 +388,37 @@ pdown_sequencer row, which sees only the edge cells around the d_cosim model, re
 switch on the logic, is the fix that we have not made yet, and the project row
 pdown_sequencer_routed stays open.
 
+Model phase with no operating point
+-----------------------------------
+
+The model's phase node is a unit capacitor charged at 2 pi f, which has no DC solution.
+Switching the drive off under ``analysis("static")`` did not help: in ngspice the
+transient's initial operating point is not static to the OSDI model, and a hand-run deck
+(not kept) started with the phase at 3.1e25 rad, the drive over the 1e-15 S leak. The
+drive now starts once ``$abstime`` is above zero, so every operating point holds the
+phase at zero and the transient integrates it from there.
+
+Out swings past the rails
+-------------------------
+
+The first model bench run at typical stopped in the model decks with "Parameter swing
+is out of bounds": out's settled peak-to-peak in the wake-up was 1.258 V at vdd 1.2 V,
+a swing of 1.048, against the parameter's upper bound of 1. The buffer's output
+overshoots both rails into the 20 fF and the divider's inverter. The bound is now 2,
+and the model reproduces the overshoot rather than clipping it.
+
+Start-up time constant set by the bias ramp
+-------------------------------------------
+
+The plan expected a start-up time constant of a few ns once the bias has settled. The
+model bench fits the tank's envelope on g from its 10 and 90% points and reads t_bias
+20.2 ns and tau_start 13.7 ns at typical: the oscillation starts growing while the fast
+window is still charging vbp, so its growth follows the bias rather than the loop gain.
+A first-order envelope through those two points puts the model's out at 90% 51.4 ns
+after release, against 49.0 ns for the transistors, whose buffer clips the growing g
+swing early. The model bench prints both as t_wake_model_ns and t_wake_transistor_ns;
+the specification's wake-up row stays with the macro bench.
+
 Crossings
 ---------
 

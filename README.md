@@ -48,7 +48,7 @@ The datasheet, `doc/datasheet.rst`, gives the same figures by corner for a PLL d
 | powerdown_current (pdown.i_vdd_ua) | at most 2 uA | 0.92 uA | fast | met |
 | active_current (macro.i_vdd_ma) | at most 8.5 mA | 8.07 mA | typical | met |
 | duty (duty.duty_pct, 20 samples a corner) | 45 to 55% | 48.6 to 52.1% | fast, slow | met |
-| model_agreement | at most 1% | | | not built |
+| model_agreement (model.mid_error_pct, see Model) | at most 1% | 0.092% | slow, band 0 | met (model bench, see below) |
 | sequencer_bench, sequencer_reset (seq) | 0 failures, 0 unknown outputs | 0, 0 | | met |
 | flow_setup, flow_hold, flow_violations | no negative slack, 0 violations | 2.30 ns setup, 0.129 ns hold, 0 | slow, fast | met (flow bench, see below) |
 | phase_noise_stretch, wakeup_stretch | -106 dBc/Hz, 50 ns | -103.1 dBc/Hz, 73.7 ns | slow | missed (stretch) |
@@ -70,8 +70,8 @@ power-down current 24 nA at fast (at most 300) and R_fb power-down current 1.5 n
 most 100). The fast window ends 47.7 ns after release against the plan's 45 ns and stays
 open.
 
-The flow rows come from `signoff sim signoff/gazelle5.toml flow` at commit dfc10b5, not
-from the CI run above. The flow's DRC runs without the deck's global density rules
+The flow rows come from `signoff sim signoff/gazelle5.toml flow` at commit dfc10b5 and the
+model row from the model bench (see Model), not from the CI run above. The flow's DRC runs without the deck's global density rules
 (every metal, Activ and GatPoly over the whole layout and in 800 um windows), because a
 96 um block with no fill of its own misses them all and they hold for the chip after its
 fill. With the routed sequencer in kit cells (seq_routed bench) the sequencer draws
@@ -117,6 +117,7 @@ its own. Budgets are the plan's.
 | duty | 106 to 168 s a sample | 180 s |
 | pdown | 60 to 70 s | 180 s |
 | bias | 21 to 22 s | 180 s |
+| model | 1523 to 1627 s (CPU, printed by the bench), three decks at a time | not set |
 | startup, oneport, tank, seq_cosim | 8 s or less | 180 s |
 
 The extracted core has every finger of M1 and M2 as a device of its own, which makes the
@@ -161,7 +162,7 @@ sign-off run's folder. CI runs `.ci/run`.
 The project needs `signoff`, the sign-off command installed on the build machine. Only
 a run of `signoff run signoff/gazelle5.toml` whose last line is `SIGNOFF PASS` is a
 sign-off. The benches also need ngspice 45 with OSDI and d_cosim, Icarus Verilog, the
-IHP SG13G2 kit under `PDK_ROOT`, KLayout, Magic and Netgen, OpenROAD and Yosys with
+IHP SG13G2 kit under `PDK_ROOT`, KLayout, Magic and Netgen, OpenVAF, OpenROAD and Yosys with
 OpenROAD-flow-scripts in `FLOW_HOME`, and Python 3 with the packages
 of `requirements.txt` (numpy, scipy, matplotlib, pytest and the klayout module).
 
@@ -183,11 +184,50 @@ pd must be held high at every power-up until vdd and ref are valid. pd is the
 sequencer's only reset, and a power-up with pd low can leave ready high while the bias
 is still settling.
 
+## Model
+
+`model/gazelle5.va` is a continuous-time Verilog-A model of the macro with the same pins,
+compiled by OpenVAF (`make model` writes `build/model/gazelle5.osdi`) and loaded in
+ngspice with `pre_osdi`. It integrates the phase on an internal node, d(phase)/dt =
+2 pi f, and drives out from the phase's sine through a tanh edge. pd drives a bias state
+that opens the envelope t_bias after release, and the envelope then follows a first-order
+equation with the tank's start-up time constant. It uses no cross, timer, transition,
+idtmod or absdelay, which OpenVAF compiles and then runs wrongly.
+
+| Parameter | Meaning |
+|---|---|
+| f0_N, kvco_N, kvco2_N, kvco3_N | band code N: frequency at tune_centre (0.6 V), K_vco there, and the second- and third-order terms of the cubic in (vtune - tune_centre) |
+| tune_low, tune_high | fitted tune range; the frequency is held at its end values outside it |
+| swing, duty, t_edge | out's peak-to-peak over vdd, duty cycle and 20 to 80% edge |
+| t_bias, tau_start | wake-up: delay from pd falling to the start of the envelope, and the envelope's time constant |
+| t_ready, t_off | ready's delay after pd falls (16 ref cycles after the synchroniser), and the fall of bias and ready once pd rises |
+| i_active, i_powerdown, r_iref | supply current awake and asleep, and the iref pin's resistance to vdd while awake |
+
+The model takes the wake-up timing as parameters and does not count ref edges; ref is a
+pin only. The model bench (`benches/model.py`, row model_agreement) fits the model at
+each corner: settled records of every band code at tune 0.2, 0.4, 0.8 and 1.0 V give the
+cubics, and one wake-up of the whole macro gives swing, duty, t_bias and tau_start (from
+the 10 and 90% points of the tank's envelope on g). It then runs the fitted model and
+the transistors at tune 0.6 V, a point the fit did not use, and prints the worst
+frequency error of the four codes as mid_error_pct. The fitted card is left in the run
+folder as gazelle5_fit.model.
+
+From `signoff sim signoff/gazelle5.toml model --corner CORNER`, each corner on its own,
+on the extracted core, band switches, varactor and buffer, run on commit 7ea1eaa with
+this model and bench added:
+
+| Corner | mid_error_pct, worst code | t_bias | tau_start | Wake-up to 90%, transistors / model |
+|---|---|---|---|---|
+| typical | 0.041% (band 0) | 20.2 ns | 13.7 ns | 49.0 / 51.4 ns |
+| slow | 0.092% (band 0) | 32.2 ns | 18.0 ns | 73.3 / 69.4 ns |
+| fast | 0.0023% (band 0) | 12.5 ns | 11.4 ns | 36.0 / 38.7 ns |
+
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
 | cells/ | one hand-written subcircuit a block, and the top level gazelle5.sp |
+| model/ | the macro's Verilog-A model |
 | rtl/ | the wake-up sequencer and its Icarus testbench |
 | flow/ | the sequencer's OpenROAD flow: script, configuration, SDC and the corner timing |
 | benches/ | ngspice decks and bench scripts |
