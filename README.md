@@ -122,7 +122,9 @@ its own. Budgets are the plan's.
 
 The extracted core has every finger of M1 and M2 as a device of its own, which makes the
 macro, tuning and pnoise benches over their budgets. The whole run took 34 minutes on
-8 cores. `make times` tables each bench's CPU time when run on its own.
+8 cores. With the model and flow benches added, the gazelle5 run in CI at commit e9b5002
+took 49.5 minutes, against the 30 minutes aimed at, and met the model and flow rows with
+the same figures as below. `make times` tables each bench's CPU time when run on its own.
 
 The extracted core's small-signal conductance from the oneport bench (`signoff sim
 signoff/gazelle5.toml oneport --corner typical` at commit 6682632, drawn by
