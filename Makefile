@@ -5,6 +5,8 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/gazelle5.toml
 CORNER ?= typical
+# The kit's PCells need its KLayout macros.
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 .PHONY: all deps rtl model flow layout test macro bench signoff plot datasheet-plots times crossings rules clean
 
@@ -35,7 +37,7 @@ model: build/model/gazelle5.osdi
 # Drawn blocks, one GDS each under build/layout, and the names of the extracted core's
 # M1 and M2 for the benches that read their operating point
 layout:
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/gazelle5_layout.py
+	$(KLAYOUT) -r layout/gazelle5_layout.py
 	$(PYTHON) layout/gazelle5_extract.py
 	$(SIGNOFF) extract $(CONFIG) gazelle5_core
 	mkdir -p build/probes
@@ -62,8 +64,8 @@ signoff: deps all
 plot: deps layout
 	$(SIGNOFF) sim $(CONFIG) oneport --corner typical
 	PYTHONPATH=. $(PYTHON) benches/oneport_plot.py build/signoff/gazelle5.sim.oneport/spec/oneport/typical doc/oneport.png
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -rd cell=gazelle5_core -rd png=doc/core_layout.png -r layout/gazelle5_png.py
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -rd cell=gazelle5_buffer -rd png=doc/buffer_layout.png -rd height=330 -r layout/gazelle5_png.py
+	$(KLAYOUT) -rd cell=gazelle5_core -rd png=doc/core_layout.png -r layout/gazelle5_png.py
+	$(KLAYOUT) -rd cell=gazelle5_buffer -rd png=doc/buffer_layout.png -rd height=330 -r layout/gazelle5_png.py
 
 # Datasheet plots of tuning and wake-up from a sign-off run's folders, for example RUN=/tmp/ci/main/build/signoff/gazelle5
 RUN ?= build/signoff/gazelle5
