@@ -16,7 +16,9 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from gazelle5 import MeasureError, wave, wrdata  # noqa: E402
+from gazelle5 import MeasureError, deck, wave, wrdata  # noqa: E402
+from gazelle5.deck import VARWELL  # noqa: E402
+from gazelle5.deck import DeckError as BenchError  # noqa: E402
 
 SOURCE = ROOT / "model" / "gazelle5.va"
 CODES = (0, 1, 2, 3)
@@ -44,22 +46,7 @@ ENVELOPE_LOW, ENVELOPE_HIGH = 0.1, 0.9
 MODEL_STOP = 10e-9
 MODEL_WAKE_STOP = 110e-9
 
-ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|"
-                        r"unable to open|undefined parameter|no such vector|could not find", re.I | re.M)
-
-VARWELL = [
-    "foreach copy $varwell",
-    "  let cell = 1",
-    "  while cell <= $varwell_cells",
-    "    altermod $copy$&cell$varwell_suffix tlevc=1",
-    "    let cell = cell + 1",
-    "  end",
-    "end",
-]
-
-
-class BenchError(Exception):
-    pass
+ERROR_LINE = re.compile(deck.ERROR_LINE.pattern + r"|could not find", re.I | re.M)
 
 
 def environment():
@@ -87,25 +74,7 @@ def compile_model(folder):
 
 
 def run(folder, name, text, outputs):
-    """Run one deck in a folder of its own; every output file must be there afterwards."""
-    folder.mkdir(parents=True, exist_ok=True)
-    path = folder / f"{name}.sp"
-    log = folder / f"{name}.log"
-    path.write_text(text)
-    for output in outputs:
-        (folder / output).unlink(missing_ok=True)
-    with open(log, "w") as stream:
-        # the shared bench files include each other through $ROOT, which ngspice reads from the environment
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT,
-                              env={**os.environ, "ROOT": str(ROOT)})
-    text = log.read_text(errors="replace")
-    found = ERROR_LINE.search(text)
-    if done.returncode != 0 or found:
-        raise BenchError(f"{name}: ngspice failed ({found[0].strip() if found else f'exit {done.returncode}'}); "
-                         f"see {log}")
-    for output in outputs:
-        if not (folder / output).is_file():
-            raise BenchError(f"{name}: ngspice wrote no {output}; see {log}")
+    deck.run(folder, name, text, outputs, errors=ERROR_LINE)
 
 
 def record_name(code, tune):

@@ -15,6 +15,8 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from gazelle5 import MeasureError, noiseraw, probes, tuning, wave, wrdata  # noqa: E402
+from gazelle5.deck import VARWELL, run  # noqa: E402
+from gazelle5.deck import DeckError as BenchError  # noqa: E402
 
 OFFSET = 1e6
 
@@ -77,14 +79,6 @@ BIAS_GROUPS = {"bias": r"\.xbias\.|^n\.xm(sink|ref)\."}
 TUNE_GROUPS = {"tune": r"^rloop$|^n\.xvar\.xrw\."}
 MOS_SOURCES = {"m1": "im1", "m2": "im2"}
 
-ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|"
-                        r"unable to open|undefined parameter|no such vector", re.I | re.M)
-
-
-class BenchError(Exception):
-    pass
-
-
 def environment():
     try:
         header, netlist, folder = (os.environ[name] for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
@@ -110,39 +104,12 @@ def deck(title, header, netlist, lines, control, band, tune):
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
-        # kit varicap well diode, see the design notes
-        "foreach copy $varwell",
-        "  let cell = 1",
-        "  while cell <= $varwell_cells",
-        "    altermod $copy$&cell$varwell_suffix tlevc=1",
-        "    let cell = cell + 1",
-        "  end",
-        "end",
+        *VARWELL,
         *control,
         ".endc",
         ".end",
         "",
     ])
-
-
-def run(folder, name, text, outputs):
-    """Run one deck with ngspice in batch mode; every output file must be there afterwards."""
-    path = folder / f"{name}.sp"
-    log = folder / f"{name}.log"
-    path.write_text(text)
-    for output in outputs:
-        (folder / output).unlink(missing_ok=True)
-    with open(log, "w") as stream:
-        # the shared bench files include each other through $ROOT, which ngspice reads from the environment
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT,
-                              env={**os.environ, "ROOT": str(ROOT)})
-    text = log.read_text(errors="replace")
-    if done.returncode != 0 or ERROR_LINE.search(text):
-        found = ERROR_LINE.search(text)
-        raise BenchError(f"{name}: ngspice failed ({found[0].strip() if found else f'exit {done.returncode}'}); see {log}")
-    for output in outputs:
-        if not (folder / output).is_file():
-            raise BenchError(f"{name}: ngspice wrote no {output}; see {log}")
 
 
 # kick into g, as in the other benches

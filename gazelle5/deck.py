@@ -1,0 +1,48 @@
+"""ngspice decks that a command bench writes and runs in batch mode."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+
+# log lines that mean the run did not do what the deck asked
+ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|"
+                        r"unable to open|undefined parameter|no such vector", re.I | re.M)
+
+# kit varicap well diode: tlevc re-applied after every reset (design notes)
+VARWELL = [
+    "foreach copy $varwell",
+    "  let cell = 1",
+    "  while cell <= $varwell_cells",
+    "    altermod $copy$&cell$varwell_suffix tlevc=1",
+    "    let cell = cell + 1",
+    "  end",
+    "end",
+]
+
+
+class DeckError(Exception):
+    pass
+
+
+def run(folder, name, text, outputs, errors=ERROR_LINE):
+    """Run one deck in folder; every output file must be there afterwards."""
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    path.write_text(text)
+    for output in outputs:
+        (folder / output).unlink(missing_ok=True)
+    with open(log, "w") as stream:
+        # the shared bench files include each other through $ROOT, which ngspice reads from the environment
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT,
+                              env={**os.environ, "ROOT": str(ROOT)})
+    found = errors.search(log.read_text(errors="replace"))
+    if done.returncode != 0 or found:
+        raise DeckError(f"{name}: ngspice failed ({found[0].strip() if found else f'exit {done.returncode}'}); "
+                        f"see {log}")
+    for output in outputs:
+        if not (folder / output).is_file():
+            raise DeckError(f"{name}: ngspice wrote no {output}; see {log}")
