@@ -34,14 +34,20 @@ build/model/gazelle5.osdi: model/gazelle5.va
 
 model: build/model/gazelle5.osdi
 
-# Drawn blocks, one GDS each under build/layout, and the names of the extracted core's
-# M1 and M2 for the benches that read their operating point
+# Drawn blocks, one GDS each under build/layout. The macro's benches simulate the
+# drawn MOS cells from Magic's netlist with each group of parallel fingers merged
+# (build/merged), and read M1 and M2 of the merged core by name.
+MERGED_CELLS := gazelle5_core gazelle5_band gazelle5_buffer
+
 layout:
 	$(KLAYOUT) -r layout/gazelle5_layout.py
 	$(PYTHON) layout/gazelle5_extract.py
-	$(SIGNOFF) extract $(CONFIG) gazelle5_core
-	mkdir -p build/probes
-	$(PYTHON) -m gazelle5 probes build/extracted/gazelle5_core.spice > build/probes/core.tmp
+	mkdir -p build/merged build/probes
+	for cell in $(MERGED_CELLS); do \
+	  $(SIGNOFF) extract signoff/$$cell.toml $$cell --to build/magic --out build/signoff/magic_$$cell && \
+	  $(PYTHON) layout/gazelle5_merge.py build/magic/$$cell.spice build/merged/$$cell.spice || exit 1; \
+	done
+	$(PYTHON) -m gazelle5 probes build/merged/gazelle5_core.spice > build/probes/core.tmp
 	mv build/probes/core.tmp build/probes/core.sp
 
 # Unit tests of the measurements, and the sequencer's RTL bench
