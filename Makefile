@@ -55,12 +55,13 @@ test: deps rtl
 	$(PYTHON) -m pytest -q tests
 	bash benches/seq.sh
 
-# Main job: the whole macro woken from power-down at one corner
-macro: deps
+# Main job: the whole macro woken from power-down at one corner, with the drawn cells
+# and the routed sequencer that its bench simulates
+macro: deps layout flow
 	$(SIGNOFF) sim $(CONFIG) macro --corner $(CORNER)
 
 # Any other bench, for example make bench BENCH=tuning CORNER=slow
-bench: deps
+bench: deps layout flow
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 signoff: deps all

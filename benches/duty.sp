@@ -25,7 +25,8 @@ set wr_vecnames
 save v(out)
 
 * The buffer's R_fb and C_ac settle in about 15 ns; the last 4 ns hold 20 cycles.
-tran 1p 30n 26n 1p
+* A 2 ps step reads 51.047% against 51.069% at 1 ps (typical, nominal sample) in 62% of the time.
+tran 2p 30n 26n 2p
 wrdata duty.txt v(out)
 .endc
 .end

@@ -1,7 +1,7 @@
 """Plot of out waking from power-down, from the macro bench's record.
 
 Run on the macro bench's run folder at one corner, after `signoff sim` or a whole sign-off run.
-The bench releases pd at 10.325 ns, and its post.log holds t_wake_ns.
+The bench releases pd at 10.325 ns, and its command.log holds t_wake_ns.
 """
 
 import argparse
@@ -28,12 +28,12 @@ def main():
     args = parser.parse_args()
 
     try:
-        table = wrdata.read(args.folder / "wake.txt")
-        found = re.findall(r"^t_wake_ns = ([0-9.eE+-]+)$", (args.folder / "post.log").read_text(), re.M)
+        table = wrdata.read(args.folder / "wake" / "wake.txt")
+        found = re.findall(r"^t_wake_ns = ([0-9.eE+-]+)$", (args.folder / "command.log").read_text(), re.M)
     except (wrdata.DataError, OSError) as error:
         sys.exit(f"wake_plot: {error}")
     if len(found) != 1:
-        sys.exit(f"wake_plot: {args.folder / 'post.log'} holds {len(found)} t_wake_ns figures, one needed")
+        sys.exit(f"wake_plot: {args.folder / 'command.log'} holds {len(found)} t_wake_ns figures, one needed")
     wake_ns = float(found[0])
     time = table.scale
     out = table.real("v(out)")

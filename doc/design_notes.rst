@@ -254,12 +254,42 @@ Extracted core numbers its fingers
 
 Magic writes each finger of M1 and M2 as a device of its own (48 and 56), numbered in no
 fixed order, so ``@n.xcore.xm2...`` names nothing once the core is drawn. ``make layout``
-now writes ``build/probes/core.sp`` from the extracted core, which names one finger of
-each in its normal orientation and the finger count. The startup and oneport decks
-include it, and the pnoise bench reads the same names from the netlist it is given.
-The netlist that ``signoff extract`` writes was compared with the one a ``signoff sim``
-run simulates, and their 110 device lines are the same. A stale name makes ngspice
-fail, never pass.
+writes ``build/probes/core.sp`` from the netlist that the macro's benches simulate, which
+names one instance of each in its normal orientation and the instance count. The startup
+and oneport decks include it, and the pnoise bench reads the same names from the netlist
+it is given. Since the fingers are merged (next note) both counts are 1. A stale name
+makes ngspice fail, never pass.
+
+Merged fingers
+--------------
+
+With every finger a device of its own, the extracted core alone had 110 devices, and
+the macro, tuning, pnoise and model benches ran two to three times over their CPU
+budgets. The macro's benches now simulate the drawn MOS cells from Magic's netlist with
+each group of parallel fingers (same model, gate, bulk, channel ends, length and width)
+written as one instance of the kit's MOS, by ``layout/gazelle5_merge.py`` in
+``make layout``. The core goes from 110 devices to 8, the band switches from 47 to 26
+and the buffer from 47 to 35. Every capacitor, resistor and MIM line is carried over
+unchanged, and the script compares the two netlists (nets, summed width and junctions of
+each group, every other line) and stops the build on any difference.
+
+A group is written with m set to its finger count and each finger's mean junctions, not
+as one device of ng fingers. The kit's PSP model gives a device of ng fingers about
+2 fF less gate capacitance a 5 um finger than the same fingers apart. For M1 at
+V_GS = 0.55 V and V_DS = 0.6 V, the 5 GHz gate current of w = 240 um, ng = 48 read
+193.6 fF against 287.4 fF for 48 fingers of 5 um, with the same drain current to five
+digits (a hand-run deck at typical, not kept). Merged as ng, the oneport bench's series
+resonance moved from 4.627 to 4.859 GHz. As m = 48 the same deck gave the fingers'
+gate and drain currents, drain current and gm exactly. The kit's mismatch law divides
+by sqrt(m w l), so one draw for the group is the kit's statistics for a device of that
+total area. The schematic's ng = 48 and ng = 56 carry the same capacitance deficit,
+which affects only the blocks still simulated from their schematics in other runs.
+
+On the two netlists at typical (``signoff sim ... --corner typical`` at commit 7d4dac7
+against the same benches on commit 3da7b37's capacitance-only netlists), the startup
+loop gain read 1.2937 on both, the oneport figures agreed to five digits, and the
+tuning bench's 24 figures agreed within 0.008%. The tuning bench took 203 CPU-s against
+about 520 before.
 
 Wide-line spacing between MIM plates
 ------------------------------------
