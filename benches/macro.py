@@ -16,7 +16,12 @@ from gazelle5.deck import DeckError as BenchError  # noqa: E402
 
 CODE = 1
 TUNE = 0.6
-STEP = 2e-12
+
+# Both decks integrate by the trapezoidal rule at up to 5 ps. Gear at 2 ps, as the
+# other benches run, damps the growing envelope more and took over 20 minutes at slow
+# with the routed logic (design notes, routed sequencer in the macro bench).
+METHOD = "trap"
+STEP = 5e-12
 
 # pd falls between two ref edges (ref rises at 1 ns + k 6.4 ns), and ready rises some
 # 112 ns later, so the woken record stops a few ref cycles after that. The output is
@@ -55,7 +60,7 @@ def wake_deck(header, netlist, stdcells, view):
         # The routed logic's high-impedance nodes took some 16 Newton iterations a time
         # point at the default gmin, against about 5 at 1e-10 S, which moves no figure
         # of this bench (design notes, routed sequencer in the macro bench).
-        ".option gmin=1e-10",
+        f".option gmin=1e-10 method={METHOD}",
         "Vmacro vdd vdd_macro 0",
         "Xmacro vdd_macro 0 iref vtune band1 band0 pd ref out ready gazelle5",
         "Cready ready 0 10f",
@@ -88,6 +93,7 @@ def settled_deck(header, netlist):
         f'.include "{header}"',
         f'.include "{netlist}"',
         f".param vtune={TUNE}",
+        f".option method={METHOD}",
         f".include {ROOT}/benches/bench_pins.sp",
         f".include {ROOT}/benches/macro_blocks.sp",
         *band_sources(CODE),

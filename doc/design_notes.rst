@@ -428,23 +428,69 @@ sequencer does not have, so the pdown_sequencer row stays open. The macro's powe
 current at fast is 1.29 uA with the routed logic, inside the specification's 2 uA
 (pdown bench at commit 5655496).
 
-Macro bench too slow with the routed sequencer
-----------------------------------------------
+Routed sequencer in the macro bench
+-----------------------------------
 
 With the routed sequencer's 500 kit transistors in place of the RTL, the macro bench
-(the woken macro and a settled copy over 200 ns) did not finish in 60 minutes at any
-corner, after about 52 CPU minutes each, where it used to take 23 to 30 (``signoff sim
-... macro`` at commit 5655496, on a machine loaded with the long sweeps). A 16 ns piece
-of the typical deck, run with ``rusage`` beside other jobs, took 503 s without the logic
-(12090 time points, 13 Newton iterations each, 85% of the time in device loads), and
-with it was stopped unfinished after 958 s. The macro bench therefore keeps the RTL through
-d_cosim behind the same edge cells (benches/seq_rtl.sp), and the wake-up rows stay on
-it. The routed logic is simulated in the seq_routed bench (fast falls 48.0 to 48.6 ns
-after release, against at most 47.7 ns with the RTL in the CI run at commit 7ea1eaa),
-in the pdown and supply benches, and in the model bench's wake-up, which takes 110 ns of
-one macro: 2699 to 3210 CPU s for the whole model bench (``signoff sim`` at commit
-754da63), against 1520 to 1630 s with the RTL. The ``flow`` row of
-``signoff/pending`` keeps this open.
+(the woken macro and a settled copy in one deck over 200 ns) did not finish in 60
+minutes at any corner (``signoff sim ... macro`` at commit 5655496, on a machine loaded
+with the long sweeps), so it kept the RTL through d_cosim until the fingers were merged.
+
+On the merged netlists a 3 ns piece of the woken macro in power-down, run by hand at
+typical (decks not kept), took 4.8 s with the RTL and 189 s with the routed logic. The
+time went to Newton iterations: 16 a time point with the routed logic against 2.8 with
+the RTL, and 4 for the routed logic alone at the same 2 ps step. ``rshunt = 1e12`` and
+trapezoidal integration alone did not help (223 and 226 s), while ``gmin = 1e-10`` took
+the piece to 38 s and 4.8 iterations a point, and ``gmin = 1e-11`` to 42 s. The woken
+deck sets gmin to 1e-10 S. It moves no figure of the bench: with the RTL at typical the
+bench read f_out 4.99327 and 4.99328 GHz, t_wake 49.229 and 49.233 ns and i_vdd
+8.0538 mA with and without it (``signoff sim`` on scratch copies of commit 853d84b).
+
+That was still not enough at slow. With Gear integration at 2 ps, the step that the
+other benches use, the routed macro took 697 s at typical but did not finish in 20
+minutes at slow, and a hand run of the same deck covered only the first 10 ns, all in
+power-down, in 11 minutes. The bench therefore integrates both of its decks by the
+trapezoidal rule at up to 5 ps. That choice was checked against the step on the woken
+macro with the RTL at typical, by the output's peak-to-peak at 57 ns, while the
+envelope grows (hand-run decks, not kept):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Integration
+     - Gear 1 ps
+     - Gear 2 ps
+     - Gear 5 ps
+     - trap 2 ps
+     - trap 5 ps
+   * - out at 57 ns
+     - 0.229 V
+     - 0.198 V
+     - 0.104 V
+     - 0.241 V
+     - 0.208 V
+   * - frequency, 45 to 60 ns
+     - 5.0126 GHz
+     - 5.0080 GHz
+     - 4.9777 GHz
+     - 5.0120 GHz
+     - 5.0060 GHz
+
+Gear damps the growing envelope, so it runs late by about 0.25 ns at 2 ps and fails at
+5 ps, while trap at 5 ps lies between Gear at 1 and 2 ps. At slow, the bench with the
+RTL read f_out 4.8801 GHz and t_wake 73.52 ns with Gear at 1 ps and 4.8756 GHz and
+73.75 ns at 2 ps, and with the routed logic and trap at 5 ps 4.8727 GHz and 74.65 ns.
+
+The bench is now a command bench, ``benches/macro.py``. The woken deck places the routed
+logic between its edge cells and stops at 128 ns, 5 ns after ready has risen, and the
+settled copy runs as a deck of its own beside it. f_out and the swing are taken from the
+woken output after the specification's 100 ns wake-up, and the active current from the
+settled copy over its last five reference cycles. On scratch copies of commit 853d84b
+with trap at 5 ps (``signoff sim ... macro``) the bench took 386, 921 and 857 CPU-s at
+typical, slow and fast for both decks, and 314 and 769 s of wall time at typical and
+fast. The routed logic ends the fast window later than the RTL (seq_routed bench), so
+the wake-up reads 51.20, 74.65 and 37.61 ns at typical, slow and fast, against 49.23 ns
+at typical with the RTL.
 
 Model phase with no operating point
 -----------------------------------
