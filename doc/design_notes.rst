@@ -487,8 +487,8 @@ settled copy runs as a deck of its own beside it. f_out and the swing are taken 
 woken output after the specification's 100 ns wake-up, and the active current from the
 settled copy over its last five reference cycles. On scratch copies of commit 853d84b
 with trap at 5 ps (``signoff sim ... macro``) the bench took 386, 921 and 857 CPU-s at
-typical, slow and fast for both decks, and 314 and 769 s of wall time at typical and
-fast. The routed logic ends the fast window later than the RTL (seq_routed bench), so
+typical, slow and fast for both decks, and 314, 854 and 769 s of wall time. The routed
+logic ends the fast window later than the RTL (seq_routed bench), so
 the wake-up reads 51.20, 74.65 and 37.61 ns at typical, slow and fast, against 49.23 ns
 at typical with the RTL.
 
