@@ -36,7 +36,8 @@ model: build/model/gazelle5.osdi
 
 # Drawn blocks, one GDS each under build/layout. The macro's benches simulate the
 # drawn MOS cells from Magic's netlist with each group of parallel fingers merged
-# (build/merged), and read M1 and M2 of the merged core by name.
+# (build/merged), and read M1 and M2 of the merged core and R_fb of the merged
+# buffer by name.
 MERGED_CELLS := gazelle5_core gazelle5_band gazelle5_buffer
 
 layout:
@@ -49,6 +50,8 @@ layout:
 	done
 	$(PYTHON) -m gazelle5 probes build/merged/gazelle5_core.spice > build/probes/core.tmp
 	mv build/probes/core.tmp build/probes/core.sp
+	$(PYTHON) -m gazelle5 probes build/merged/gazelle5_buffer.spice --buffer > build/probes/buffer.tmp
+	mv build/probes/buffer.tmp build/probes/buffer.sp
 
 # Unit tests of the measurements, and the sequencer's RTL bench
 test: deps rtl

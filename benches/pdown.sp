@@ -23,6 +23,8 @@ Xvar g vtune 0 gazelle5_varactor
 .include $ROOT/benches/varwell.sp
 Xband g band1 band0 pdb vdd_band 0 gazelle5_band
 Xbuf g out pd pdb vdd_buffer 0 gazelle5_buffer
+* R_fb's segment at fb, named from the extracted netlist
+.include $ROOT/build/probes/buffer.sp
 
 Lwg g gwire 0.1n
 Rwg gwire gcore 0.2
@@ -59,7 +61,7 @@ foreach copy $varwell
   end
 end
 save i(vp_seq) v(fast) i(vmacro) i(vp_clamp) i(vp_bias) i(vp_core) i(vp_band) i(vp_buffer)
-+ i(vp_park_d) i(vp_iref) i(vp_park_vbp) v(xbuf.og) v(xbuf.fb) v(out) v(ref)
++ i(vp_park_d) i(vp_iref) i(vp_park_vbp) @{$rfb_device}[ibody] v(out) v(ref)
 
 * 1 us of settling, then the average over the last ten ref cycles
 tran 20p 1.064u 0 1n
@@ -72,15 +74,12 @@ meas tran i_buffer avg i(vp_buffer) from=1u to=1.064u
 meas tran i_park_d avg i(vp_park_d) from=1u to=1.064u
 meas tran i_iref avg i(vp_iref) from=1u to=1.064u
 meas tran i_park_vbp avg i(vp_park_vbp) from=1u to=1.064u
-meas tran v_rfb_a avg v(xbuf.og) from=1u to=1.064u
-meas tran v_rfb_b avg v(xbuf.fb) from=1u to=1.064u
+meas tran i_rfb_body avg @{$rfb_device}[ibody] from=1u to=1.064u
 meas tran v_out avg v(out) from=1u to=1.064u
 meas tran ref_high max v(ref) from=1u to=1.064u
 meas tran i_seq avg i(vp_seq) from=1u to=1.064u
 meas tran fast_low min v(fast) from=1u to=1.064u
 
-* the output stage's R_fb is 80 squares of rppd, about 20.8 kohm
-let i_rfb = (v_rfb_a - v_rfb_b)/20.8e3
 let figure = i_vdd*1e6
 echo "i_vdd_ua = $&figure"
 let figure = i_m2*1e9
@@ -89,8 +88,9 @@ let figure = i_park_d*1e9
 echo "i_clamp_park_na = $&figure"
 let figure = i_park_vbp*1e9
 echo "i_bias_park_na = $&figure"
-let figure = i_rfb*1e9
-echo "i_rfb_na = $&figure"
+* Its own vector, so that a failed meas can't print the figure above.
+let i_rfb_na = $rfb_sign*i_rfb_body*1e9
+echo "i_rfb_na = $&i_rfb_na"
 let figure = i_iref*1e9
 echo "i_iref_pin_na = $&figure"
 let figure = i_bias*1e9

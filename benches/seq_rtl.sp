@@ -1,10 +1,10 @@
 * gazelle5_seq, bench view: rtl/gazelle5_seq.sv in Icarus through d_cosim, behind the
 * same kit edge cells as the routed cell in cells/gazelle5_seq.sp
 
-* The macro bench places this view because the routed logic's 500 kit transistors make
-* its 200 ns record of two macros take over an hour a corner (design notes, macro bench
-* too slow with the routed sequencer). The routed cell's own timing is in the seq_routed
-* bench, and the model bench wakes the macro with it.
+* The macro bench and the model bench's wake-up place this view because the routed
+* logic's 500 kit transistors make the macro bench take over an hour a corner and the
+* model's wake-up over 20 minutes (design notes, macro bench too slow with the routed
+* sequencer). The routed cell's own timing is in the seq_routed bench.
 *
 * The RTL runs from gazelle5_seq.vvp in the simulation folder, which every deck that
 * places this view builds with iverilog before its first analysis. Icarus runs once in

@@ -281,7 +281,11 @@ def run_probes(args):
         raise MeasureError(f"cannot read {args.netlist}: {error.strerror}") from None
     except UnicodeDecodeError:
         raise MeasureError(f"{args.netlist} is not a text netlist") from None
-    print(probes.control(probes.core(text, args.cell), args.prefix), end="")
+    if args.buffer:
+        resistor = probes.feedback_resistor(text, args.cell or "gazelle5_buffer")
+        print(probes.resistor_control(resistor, args.prefix or "xbuf"), end="")
+    else:
+        print(probes.control(probes.core(text, args.cell or "gazelle5_core"), args.prefix or "xcore"), end="")
     return []
 
 
@@ -443,13 +447,16 @@ def parser():
     sub.add_argument("--f-white", type=float, default=1e9,
                      help="frequency in Hz where flicker noise is negligible (default 1e9)")
 
-    sub = command("probes", "Names of M1 and M2 for @NAME[param] in a bench", run_probes,
+    sub = command("probes", "Names of M1 and M2, or of R_fb, for @NAME[param] in a bench", run_probes,
                   "Prints ngspice control lines that set m1_device and m2_device to one instance "
                   "in the normal orientation, and m1_instances and m2_instances to the count of "
-                  "equal instances, for a schematic or an extracted core.")
-    sub.add_argument("netlist", help="SPICE netlist that holds the core's subcircuit")
-    sub.add_argument("--cell", default="gazelle5_core", help="subcircuit name (default gazelle5_core)")
-    sub.add_argument("--prefix", default="xcore", help="instance path of the core in the benches (default xcore)")
+                  "equal instances, for a schematic or an extracted core. With --buffer they set "
+                  "rfb_device to the rppd segment of R_fb at fb and rfb_sign to the sign that "
+                  "turns its ibody into the current from og to fb.")
+    sub.add_argument("netlist", help="SPICE netlist that holds the core's or the buffer's subcircuit")
+    sub.add_argument("--buffer", action="store_true", help="name the buffer's R_fb instead of M1 and M2")
+    sub.add_argument("--cell", help="subcircuit name (default gazelle5_core, or gazelle5_buffer)")
+    sub.add_argument("--prefix", help="instance path of the cell in the benches (default xcore, or xbuf)")
     return top
 
 

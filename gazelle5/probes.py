@@ -1,8 +1,10 @@
-"""Names of the core's devices in a netlist, schematic or extracted.
+"""Names of the core's and the buffer's devices in a netlist, schematic or extracted.
 
 The extracted core has every finger of M1 and M2 as a device of its own, numbered
 by the extractor. Benches that read a device's operating point take one instance in
 the normal orientation and the instance count, from the very netlist they simulate.
+The extractor also splits the buffer's R_fb into segments, and the pdown bench reads
+the current of the segment at fb.
 """
 
 import re
@@ -79,3 +81,59 @@ def control(devices, prefix="xcore"):
         lines.append(f"set {role}_instances = {device.instances}")
     lines.append(".endc")
     return "\n".join(lines) + "\n"
+
+
+@dataclass
+class Resistor:
+    segments: list
+    name: str
+    sign: int
+
+
+def feedback_resistor(text, cell="gazelle5_buffer", start="og", end="fb", model="rppd"):
+    """The chain of rppd segments from og to fb, and the segment at fb.
+
+    The chain's inner nets must join exactly two segments and nothing else but wiring
+    capacitors, which carry no current on average. The sign
+    turns the segment's ibody, which runs from its second terminal to its first, into
+    the current from og towards fb.
+    """
+    lines = subcircuit(text, cell)
+    segments, nets = {}, {}
+    for line in lines:
+        words = line.split()
+        if len(words) < 2:
+            continue
+        name = words[0].lower()
+        if name.startswith("c"):
+            continue
+        nodes = [word.lower() for word in words[1:] if "=" not in word][:-1]
+        for node in set(nodes):
+            nets.setdefault(node, set()).add(name)
+        if len(words) >= 5 and words[4].lower() == model:
+            segments[name] = (words[1].lower(), words[2].lower())
+
+    at_end = [name for name, ends in segments.items() if end in ends]
+    if len(at_end) != 1:
+        raise MeasureError(f"{cell}: {len(at_end)} {model} segments on {end}, exactly one needed")
+    chain, net = [at_end[0]], end
+    while True:
+        first, second = segments[chain[-1]]
+        net = first if second == net else second
+        if net == start:
+            break
+        onward = [name for name in nets.get(net, ()) if name not in chain]
+        if len(nets[net]) != 2 or len(onward) != 1 or onward[0] not in segments:
+            raise MeasureError(f"{cell}: the {model} chain from {end} ends on {net}, which is not {start}")
+        chain.append(onward[0])
+    name = at_end[0]
+    sign = -1 if segments[name][1] == end else 1
+    return Resistor(chain[::-1], name, sign)
+
+
+def resistor_control(resistor, prefix="xbuf", role="rfb"):
+    """ngspice control lines that name R_fb's segment at fb for @NAME[ibody], with its sign."""
+    return "\n".join([".control",
+                      f"set {role}_device = n.{prefix}.{resistor.name}.nr1",
+                      f"set {role}_sign = {resistor.sign}",
+                      ".endc"]) + "\n"

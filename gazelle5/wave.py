@@ -202,3 +202,69 @@ def settled(t, v, half_cycles=20, max_drift=1e6, max_amplitude_change=0.02, min_
         raise MeasureError(f"amplitude of the two halves of the settled window differs by {100 * change:.3g}%, "
                            f"at most {100 * max_amplitude_change:g}% allowed")
     return result
+
+
+def average(t, v, start, stop):
+    """Time average of v from start to stop, which the record must span."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if start >= stop:
+        raise MeasureError(f"averaging window {start:.4g} to {stop:.4g} s is empty")
+    if t[0] > start or t[-1] < stop:
+        raise MeasureError(f"record spans {t[0]:.4g} to {t[-1]:.4g} s, short of the window {start:.4g} to {stop:.4g} s")
+    inside = (t > start) & (t < stop)
+    times = np.concatenate([[start], t[inside], [stop]])
+    values = np.concatenate([[np.interp(start, t, v)], v[inside], [np.interp(stop, t, v)]])
+    return float(np.trapezoid(values, times) / (stop - start))
+
+
+@dataclass
+class Edges:
+    """Mean 20 to 80% rise and fall times of a clock, between its mean low and high levels."""
+
+    rise: float
+    fall: float
+    low: float
+    high: float
+    count: int
+
+
+def edges(t, v, start=None, stop=None, low_fraction=0.2, high_fraction=0.8, min_cycles=3):
+    """Rise and fall times from low_fraction to high_fraction of the swing.
+
+    The levels are the mean of the cycles' minima and maxima, so an overshoot past
+    the rails counts in the swing. Each edge is found about its mid-level crossing,
+    from the last crossing of the near level before it to the first of the far level
+    after it.
+    """
+    t, v = window(t, v, start, stop)
+    found = cycles(t, v)
+    if len(found) < min_cycles:
+        raise MeasureError(f"{len(found)} whole cycles in the window, at least {min_cycles} needed")
+    first = np.searchsorted(t, found.start, side="left")
+    last = np.searchsorted(t, found.stop, side="right")
+    low = float(np.mean([v[a:b].min() for a, b in zip(first, last)]))
+    high = float(np.mean([v[a:b].max() for a, b in zip(first, last)]))
+    if high - low <= 0:
+        raise MeasureError("the clock has no swing")
+    near = low + low_fraction * (high - low)
+    far = low + high_fraction * (high - low)
+    middle = 0.5 * (low + high)
+
+    def times(edge, begin_level, end_level):
+        centres = crossings(t, v, middle, edge)
+        begins = crossings(t, v, begin_level, edge)
+        ends = crossings(t, v, end_level, edge)
+        result = []
+        for centre in centres:
+            before = begins[begins <= centre]
+            after = ends[ends >= centre]
+            if len(before) and len(after):
+                result.append(after[0] - before[-1])
+        if len(result) < min_cycles:
+            raise MeasureError(f"{len(result)} whole {edge} edges in the window, at least {min_cycles} needed")
+        return float(np.mean(result)), len(result)
+
+    rise, count = times("rise", near, far)
+    fall, _ = times("fall", far, near)
+    return Edges(rise, fall, low, high, count)

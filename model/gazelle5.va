@@ -116,6 +116,7 @@ module gazelle5(vdd, vss, iref, vtune, band1, band0, pd, ref, out, ready);
         I(ready, vss) <+ (V(ready, vss) - supply * logic(V(sequence), 0.5, 0.005)) / r_out;
 
         // Supply and reference pins
+        // The iref pin's current also comes from vdd, so i_active leaves it out.
         I(vdd, vss) <+ i_powerdown + (i_active - i_powerdown) * V(bias);
         I(vdd, iref) <+ (on + 1e-6) * V(vdd, iref) / r_iref;
     end

@@ -84,3 +84,47 @@ def test_command_fails_on_a_garbled_file(tmp_path):
     path = tmp_path / "garbled.spice"
     path.write_bytes(b"\xff\xfe\x00 not a netlist")
     assert cli.main(["probes", str(path)]) == 1
+
+
+BUFFER = """* gazelle5_buffer, extracted
+.subckt gazelle5_buffer g out pd pdb vdd vss
+X26 net_89 og vss rppd l=10u w=0.5u b=0
+X27 net_89 fb vss rppd l=10u w=0.5u b=0
+X36 og net_82 vss rhigh l=6.25u w=0.5u b=0
+X40 fb pdb out vss sg13_lv_nmos w=0.5u l=0.13u
+Cw160 net_89 vss 1.9e-17
+Cw161 net_89 out 2.2e-18
+.ends gazelle5_buffer
+"""
+
+
+def test_feedback_resistor_segments_and_the_one_at_fb():
+    found = probes.feedback_resistor(BUFFER)
+    assert found.segments == ["x26", "x27"]
+    assert found.name == "x27" and found.sign == -1
+
+
+def test_feedback_resistor_of_the_schematic_and_reversed_segment():
+    schematic = ".subckt gazelle5_buffer g out pd pdb vdd vss\nXRF og fb vss rppd w=0.5u l=20u\n.ends\n"
+    assert probes.feedback_resistor(schematic) == probes.Resistor(["xrf"], "xrf", -1)
+    reversed_end = BUFFER.replace("X27 net_89 fb vss", "X27 fb net_89 vss")
+    assert probes.feedback_resistor(reversed_end).sign == 1
+
+
+@pytest.mark.parametrize("text, message", [
+    (BUFFER.replace("X27 net_89 fb vss rppd", "X27 net_89 fbx vss rppd"), "0 rppd segments on fb"),
+    (BUFFER.replace("X40 fb pdb out", "X40 net_89 pdb out"), "ends on net_89"),
+    (BUFFER.replace("X26 net_89 og", "X26 net_89 s2"), "ends on"),
+])
+def test_feedback_resistor_broken_chain_fails(text, message):
+    with pytest.raises(MeasureError, match=message):
+        probes.feedback_resistor(text)
+
+
+def test_buffer_command_prints_the_segment(tmp_path, capsys):
+    path = tmp_path / "buffer.spice"
+    path.write_text(BUFFER)
+    assert cli.main(["probes", str(path), "--buffer"]) == 0
+    out = capsys.readouterr().out
+    assert "set rfb_device = n.xbuf.x27.nr1\n" in out and "set rfb_sign = -1\n" in out
+    assert cli.main(["probes", str(tmp_path / "none.spice"), "--buffer"]) == 1
