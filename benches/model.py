@@ -45,17 +45,22 @@ ENVELOPE_LOW, ENVELOPE_HIGH = 0.1, 0.9
 REF_DELAY = 1e-9
 REF_PERIOD = 6.4e-9
 
-# Supply current of the settled macro, from band code 1's record at tune 0.6 V: the
-# block supplies over its last two whole ref cycles, which must agree within 1%.
+# Supply current of the settled macro at band code 1 and tune 0.6 V, as the macro bench
+# takes it from its settled copy: the block supplies over five whole ref cycles, once
+# out has settled. The core current moves by up to 1.3% from one ref cycle to the next
+# at fast, so the two cycles that a band record holds are too few.
 SUPPLIES = ("i(vs_core)", "i(vs_buffer)", "i(vs_bias)", "i(vs_band)", "i(vs_clamp)")
-ACTIVE_CYCLES = 2
-ACTIVE_SPREAD = 0.01
+ACTIVE_CYCLES = 5
+ACTIVE_STOP = REF_DELAY + 7 * REF_PERIOD
 
 # Power-down, ref and iref running. The operating point is already the power-down
 # state (at fast the five-cycle mean stays within 0.1% from 1 ns to 1 us), so two ref
 # cycles of settling do.
 PDOWN_START = REF_DELAY + 2 * REF_PERIOD
 PDOWN_CYCLES = 5
+
+# records run on past the last ref cycle that they average
+RECORD_MARGIN = 0.2e-9
 
 # model-only runs
 MODEL_STOP = 10e-9
@@ -88,12 +93,10 @@ def record_name(code, tune):
 # transistor decks
 
 def band_deck(header, netlist, code):
-    """Settled records of one band code at every tune point, each from its own operating point and a kick.
-    Band code 1's records also hold the block supplies."""
+    """Settled records of one band code at every tune point, each from its own operating point and a kick."""
     tunes = sorted((*FIT_TUNES, MID_TUNE))
     title = f"Gazelle5 model bench: band code {code} at tune {', '.join(f'{tune:g}' for tune in tunes)} V"
-    vectors = " ".join(["v(out)", *SUPPLIES]) if code == WAKE_CODE else "v(out)"
-    return deck.settled_deck(title, header, netlist, code, [f"{tune:.1f}" for tune in tunes], vectors, "out",
+    return deck.settled_deck(title, header, netlist, code, [f"{tune:.1f}" for tune in tunes], "v(out)", "out",
                              STEP, SETTLED_STOP)
 
 
@@ -141,18 +144,23 @@ def wake_deck(header, netlist):
     ])
 
 
-def bias_deck(header, netlist):
-    """Operating point of the awake macro's bias, for the iref pin."""
+def active_deck(header, netlist):
+    """The awake macro at band code 1 and tune 0.6 V: its bias operating point for the
+    iref pin, then its supplies running from the operating point and a kick."""
+    vectors = " ".join(["v(out)", *SUPPLIES])
     return "\n".join([
-        "* Gazelle5 model bench: bias operating point at band code 1 and tune 0.6 V",
+        "* Gazelle5 model bench: settled macro at band code 1 and tune 0.6 V",
         f'.include "{header}"',
         f'.include "{netlist}"',
         ".param vtune=0.6",
         f".include {ROOT}/benches/bench_pins.sp",
         f".include {ROOT}/benches/macro_blocks.sp",
         *band_sources(WAKE_CODE),
+        "Ikick 0 g pulse(0 1m 0.1n 10p 10p 50p)",
         ".control",
         "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
         *VARWELL,
         "op",
         # the pin's current is the drain current of the bench's sink
@@ -162,6 +170,9 @@ def bias_deck(header, netlist):
         'echo "v_iref = $&v_iref"',
         'echo "v_supply = $&v_supply"',
         'echo "i_iref = $&i_iref"',
+        f"save {vectors}",
+        f"tran {STEP:.3e} {ACTIVE_STOP + RECORD_MARGIN:.4e} 0 {STEP:.3e}",
+        f"wrdata active.txt {vectors}",
         ".endc",
         ".end",
         "",
@@ -200,7 +211,7 @@ def pdown_deck(header, netlist):
         "set varwell = ( xmacro.xvar.xv )",
         *VARWELL,
         "save i(vmacro)",
-        f"tran 20p {stop:.4e} 0 1n",
+        f"tran 20p {stop + RECORD_MARGIN:.4e} 0 1n",
         "wrdata pdown.txt i(vmacro)",
         ".endc",
         ".end",
@@ -334,18 +345,17 @@ def ref_cycles(stop, count):
     return [REF_DELAY + (last - count + index) * REF_PERIOD for index in range(count + 1)]
 
 
-def fit_active(path, stop=SETTLED_STOP):
-    """Supply current of the settled macro: the block supplies over the last whole ref cycles."""
-    table = record(path, stop, SUPPLIES)
+def fit_active(path, stop=ACTIVE_STOP):
+    """Supply current of the settled macro: the block supplies over the last whole ref cycles,
+    once out has settled as in the band records."""
+    table = record(path, stop, ["v(out)", *SUPPLIES])
+    settled(path, stop)
     total = sum(table.real(vector) for vector in SUPPLIES)
-    bounds = ref_cycles(stop, ACTIVE_CYCLES)
-    means = [wave.average(table.scale, total, start, end) for start, end in zip(bounds, bounds[1:])]
-    if min(means) <= 0:
-        raise BenchError(f"{path.name}: the supply current is not positive ({', '.join(f'{m:.4g}' for m in means)} A)")
-    if max(means) / min(means) - 1 > ACTIVE_SPREAD:
-        raise BenchError(f"{path.name}: the supply current moves by more than {100 * ACTIVE_SPREAD:g}% a ref cycle "
-                         f"({', '.join(f'{1e3 * m:.4g}' for m in means)} mA); it has not settled")
-    return float(np.mean(means))
+    start, *_, end = ref_cycles(stop, ACTIVE_CYCLES)
+    current = wave.average(table.scale, total, start, end)
+    if current <= 0:
+        raise BenchError(f"{path.name}: the supply current is {current:.4g} A, not positive")
+    return current
 
 
 def fit_powerdown(path):
@@ -449,7 +459,7 @@ def main():
     jobs = [(folder / "wake", "wake", wake_deck(header, netlist), ["wake.txt", "gazelle5_seq.vvp"])]
     jobs += [(folder / f"band{code}", f"band{code}", band_deck(header, netlist, code),
               [record_name(code, tune) for tune in (*FIT_TUNES, MID_TUNE)]) for code in CODES]
-    jobs += [(folder / "bias", "bias", bias_deck(header, netlist), []),
+    jobs += [(folder / "active", "active", active_deck(header, netlist), ["active.txt"]),
              (folder / "pdown", "pdown", pdown_deck(header, netlist), ["pdown.txt"])]
     with ThreadPoolExecutor(max_workers=max(1, args.workers)) as pool:
         for future in [pool.submit(run, *job) for job in jobs]:
@@ -471,8 +481,8 @@ def main():
 
     # Supplies. The model draws the iref pin's current from vdd through r_iref, so
     # i_active leaves it out. Asleep the pin is cut, and its leakage stays in i_powerdown.
-    iref = fit_iref(folder / "bias" / "bias.log")
-    i_vdd = fit_active(folder / f"band{WAKE_CODE}" / record_name(WAKE_CODE, MID_TUNE))
+    iref = fit_iref(folder / "active" / "active.log")
+    i_vdd = fit_active(folder / "active" / "active.txt")
     parameters["i_active"] = i_vdd - iref["i_iref"]
     parameters["i_powerdown"] = fit_powerdown(folder / "pdown" / "pdown.txt")
     parameters["r_iref"] = iref["r_iref"]

@@ -55,11 +55,23 @@ module gazelle5(vdd, vss, iref, vtune, band1, band0, pd, ref, out, ready);
 
     real supply, down, bit1, bit0, tune, x, frequency, frequency_0, frequency_1, frequency_2, frequency_3;
     real sharpness, offset, shape, bias_rate, sequence_rate, gate, on;
+    real span, lowest, highest, middle;
+    integer step;
 
     analog function real curve;
         input x, f0, k1, k2, k3;
         real x, f0, k1, k2, k3;
         curve = f0 + x * (k1 + x * (k2 + x * k3));
+    endfunction
+
+    // phase that out's 20 to 80% edge spans for a tanh of sharpness s
+    analog function real edge_span;
+        input s, offset;
+        real s, offset, level;
+        begin
+            level = atanh(0.6 * tanh(s)) / s;
+            edge_span = asin(min(level - offset, 1)) + asin(min(level + offset, 1));
+        end
     endfunction
 
     analog function real logic;
@@ -106,10 +118,22 @@ module gazelle5(vdd, vss, iref, vtune, band1, band0, pd, ref, out, ready);
         I(envelope) <+ ddt(V(envelope)) - (gate - V(envelope)) / tau_start;
 
         // Output clock
-        // tanh of the phase's sine, steep enough for t_edge (20 to 80%) and scaled to
-        // a peak-to-peak of swing times supply; the offset on the sine sets the duty cycle.
-        sharpness = max(1.386 / (`M_TWO_PI * frequency * t_edge), 2);
+        // tanh of the phase's sine, scaled to a peak-to-peak of swing times supply; the
+        // offset on the sine sets the duty cycle. The sharpness is found by bisection on
+        // its log, so that the 20 to 80% edge takes t_edge. An edge slower than the sine's
+        // own (about 41 ps at 5 GHz) gets the lowest sharpness.
         offset = sin(`M_PI * (duty - 0.5));
+        span = `M_TWO_PI * frequency * t_edge;
+        lowest = -3;
+        highest = 7;
+        for (step = 0; step < 40; step = step + 1) begin
+            middle = 0.5 * (lowest + highest);
+            if (edge_span(exp(middle), offset) > span)
+                lowest = middle;
+            else
+                highest = middle;
+        end
+        sharpness = exp(0.5 * (lowest + highest));
         shape = tanh(sharpness * (sin(V(phase)) + offset)) / tanh(sharpness);
         on = 1 - down;
         I(out, vss) <+ (V(out, vss) - supply * on * (0.5 + 0.5 * swing * V(envelope) * shape)) / r_out;

@@ -128,28 +128,38 @@ def supply_record(path, stop, currents):
     wrdata.write(path, "time", t, {"v(out)": 0.6 + 0.5 * ripple, **vectors})
 
 
+STOP = bench.ACTIVE_STOP + bench.RECORD_MARGIN
+
+
 def test_active_current_is_the_sum_of_the_block_supplies(tmp_path):
     path = tmp_path / "active.txt"
-    supply_record(path, bench.SETTLED_STOP, [6.7e-3, 1.2e-3, 97e-6, 5e-9, 1e-9])
+    supply_record(path, STOP, [6.7e-3, 1.2e-3, 97e-6, 5e-9, 1e-9])
     assert bench.fit_active(path) == pytest.approx(6.7e-3 + 1.2e-3 + 97e-6 + 6e-9, rel=1e-3)
 
 
-def test_active_current_still_rising_fails(tmp_path):
+def test_active_current_takes_the_last_five_ref_cycles(tmp_path):
     path = tmp_path / "active.txt"
-    t = np.arange(0, bench.SETTLED_STOP + 1e-12, 1e-12)
+    t = np.arange(0, STOP + 1e-12, 1e-12)
     vectors = {name: np.zeros_like(t) for name in bench.SUPPLIES}
-    vectors["i(vs_core)"] = 4e-3 + 1e-3 * t / bench.SETTLED_STOP
-    wrdata.write(path, "time", t, vectors)
-    with pytest.raises(bench.BenchError, match="not settled"):
-        bench.fit_active(path)
+    vectors["i(vs_core)"] = np.where(t < bench.REF_DELAY + 2 * bench.REF_PERIOD, 1e-3, 8e-3)
+    wrdata.write(path, "time", t, {"v(out)": 0.6 + 0.5 * np.sin(2 * np.pi * 5e9 * t), **vectors})
+    assert bench.fit_active(path) == pytest.approx(8e-3, rel=1e-3)
+
+
+def test_active_current_without_oscillation_fails(tmp_path):
+    path = tmp_path / "active.txt"
+    t = np.arange(0, STOP + 1e-12, 1e-12)
+    wrdata.write(path, "time", t, {"v(out)": np.full_like(t, 0.6), **{name: np.full_like(t, 1e-3) for name in bench.SUPPLIES}})
+    fails(bench.fit_active, path)
 
 
 def test_active_current_missing_supply_short_or_garbled_fails(tmp_path):
     path = tmp_path / "active.txt"
-    t = np.arange(0, bench.SETTLED_STOP + 1e-12, 1e-12)
-    wrdata.write(path, "time", t, {name: np.full_like(t, 1e-3) for name in bench.SUPPLIES[:-1]})
+    t = np.arange(0, STOP + 1e-12, 1e-12)
+    wrdata.write(path, "time", t, {"v(out)": 0.6 + 0.5 * np.sin(2 * np.pi * 5e9 * t),
+                                   **{name: np.full_like(t, 1e-3) for name in bench.SUPPLIES[:-1]}})
     fails(bench.fit_active, path)
-    supply_record(path, bench.SETTLED_STOP / 2, [6.7e-3, 1.2e-3, 97e-6, 0, 0])
+    supply_record(path, STOP / 2, [6.7e-3, 1.2e-3, 97e-6, 0, 0])
     fails(bench.fit_active, path)
     fails(bench.fit_active, CASES / "garbled.dat")
     fails(bench.fit_active, tmp_path / "none.txt")
@@ -166,7 +176,7 @@ def pdown_record(path, stop, level, spike):
 
 def test_powerdown_current_over_whole_ref_cycles(tmp_path):
     path = tmp_path / "pdown.txt"
-    stop = bench.PDOWN_START + bench.PDOWN_CYCLES * bench.REF_PERIOD
+    stop = bench.PDOWN_START + bench.PDOWN_CYCLES * bench.REF_PERIOD + bench.RECORD_MARGIN
     expected = pdown_record(path, stop, 1.29e-6, 50e-6)
     assert bench.fit_powerdown(path) == pytest.approx(expected, rel=2e-3)
 
@@ -273,7 +283,7 @@ def test_edge_without_a_clock_or_record_fails(tmp_path):
 
 
 def test_model_supply_ready_and_edge_follow_the_card(osdi, tmp_path):
-    PARAMETERS.update(t_ready=60e-9, t_edge=12e-12, i_active=6e-3, i_powerdown=2e-6, r_iref=8e3)
+    PARAMETERS.update(t_ready=60e-9, t_edge=30e-12, i_active=6e-3, i_powerdown=2e-6, r_iref=8e3)
     try:
         (tmp_path / "model.sp").write_text(deck(osdi, 0.6, 0, 1, 80e-9).replace(
             "wrdata wave.txt v(out) v(ready) v(nmacro#envelope)",
@@ -286,7 +296,7 @@ def test_model_supply_ready_and_edge_follow_the_card(osdi, tmp_path):
     path = tmp_path / "wave.txt"
     table = wrdata.read(path)
     assert bench.fit_ready(path, VDD, 80e-9) == pytest.approx(60e-9, abs=0.5e-9)
-    assert bench.fit_edge(path, 70e-9)["t_edge"] == pytest.approx(12e-12, rel=0.1)
+    assert bench.fit_edge(path, 70e-9)["t_edge"] == pytest.approx(30e-12, rel=0.02)
 
     # The supply follows the bias state from i_powerdown to i_active, and vdd also feeds
     # the 100 uA sink. The pin sits r_iref below vdd while awake.
