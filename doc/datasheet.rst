@@ -11,8 +11,8 @@ timed by a small sequencer clocked by the reference.
 Each table below names the run that made it. The core, band switches, varactor and
 buffer are simulated from their extracted layouts, and the bias, clamp and coil cells
 from their schematics. The sequencer is its routed netlist in kit standard cells, except
-in the macro bench, which runs its RTL behind the same kit edge cells because the
-routed logic makes that bench too slow for the sign-off. The phase noise is an estimate
+in the macro bench and the model bench's wake-up, which run its RTL behind the same kit
+edge cells because the routed logic makes them too slow for the sign-off. The phase noise is an estimate
 from the ISF and ``.noise`` densities, because ngspice has no periodic noise analysis.
 The analog cells are the same in every run named here.
 
@@ -335,10 +335,12 @@ simulation: it integrates the phase at f(vtune, band) and drives out from it, an
 drives its amplitude envelope through a first-order equation. OpenVAF compiles it for
 ngspice. Its parameters are fitted at each corner by the model bench from the extracted
 macro: a cubic in (vtune - 0.6 V) for each band code through settled records at 0.2, 0.4,
-0.8 and 1.0 V, and swing, duty, t_bias and tau_start from one wake-up of the whole macro
-with the routed sequencer. The model is then checked against the transistors at vtune
-0.6 V, a point that the fit did not use. ``signoff sim signoff/gazelle5.toml model`` at
-commit 754da63:
+0.8 and 1.0 V, swing, duty, t_edge, t_bias, tau_start and t_ready from one wake-up of the
+whole macro with the sequencer's RTL, i_active and r_iref from the settled macro and its
+bias operating point, and i_powerdown from the macro held in power-down with ref running
+and the routed sequencer in place. Only t_off keeps its default of 1 ns. The model is then
+checked against the transistors at vtune 0.6 V, a point that the fit did not use.
+``signoff sim signoff/gazelle5.toml model --corner CORNER`` at commit 32dff16:
 
 .. list-table::
    :header-rows: 1
@@ -357,41 +359,65 @@ commit 754da63:
      - 419, 370, 332, 300
    * - swing, peak-to-peak of out over vdd
      - 104.8%
-     - 95.2%
+     - 94.8%
      - 103.2%
    * - duty
-     - 51.0%
+     - 51.1%
      - 50.7%
      - 48.8%
+   * - t_edge, 20 to 80% of out (rise / fall)
+     - 21.1 ps (21.4 / 20.8)
+     - 36.2 ps (39.6 / 32.7)
+     - 16.1 ps (16.5 / 15.8)
    * - t_bias, pd falling to the start of the envelope
      - 20.2 ns
-     - 32.1 ns
-     - 13.0 ns
+     - 32.2 ns
+     - 12.5 ns
    * - tau_start, envelope time constant
-     - 14.7 ns
-     - 18.5 ns
-     - 12.0 ns
+     - 13.8 ns
+     - 18.0 ns
+     - 11.4 ns
+   * - t_ready, pd falling to ready rising
+     - 112.5 ns
+     - 112.5 ns
+     - 112.4 ns
+   * - i_active, supply awake less the iref pin
+     - 7.98 mA
+     - 5.65 mA
+     - 11.44 mA
+   * - i_powerdown, supply asleep
+     - 21.51 nA
+     - 0.81 nA
+     - 1.288 uA
+   * - r_iref, iref pin to vdd while awake
+     - 7.32 kohm
+     - 8.55 kohm
+     - 6.23 kohm
    * - Model against transistors at 0.6 V, worst code
      - 0.041%
      - 0.092%
      - 0.0023%
    * - Wake-up to 90%, transistors / model
-     - 51.2 / 53.2 ns
-     - 74.2 / 70.0 ns
-     - 38.0 / 40.5 ns
+     - 49.2 / 52.0 ns
+     - 73.3 / 72.4 ns
+     - 36.2 / 38.7 ns
 
-The fitted card of each corner is written to the model bench's run folder as
-gazelle5_fit.model. Outside vtune 0.2 to 1.0 V the model holds the end frequencies,
-while the transistors go on tuning (Tuning curves above). The model's wake-up takes the
-sequencer's timing as parameters and does not count ref edges. The wake-up times in
-this table end at the final values of a 110 ns record and so differ from the macro
-bench's, which end at a settled copy's.
+i_active leaves out the iref pin's current, which the model draws from vdd through
+r_iref, so that the model's vdd current matches the macro's. The bench's iref sink draws
+97.3, 91.3 and 101.4 uA at typical, slow and fast. The fitted card of each corner is
+written to the model bench's run folder as gazelle5_fit.model. Outside vtune 0.2 to 1.0
+V the model holds the end frequencies, while the transistors go on tuning (Tuning curves
+above). The model's wake-up takes the sequencer's timing as parameters and does not
+count ref edges, and its supply current follows a bias state that reaches 95% of
+i_active about 3 t_bias / ln 2 after release. The wake-up times in this table end at the
+final values of a 135 ns record and so differ from the macro bench's, which end at a
+settled copy's.
 
 Not yet in this datasheet
 -------------------------
 
 The wake-up row and the other macro-bench figures rest on the sequencer's RTL, because
 the macro bench with the routed logic in kit transistors runs over an hour a corner
-(``signoff/pending``, flow). The model bench's wake-up of the transistors above uses
-the routed logic and reads 0.9 to 2.2 ns later than the same bench with the RTL (49.0,
-73.3 and 36.0 ns at typical, slow and fast, run on commit 7ea1eaa with the model added).
+(``signoff/pending``, flow). The model bench's wake-up runs the RTL for the same reason.
+With the routed logic it read 51.2, 74.2 and 38.0 ns to 90% at typical, slow and fast
+(``signoff sim signoff/gazelle5.toml model`` at commit 754da63).

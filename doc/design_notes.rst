@@ -411,10 +411,12 @@ with it was stopped unfinished after 958 s. The macro bench therefore keeps the 
 d_cosim behind the same edge cells (benches/seq_rtl.sp), and the wake-up rows stay on
 it. The routed logic is simulated in the seq_routed bench (fast falls 48.0 to 48.6 ns
 after release, against at most 47.7 ns with the RTL in the CI run at commit 7ea1eaa),
-in the pdown and supply benches, and in the model bench's wake-up, which takes 110 ns of
-one macro: 2699 to 3210 CPU s for the whole model bench (``signoff sim`` at commit
-754da63), against 1520 to 1630 s with the RTL. The ``flow`` row of
-``signoff/pending`` keeps this open.
+in the pdown and supply benches, and in the model bench's short power-down deck, where
+its leakage counts. The model bench's wake-up ran the routed logic too, and took the
+whole bench to 1643 CPU s at typical (``signoff sim signoff/gazelle5.toml model --corner
+typical`` at commit 7d4dac7). It now runs the RTL as well, and the bench takes 714 CPU s
+at typical with its record lengthened to 135 ns for ready (the same command at commit
+32dff16). The ``flow`` row of ``signoff/pending`` keeps this open.
 
 Model phase with no operating point
 -----------------------------------
@@ -446,6 +448,46 @@ A first-order envelope through those two points puts the model's out at 90% 51.4
 after release, against 49.0 ns for the transistors, whose buffer clips the growing g
 swing early. The model bench prints both as t_wake_model_ns and t_wake_transistor_ns;
 the specification's wake-up row stays with the macro bench.
+
+Model supply and iref pin
+-------------------------
+
+The model draws its supply current from vdd to vss, moving from i_powerdown to i_active
+with its bias state, and the iref pin's current from vdd through r_iref on top. The
+model bench therefore fits i_active as the settled macro's block supplies less the pin's
+current, so that the model's vdd current matches the transistors' (8.081 mA both at
+typical, with 97.3 uA in the pin, model bench at commit 32dff16). The bench's NMOS sink draws less than 100 uA once its
+drain sits low: 91.3 uA at slow, where the pin rests at 0.30 V. The model decks draw the
+transistors' pin current, so the model's pin sits where the transistors' does. Asleep
+the pin is cut, and the few nA it still leaks stay in i_powerdown.
+
+The bias state rises with a time constant of t_bias / ln 2, so the model's supply current
+reaches 95% of i_active only about 3 t_bias / ln 2 after release (88 ns at typical). Its
+frequency and envelope are not affected, and a PLL simulation that needs the supply
+during the wake-up must allow for it.
+
+Model edge slower than its tanh allowed
+---------------------------------------
+
+The model shapes out as a tanh of the phase's sine, and first set the tanh's sharpness
+from t_edge by its large-sharpness limit, held at 2 or more. That limits the edge to about
+21 ps at 5 GHz. Once t_edge was fitted, the slow corner's out edge came out at 36.2 ps and
+the model's own at 22.0 ps (model bench at commit 23bfe83). The sharpness is now found by
+40 steps of bisection on its log, from the exact 20 and 80% points of the shape, duty
+offset included. Edges up to the sine's own, about 41 ps at 5 GHz, can be set, and the
+model gives 36.2 ps at slow (model bench at commit 32dff16).
+
+R_fb current read at half its value
+-----------------------------------
+
+The pdown bench took R_fb's current from the voltage across it over 20.8 kohm, the value
+of 80 squares, while R_fb is 20 um of rppd at 0.5 um, 40 squares (about 10.4 kohm), so
+pdown_rfb read about half the current (1.5 nA at fast in the CI run at commit 7ea1eaa).
+The extraction draws R_fb as two 10 um segments with a net of their own between them.
+The bench now reads the body current of the segment at fb, which ``python3 -m gazelle5
+probes --buffer`` names from the extracted buffer into build/probes/buffer.sp (``make
+layout``), and reads 3.33 nA at fast (``signoff sim signoff/gazelle5.toml pdown --corner
+fast`` at commit 23bfe83).
 
 Crossings
 ---------

@@ -30,9 +30,10 @@ reference times the wake-up.
 From the sign-off run of `.ci/run` on a clean clone of commit 7ea1eaa, 2026-12-25, except
 where a row names another run. The core, band switches, varactor and buffer are simulated
 from their extracted layouts, and the bias, clamp and coil cells from their schematics.
-The sequencer is its routed netlist in kit transistors in the seq_routed, pdown, supply
-and model benches, and its RTL through d_cosim, behind the same kit edge cells, in the
-macro bench, whose wake-up, frequency, swing and current rows therefore rest on the RTL
+The sequencer is its routed netlist in kit transistors in the seq_routed, pdown and
+supply benches and in the model bench's power-down deck, and its RTL through d_cosim,
+behind the same kit edge cells, in the macro bench and the model bench's wake-up. The
+macro bench's wake-up, frequency, swing and current rows therefore rest on the RTL
 (design notes, macro bench too slow with the routed sequencer). The analog cells have
 not changed since 7ea1eaa. Rows that are not met yet are listed, with their reasons, in
 `signoff/pending`.
@@ -74,7 +75,8 @@ review: vbp noise 4.07 nV/rtHz at fast (at most 5), bias headroom 16.5 mV and co
 headroom 202 mV at slow (at least 0), largest sg13_lv terminal-pair voltage 1.35 V at
 fast (at most 1.5), band bit ratio 1.960 to 1.963 (1.9 to 2.1), varactor step 158.5 fF
 at slow (at least 100), M2's power-down leakage 670 nA at fast (at most 1000) and R_fb
-power-down current 1.5 nA (at most 100). With the routed sequencer (pdown and seq_routed
+power-down current 3.33 nA at fast (at most 100, `signoff sim signoff/gazelle5.toml pdown
+--corner fast` at commit 23bfe83). With the routed sequencer (pdown and seq_routed
 benches at commit 5655496) two stay open: the sequencer draws 393 nA in power-down at
 fast against the plan's 300 nA, and the fast window ends 48.6 ns after release at slow
 against the plan's 45 ns.
@@ -128,7 +130,7 @@ its own. Budgets are the plan's.
 | duty | 106 to 168 s a sample | 180 s |
 | pdown | 60 to 70 s; 142 s at fast with the routed sequencer (`signoff sim` at commit 5655496, on a loaded machine) | 180 s |
 | bias | 21 to 22 s | 180 s |
-| model | 2699 to 3210 s (CPU, printed by the bench, `signoff sim` at commit 754da63, the wake-up with the routed sequencer), three decks at a time | not set |
+| model | 646 to 714 s (CPU, printed by the bench, `signoff sim` at commit 32dff16, the wake-up with the RTL); 1643 s at typical with the routed sequencer in the wake-up (commit 7d4dac7) | not set |
 | seq_routed | about 185 s (`signoff sim` at commit 5655496, on a loaded machine) | 180 s |
 | startup, oneport, tank | 8 s or less | 180 s |
 
@@ -212,36 +214,43 @@ that opens the envelope t_bias after release, and the envelope then follows a fi
 equation with the tank's start-up time constant. It uses no cross, timer, transition,
 idtmod or absdelay, which OpenVAF compiles and then runs wrongly.
 
-| Parameter | Meaning |
-|---|---|
-| f0_N, kvco_N, kvco2_N, kvco3_N | band code N: frequency at tune_centre (0.6 V), K_vco there, and the second- and third-order terms of the cubic in (vtune - tune_centre) |
-| tune_low, tune_high | fitted tune range; the frequency is held at its end values outside it |
-| swing, duty, t_edge | out's peak-to-peak over vdd, duty cycle and 20 to 80% edge |
-| t_bias, tau_start | wake-up: delay from pd falling to the start of the envelope, and the envelope's time constant |
-| t_ready, t_off | ready's delay after pd falls (16 ref cycles after the synchroniser), and the fall of bias and ready once pd rises |
-| i_active, i_powerdown, r_iref | supply current awake and asleep, and the iref pin's resistance to vdd while awake |
+| Parameter | Meaning | Fitted from |
+|---|---|---|
+| f0_N, kvco_N, kvco2_N, kvco3_N | band code N: frequency at tune_centre (0.6 V), K_vco there, and the second- and third-order terms of the cubic in (vtune - tune_centre) | settled records of code N at tune 0.2, 0.4, 0.8 and 1.0 V |
+| tune_low, tune_high | fitted tune range; the frequency is held at its end values outside it | the fit's end points |
+| swing, duty | out's peak-to-peak over vdd, and its duty cycle | the last 40 cycles of the wake-up |
+| t_edge | out's 20 to 80% edge, the mean of rise and fall | the same 40 cycles |
+| t_bias, tau_start | wake-up: delay from pd falling to the start of the envelope, and the envelope's time constant | the 10 and 90% points of the tank's envelope on g in the wake-up |
+| t_ready | ready's delay after pd falls (16 ref cycles after the synchroniser) | pd falling and ready rising through half supply in the wake-up |
+| t_off | fall of bias and ready once pd rises | not fitted, 1 ns |
+| i_active | supply current awake, less the iref pin's current, which the model draws from vdd through r_iref | the block supplies of the settled macro over five ref cycles, less the pin's current at the operating point |
+| i_powerdown | supply current asleep | the macro with pd high, ref and iref running, over five ref cycles |
+| r_iref | the iref pin's resistance to vdd while awake | vdd less the pin's voltage, over its current, at the bias operating point |
 
 The model takes the wake-up timing as parameters and does not count ref edges; ref is a
-pin only. The model bench (`benches/model.py`, row model_agreement) fits the model at
-each corner: settled records of every band code at tune 0.2, 0.4, 0.8 and 1.0 V give the
-cubics, and one wake-up of the whole macro gives swing, duty, t_bias and tau_start (from
-the 10 and 90% points of the tank's envelope on g). It then runs the fitted model and
-the transistors at tune 0.6 V, a point the fit did not use, and prints the worst
-frequency error of the four codes as mid_error_pct. The fitted card is left in the run
-folder as gazelle5_fit.model.
+pin only. The model bench (`benches/model.py`, row model_agreement) fits every parameter
+but t_off at each corner from seven transistor decks: settled records of each band code,
+one wake-up of the whole macro with the sequencer's RTL behind its kit edge cells, the
+settled macro with its bias operating point, and a short power-down of the macro with
+its routed logic, whose leakage counts there. It then runs the fitted model and the
+transistors at tune 0.6 V, a point the fit did not use, and prints the worst frequency
+error of the four codes as mid_error_pct. The model also runs its own wake-up, and the
+bench prints its supply current, iref pin voltage, ready delay and edge beside the
+fitted figures. The fitted card is left in the run folder as gazelle5_fit.model.
 
-From `signoff sim signoff/gazelle5.toml model` at commit 754da63, on the extracted core,
-band switches, varactor and buffer, with the routed sequencer in the wake-up:
+From `signoff sim signoff/gazelle5.toml model --corner CORNER` at commit 32dff16, on the
+extracted core, band switches, varactor and buffer, about 646 to 714 CPU s a corner:
 
-| Corner | mid_error_pct, worst code | t_bias | tau_start | Wake-up to 90%, transistors / model |
-|---|---|---|---|---|
-| typical | 0.041% (band 0) | 20.2 ns | 14.7 ns | 51.2 / 53.2 ns |
-| slow | 0.092% (band 0) | 32.1 ns | 18.5 ns | 74.2 / 70.0 ns |
-| fast | 0.0023% (band 0) | 13.0 ns | 12.0 ns | 38.0 / 40.5 ns |
+| Corner | mid_error_pct, worst code | t_bias | tau_start | t_edge | t_ready | i_active | i_powerdown | r_iref | Wake-up to 90%, transistors / model |
+|---|---|---|---|---|---|---|---|---|---|
+| typical | 0.041% (band 0) | 20.2 ns | 13.8 ns | 21.1 ps | 112.5 ns | 7.98 mA | 21.51 nA | 7.32 kohm | 49.2 / 52.0 ns |
+| slow | 0.092% (band 0) | 32.2 ns | 18.0 ns | 36.2 ps | 112.5 ns | 5.65 mA | 0.81 nA | 8.55 kohm | 73.3 / 72.4 ns |
+| fast | 0.0023% (band 0) | 12.5 ns | 11.4 ns | 16.1 ps | 112.4 ns | 11.44 mA | 1.288 uA | 6.23 kohm | 36.2 / 38.7 ns |
 
-With the sequencer's RTL in place of the routed logic (run on commit 7ea1eaa with the
-model added) the transistors woke in 49.0, 73.3 and 36.0 ns, and t_bias and tau_start
-were 20.2, 32.2 and 12.5 ns and 13.7, 18.0 and 11.4 ns. The datasheet lists the fitted
+The model's own runs give back the fitted figures at typical, slow and fast: its vdd
+current awake is 8.081, 5.740 and 11.541 mA, as the transistors' is, its iref pin sits at
+0.487, 0.299 and 0.689 V, as theirs does, ready rises 112.3, 112.4 and 112.3 ns after
+release, and out's edge takes 21.1, 36.2 and 16.2 ps. The datasheet lists the fitted
 parameters by corner.
 
 ## Layout of the project
