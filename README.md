@@ -150,9 +150,14 @@ and the g wire, C_g from the series resonance and R_s from the gate branch:
 
 ## Commands
 
-The main job, the whole macro woken from power-down at typical:
+The main job, the whole macro woken from power-down at typical by its routed sequencer,
+beside a settled copy:
 
     make macro
+
+It first draws and extracts the cells and runs the sequencer's flow (about 90 s), and
+the bench then takes about 5 minutes on two cores, printing nothing until it ends. Its
+run folder is `build/signoff/gazelle5.sim.macro/spec/macro/typical`.
 
 The tests (measurement unit tests, the rule script's drawn cases and the sequencer's RTL
 bench):
@@ -162,10 +167,12 @@ bench):
 Each target installs the Python packages of `requirements.txt` first (`make deps`).
 `make flow` takes the sequencer through the kit's stock OpenROAD flow into `build/flow/`
 (`flow/gazelle5_seq.sh`, on 3 cores, about 75 s), times it at the slow and fast corners
-with a 5% derate and writes the routed netlist in kit cells that the seq_routed, pdown,
-supply and model benches simulate.
+with a 5% derate and writes the routed netlist in kit cells that the macro, seq_routed,
+pdown, supply and model benches simulate.
 `make layout` draws the core, band switches, buffer and varactor into `build/layout/`,
-extracts the varactor and names the extracted core's devices for the benches.
+extracts the varactor, writes Magic's netlists of the core, band switches and buffer
+with each group of parallel fingers as one device into `build/merged/`, and names the
+devices that the benches probe.
 `make rules` runs the project's own LU.b and wide-line spacing check on every drawn cell.
 `make bench BENCH=tuning CORNER=slow` runs one bench at one corner, `make signoff` runs
 the whole sign-off, `make times` tables the CPU time of each bench, and `make crossings`
