@@ -26,7 +26,14 @@ XFN fastb fast vss vss sg13_lv_nmos w=1u l=0.13u
 XFP dn fastb vbp vdd sg13_lv_pmos w=16u l=0.13u
 XFM dn fast vbp vss sg13_lv_nmos w=12u l=0.13u
 
-* vbp parked at vdd, which turns M2 off; dn follows through the closed fast switch.
+* Park. XPD pulls dn to vdd and the closed fast switch takes vbp with it, which turns
+* M2 off. On dn, the diode's low-impedance node, its off leakage moves nothing, where
+* on vbp it would run through R_f.
+* 2 um brings the supply below 10 uA 22 ns after pd rises at slow. 4 um is quicker,
+* but leaves the buffer's nodes further from their park levels by then.
+XPD dn pdb vdd vdd sg13_lv_pmos w=2u l=0.13u
+
+* XPK holds vbp at vdd by itself should fast ever be low in power-down.
 * Long channel, because at 0.13 um its off leakage through R_f left vbp 12 mV off at ff, 85 C.
 XPK vbp pdb vdd vdd sg13_lv_pmos w=1u l=1u
 .ends gazelle5_bias
