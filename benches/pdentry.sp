@@ -21,7 +21,7 @@ Cwb vbp 0 10f
 Cwo out 0 5f
 
 * The routed sequencer in kit cells, as in the pdown bench. With the merged core the
-* whole deck takes 63 to 88 CPU s a corner, so the RTL view is not needed here.
+* whole deck takes 60 to 78 CPU s a corner, so the RTL view is not needed here.
 .include $ROOT/cells/gazelle5_seq.sp
 .include $ROOT/build/flow/gazelle5_seq_logic.sp
 Xseq pd ref fast ready vddm 0 gazelle5_seq
@@ -82,7 +82,9 @@ save i(vmacro) v(vdd) v(pd) v(fast) v(ready) v(out) v(vbp) v(d) v(g) v(xcore.gp)
 + v(xband.en0) v(xband.en1) v(xbuf.vbn) v(xbuf.rtop) v(xbuf.n1) v(xbuf.n2) v(xbuf.p1)
 + v(xbuf.p2) v(xbuf.s1) v(xbuf.s2) v(xbuf.og) v(xbuf.fb)
 
-* The record ends 90 ns after pd rises, four times the slowest entry.
+* The record ends 90 ns after pd rises, four times the slowest entry. With the record
+* doubled to 200 ns, or the step halved to 50 ps, t_entry moved by 1 ps at most at any
+* corner (signoff sim on edited copies at commit 842f257).
 tran 100p 100n 0 100p
 set tran_plot = $curplot
 let vdd_level = v(vdd)[0]

@@ -293,6 +293,11 @@ gate and vbp sit at vdd, d and g at
 vss, the iref pin is cut from the bias diode, the band switches are off, og is parked at
 vdd and out and ready are low. The sequencer is held in reset with its clock stopped.
 
+When pd rises on the running macro, ready falls at once and out within a few ns. The
+supply current drops below 10 uA within 15.4, 22.2 and 12.0 ns at typical, slow and
+fast, with every parked node within 32 mV of its park level by then (pdentry bench at
+commit 842f257).
+
 When pd falls the bias and the clamp release at once. The sequencer synchronises the
 release to ref, closes the bias's fast-charge switch for six reference cycles (fast falls
 about 48 ns after release) and raises ready about 18 reference cycles after release, two

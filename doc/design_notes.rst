@@ -447,6 +447,81 @@ after release, against 49.0 ns for the transistors, whose buffer clips the growi
 swing early. The model bench prints both as t_wake_model_ns and t_wake_transistor_ns;
 the specification's wake-up row stays with the macro bench.
 
+Power-down entry held up by the vbp park device
+-----------------------------------------------
+
+The pdentry bench starts the macro and its routed sequencer from the operating point
+with pd and fast low, kicks g, and raises pd 10 ns later, once g swings fully at every
+corner. It reports when the supply current falls below 10 uA for good and how far the
+parked nodes still are from their park levels at that moment (rows pdown_entry and
+pdown_entry_park, 50 ns and 50 mV). The current is averaged over one ref period. ref
+keeps running in power-down, and each of its edges couples some 20 uA into vdd for a few
+tens of ps, so a bare threshold would read the last edge of the record. That charge
+returns on the next edge and averages out.
+
+With vbp parked by XPK alone, the current settled 54.9, 55.2 and 71.3 ns after pd rose
+at typical, slow and fast, and M2's gate was then still 233, 361 and 103 mV below vdd
+(pdentry bench on a copy of commit 842f257 without XPD). XPK, 1 um by 1 um, has to lift
+the 4 pF on vbp and dn (C_byp, R_f's own capacitance and M2's gate) by about 0.7 V, and
+moved vbp by about 5 mV a ns at slow once M2 was near threshold (a hand-run copy
+of the slow deck with a probe on vbp, not kept). A wider XPK is not a good fix. It is
+off while the macro runs, and its leakage flows through R_f. At 8 um by 1 um entry took
+19.9 to 27.0 ns, but gp was 47.0 mV short at slow when the current settled, and at fast
+vbp moved 4.8 mV, its noise rose from 4.07 to 4.31 nV/rtHz and vbp was 8.7 mV off when
+fast opened against 4.0 mV, too far to settle within 1% in the bias bench's record
+(pdentry and bias benches on copies of commit 842f257).
+
+The park now pulls dn instead. XPD, 2 um by 0.13 um with its gate on pdb, ties dn to
+vdd, and because the sequencer holds fast high in power-down, the fast switch takes vbp
+along. dn is the diode's own node, whose low impedance swallows XPD's off leakage while
+the macro runs. The bias bench reads the same vbp, noise and headroom at every corner as
+before, and vbp's error when fast opens moved by 0.04 mV at most (bias bench at commits
+7d4dac7 and 842f257). XPK stays as it was, for a power-down with fast low. The results,
+each from ``signoff sim signoff/gazelle5.toml pdentry`` at its corner on commit 842f257
+(the other sizes on edited copies of it):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Park
+     - t_entry, typical / slow / fast
+     - Park miss, typical / slow / fast
+     - Farthest node
+   * - XPK 1 um by 1 um alone
+     - 54.9 / 55.2 / 71.3 ns
+     - 233 / 361 / 103 mV
+     - gp
+   * - XPK 8 um by 1 um alone
+     - 21.8 / 27.0 / 19.9 ns
+     - 43.0 / 47.0 / 32.4 mV
+     - gp
+   * - XPD 2 um on dn (chosen)
+     - 15.4 / 22.2 / 12.0 ns
+     - 22.4 / 32.0 / 12.5 mV
+     - gp
+   * - XPD 4 um on dn
+     - 11.7 / 16.4 / 9.3 ns
+     - 28.9 / 36.2 / 33.6 mV
+     - buffer p1, p1, p2
+
+With 4 um the core parks sooner, so the buffer's feedback nodes, which follow their
+stages through 15 kohm, are further from vdd when the current settles. The 50 mV bound
+is where a gate still leaks only about three times its parked current, at some 100 mV a
+decade at 85 C. With XPD the power-down current at fast is 1.28 uA and M2's share
+657 nA, against 1.29 uA and 670 nA before (pdown bench at fast, commits 842f257 and
+7d4dac7). The macro bench was not rerun for this change. XPD is off from the moment pd
+falls, and the bias bench's wake-up figures hardly moved.
+
+Two things in the bench need care. The sequencer must start awake (ready high, fast
+low, clock gated), but a flop's slave latch has no defined operating point, so the deck
+holds each one at its state with ``.ic`` for the operating point only and fails when
+fast or ready is wrong before pd rises. With those states held, Newton's first try at
+slow failed and left dynamic gmin stepping a start it could not recover from, so the
+deck sets ``noopiter`` and goes to gmin stepping at once. The deck takes 68, 60 and
+78 CPU s at typical, slow and fast with the routed sequencer (``/usr/bin/time`` on
+each ``signoff sim``, commit 842f257). Doubling the record to 200 ns or halving the step
+to 50 ps moved t_entry by 1 ps at most.
+
 Crossings
 ---------
 

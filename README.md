@@ -34,7 +34,8 @@ The sequencer is its routed netlist in kit transistors in the seq_routed, pdown,
 and model benches, and its RTL through d_cosim, behind the same kit edge cells, in the
 macro bench, whose wake-up, frequency, swing and current rows therefore rest on the RTL
 (design notes, macro bench too slow with the routed sequencer). The analog cells have
-not changed since 7ea1eaa. Rows that are not met yet are listed, with their reasons, in
+not changed since 7ea1eaa except for the bias cell's park PMOS on the diode node, added
+at commit 842f257 and not in that CI run. Rows that are not met yet are listed, with their reasons, in
 `signoff/pending`.
 The datasheet, `doc/datasheet.rst`, gives the same figures by corner for a PLL designer,
 and the record of the long sweeps, `doc/sweeps.rst` (`make sweeps`, runs at commit 2ddcbbc),
@@ -77,7 +78,12 @@ at slow (at least 100), M2's power-down leakage 670 nA at fast (at most 1000) an
 power-down current 1.5 nA (at most 100). With the routed sequencer (pdown and seq_routed
 benches at commit 5655496) two stay open: the sequencer draws 393 nA in power-down at
 fast against the plan's 300 nA, and the fast window ends 48.6 ns after release at slow
-against the plan's 45 ns.
+against the plan's 45 ns. When pd rises on the running macro, its supply current
+settles below 10 uA within 15.4, 22.2 and 12.0 ns at typical, slow and fast (at most
+50 ns), and every parked node is within 32.0 mV of its park level by then (at most 50;
+pdentry bench with the routed sequencer, `signoff sim` at commit 842f257).
+A PMOS on the bias diode node parks vbp since that commit (design notes, power-down
+entry). With it the pdown bench reads 1.28 uA and M2 657 nA at fast.
 
 The flow rows come from `signoff sim signoff/gazelle5.toml flow` at commit 5655496 (setup
 slack 2.34 ns at slow, hold slack 0.134 ns at fast, no violation) and the model row from
@@ -128,6 +134,7 @@ its own. Budgets are the plan's.
 | duty | 106 to 168 s a sample | 180 s |
 | pdown | 60 to 70 s; 142 s at fast with the routed sequencer (`signoff sim` at commit 5655496, on a loaded machine) | 180 s |
 | bias | 21 to 22 s | 180 s |
+| pdentry | 60 to 78 s (`/usr/bin/time` on `signoff sim` at commit 842f257) | 180 s |
 | model | 2699 to 3210 s (CPU, printed by the bench, `signoff sim` at commit 754da63, the wake-up with the routed sequencer), three decks at a time | not set |
 | seq_routed | about 185 s (`signoff sim` at commit 5655496, on a loaded machine) | 180 s |
 | startup, oneport, tank | 8 s or less | 180 s |
