@@ -210,3 +210,41 @@ schematic, named beside each figure.
      - Rows with the same printed time are merged into the last of them. A scale that
        falls still stops the measurement.
      - ``tests/test_wrdata.py``.
+   * - 24
+     - The sign-off took 60.6 minutes on 8 cores against the 30 aimed at. Magic writes
+       each finger as a device (110 in the core), and the routed sequencer's 500 kit
+       transistors cost more than the rest of the macro, so a 200 ns macro run with them
+       did not finish in an hour a corner.
+     - medium
+     - Parallel fingers are merged into one kit MOS with m set to their count, the
+       woken macro stops 5 ns after ready rises and its settled copy runs beside it,
+       the woken deck sets gmin to 1e-10 S and both integrate by the trapezoidal rule at
+       up to 5 ps, and the model's wake-up takes the RTL (design notes, merged fingers and
+       routed sequencer in the macro bench).
+     - ``tests/test_merge.py``, the merge script's comparison with Magic's netlist on
+       every build, the bench time-outs of ``signoff/gazelle5.toml`` and the README's
+       run-time table.
+   * - 25
+     - Power-down entry was not measured. vbp is parked by a 1 by 1 um PMOS that lifts
+       some 4 pF by 0.7 V, and the supply current stayed over 10 uA for 54.9, 55.2 and
+       71.3 ns at typical, slow and fast after pd rose (pdentry bench on the old bias
+       cell at commit 842f257).
+     - medium
+     - A 2 um PMOS parks the bias diode node, which vbp follows through the closed
+       fast switch (design notes, power-down entry).
+     - The rows pdown_entry (at most 50 ns) and pdown_entry_park (at most 50 mV) at
+       every corner.
+   * - 26
+     - The model's supply, power-down, iref, ready and edge figures kept their
+       defaults, and the pdown bench read R_fb's current at half its value from a typed
+       resistance.
+     - medium
+     - The model bench fits each figure at its corner, and the pdown bench reads the
+       current of the rppd segment at fb.
+     - The model bench's printed fit with ``tests/test_model.py``, and the pdown_rfb row.
+   * - 27
+     - ``make macro`` stopped on a fresh clone, because the drawn cells were not built.
+     - medium
+     - ``make macro`` and ``make bench`` build the cells and run the sequencer's flow
+       first.
+     - ``make macro`` and ``make test`` on a fresh clone with an empty HOME.
