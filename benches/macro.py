@@ -59,8 +59,10 @@ def wake_deck(header, netlist, stdcells, view):
         f".include {ROOT}/benches/varwell.sp",
         # The routed logic's high-impedance nodes took some 16 Newton iterations a time
         # point at the default gmin, against about 5 at 1e-10 S, which moves no figure
-        # of this bench (design notes, routed sequencer in the macro bench).
-        f".option gmin=1e-10 method={METHOD}",
+        # of this bench (design notes, routed sequencer in the macro bench). Its flops
+        # also left the plain Newton start of the operating point stranded at typical,
+        # so the operating point goes to gmin stepping at once.
+        f".option gmin=1e-10 method={METHOD} noopiter",
         "Vmacro vdd vdd_macro 0",
         "Xmacro vdd_macro 0 iref vtune band1 band0 pd ref out ready gazelle5",
         "Cready ready 0 10f",
