@@ -17,11 +17,15 @@ from gazelle5.deck import DeckError as BenchError  # noqa: E402
 CODE = 1
 TUNE = 0.6
 
-# Both decks integrate by the trapezoidal rule at up to 5 ps. Gear at 2 ps, as the
-# other benches run, damps the growing envelope more and took over 20 minutes at slow
-# with the routed logic (design notes, routed sequencer in the macro bench).
-METHOD = "trap"
-STEP = 5e-12
+# Integration of both decks, by sequencer view. Gear at 2 ps, as in the other benches,
+# suits the RTL. With the routed logic it took over 20 minutes at slow, and the routed
+# view integrates by the trapezoidal rule at up to 5 ps, with gmin at 1e-10 S and the
+# operating point sent to gmin stepping at once (design notes, routed sequencer in the
+# macro bench).
+SETTINGS = {
+    "rtl": {"step": 2e-12, "method": "gear", "options": ""},
+    "routed": {"step": 5e-12, "method": "trap", "options": " gmin=1e-10 noopiter"},
+}
 
 # pd falls between two ref edges (ref rises at 1 ns + k 6.4 ns), and ready rises some
 # 112 ns later, so the woken record stops a few ref cycles after that. The output is
@@ -46,6 +50,7 @@ def sequencer_lines(view):
 
 
 def wake_deck(header, netlist, stdcells, view):
+    settings = SETTINGS[view]
     build = [f"shell iverilog -g2012 -o gazelle5_seq.vvp {ROOT}/rtl/gazelle5_seq.sv"] if view == "rtl" else []
     return "\n".join([
         f"* Gazelle5 macro woken from power-down at band code {CODE} and tune {TUNE} V, {view} sequencer",
@@ -57,12 +62,7 @@ def wake_deck(header, netlist, stdcells, view):
         f".include {ROOT}/cells/gazelle5.sp",
         *sequencer_lines(view),
         f".include {ROOT}/benches/varwell.sp",
-        # The routed logic's high-impedance nodes took some 16 Newton iterations a time
-        # point at the default gmin, against about 5 at 1e-10 S, which moves no figure
-        # of this bench (design notes, routed sequencer in the macro bench). Its flops
-        # also left the plain Newton start of the operating point stranded at typical,
-        # so the operating point goes to gmin stepping at once.
-        f".option gmin=1e-10 method={METHOD} noopiter",
+        f".option method={settings['method']}{settings['options']}",
         "Vmacro vdd vdd_macro 0",
         "Xmacro vdd_macro 0 iref vtune band1 band0 pd ref out ready gazelle5",
         "Cready ready 0 10f",
@@ -79,7 +79,7 @@ def wake_deck(header, netlist, stdcells, view):
         *VARWELL,
         *build,
         "save v(pd) v(out) v(ready) i(vmacro)",
-        f"tran {STEP:.3e} {WAKE_STOP:.3e} 0 {STEP:.3e}",
+        f"tran {settings['step']:.3e} {WAKE_STOP:.3e} 0 {settings['step']:.3e}",
         "rusage all",
         "wrdata wake.txt v(out) v(ready) i(vmacro)",
         ".endc",
@@ -88,14 +88,15 @@ def wake_deck(header, netlist, stdcells, view):
     ])
 
 
-def settled_deck(header, netlist):
+def settled_deck(header, netlist, view):
+    settings = SETTINGS[view]
     currents = " ".join(f"i(vs_{block})" for block in SUPPLIES)
     return "\n".join([
         f"* Gazelle5 macro settled at band code {CODE} and tune {TUNE} V, no sequencer",
         f'.include "{header}"',
         f'.include "{netlist}"',
         f".param vtune={TUNE}",
-        f".option method={METHOD}",
+        f".option method={settings['method']}",
         f".include {ROOT}/benches/bench_pins.sp",
         f".include {ROOT}/benches/macro_blocks.sp",
         *band_sources(CODE),
@@ -106,7 +107,7 @@ def settled_deck(header, netlist):
         "set wr_vecnames",
         *VARWELL,
         f"save v(out) {currents}",
-        f"tran {STEP:.3e} {SETTLED_STOP:.3e} 0 {STEP:.3e}",
+        f"tran {settings['step']:.3e} {SETTLED_STOP:.3e} 0 {settings['step']:.3e}",
         "rusage all",
         f"wrdata settled.txt v(out) {currents}",
         ".endc",
@@ -170,14 +171,14 @@ def measure(wake_path, settled_path, vdd):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--sequencer", choices=("routed", "rtl"), default="routed",
+    parser.add_argument("--sequencer", choices=("routed", "rtl"), default="rtl",
                         help="the sequencer's routed netlist in kit cells, or its RTL through d_cosim")
     args = parser.parse_args()
     header, netlist, folder, vdd = deck.environment()
     stdcells = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
     jobs = [(folder / "wake", "wake", wake_deck(header, netlist, stdcells, args.sequencer), ["wake.txt"]),
-            (folder / "settled", "settled", settled_deck(header, netlist), ["settled.txt"])]
+            (folder / "settled", "settled", settled_deck(header, netlist, args.sequencer), ["settled.txt"])]
     with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
         for future in [pool.submit(deck.run, *job) for job in jobs]:
             future.result()

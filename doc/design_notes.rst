@@ -442,15 +442,15 @@ time went to Newton iterations: 16 a time point with the routed logic against 2.
 the RTL, and 4 for the routed logic alone at the same 2 ps step. ``rshunt = 1e12`` and
 trapezoidal integration alone did not help (223 and 226 s), while ``gmin = 1e-10`` took
 the piece to 38 s and 4.8 iterations a point, and ``gmin = 1e-11`` to 42 s. The woken
-deck sets gmin to 1e-10 S. It moves no figure of the bench: with the RTL at typical the
+deck with the routed logic sets gmin to 1e-10 S. It moves no figure of the bench: with the RTL at typical the
 bench read f_out 4.99327 and 4.99328 GHz, t_wake 49.229 and 49.233 ns and i_vdd
 8.0538 mA with and without it (``signoff sim`` on scratch copies of commit 853d84b).
 
 That was still not enough at slow. With Gear integration at 2 ps, the step that the
 other benches use, the routed macro took 697 s at typical but did not finish in 20
 minutes at slow, and a hand run of the same deck covered only the first 10 ns, all in
-power-down, in 11 minutes. The bench therefore integrates both of its decks by the
-trapezoidal rule at up to 5 ps. That choice was checked against the step on the woken
+power-down, in 11 minutes. With the routed logic the bench therefore integrates both of
+its decks by the trapezoidal rule at up to 5 ps. That choice was checked against the step on the woken
 macro with the RTL at typical, by the output's peak-to-peak at 57 ns, while the
 envelope grows (hand-run decks, not kept):
 
@@ -481,16 +481,28 @@ Gear damps the growing envelope, so it runs late by about 0.25 ns at 2 ps and fa
 RTL read f_out 4.8801 GHz and t_wake 73.52 ns with Gear at 1 ps and 4.8756 GHz and
 73.75 ns at 2 ps, and with the routed logic and trap at 5 ps 4.8727 GHz and 74.65 ns.
 
-The bench is now a command bench, ``benches/macro.py``. The woken deck places the routed
-logic between its edge cells and stops at 128 ns, 5 ns after ready has risen, and the
-settled copy runs as a deck of its own beside it. f_out and the swing are taken from the
-woken output after the specification's 100 ns wake-up, and the active current from the
-settled copy over its last five reference cycles. On scratch copies of commit 853d84b
-with trap at 5 ps (``signoff sim ... macro``) the bench took 386, 921 and 857 CPU-s at
-typical, slow and fast for both decks, and 314, 854 and 769 s of wall time. The routed
-logic ends the fast window later than the RTL (seq_routed bench), so
-the wake-up reads 51.20, 74.65 and 37.61 ns at typical, slow and fast, against 49.23 ns
+The bench is now a command bench, ``benches/macro.py``. The woken deck stops at 128 ns,
+5 ns after ready has risen, and the settled copy runs as a deck of its own beside it.
+f_out and the swing are taken from the woken output after the specification's 100 ns
+wake-up, and the active current from the settled copy over its last five reference
+cycles. With the routed logic (``--sequencer routed``) and trap at 5 ps, on scratch
+copies of commit 853d84b (``signoff sim ... macro``), the bench took 386, 921 and
+857 CPU-s at typical, slow and fast for both decks, and 314, 854 and 769 s of wall
+time. The routed logic ends the fast window later than the RTL (seq_routed bench), so
+the wake-up read 51.20, 74.65 and 37.61 ns at typical, slow and fast, against 49.23 ns
 at typical with the RTL.
+
+In the whole sign-off it did not hold. At commit ad7f36b, after the bias cell had taken
+its park PMOS on dn (power-down entry, below), the woken deck's operating point failed
+at typical under ``signoff run`` (dynamic and true gmin stepping and source stepping
+all failed, then "Transient op failed, timestep too small"), while the same deck passed
+when run by hand, and the slow and fast decks ran into the 20 minute time-out with
+eight other runs on the machine. Sending the operating point to gmin stepping at once
+(``noopiter``) got it through at typical, but at commit 378890a that woken deck had
+used 14.5 CPU minutes and not finished, against 5.2 before, and the sign-off was
+stopped. The macro bench therefore runs the RTL (``--sequencer rtl``, Gear at 2 ps, the
+settings of the other benches), and the ``flow`` row of ``signoff/pending`` keeps the
+routed logic in the macro bench open with its measured cost.
 
 The model bench's wake-up ran the routed logic too, and took the whole bench to 1643
 CPU-s at typical (``signoff sim signoff/gazelle5.toml model --corner typical`` at commit
