@@ -5,8 +5,11 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/gazelle5.toml
 CORNER ?= typical
-# The kit's PCells need its KLayout macros.
-KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+# The kit's PCells need its KLayout macros. Their library writes a preprocessed module
+# to a fixed name in the temporary folder and deletes it after loading, so two builds
+# side by side (the sign-off's faults) each get a folder of their own.
+KLAYOUT_TMP := $(CURDIR)/build/tmp
+KLAYOUT := mkdir -p $(KLAYOUT_TMP) && TMPDIR=$(KLAYOUT_TMP) KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 .PHONY: all deps rtl model flow layout test macro bench signoff plot datasheet-plots times crossings sweeps rules clean
 

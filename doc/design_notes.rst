@@ -658,6 +658,17 @@ deck sets ``noopiter`` and goes to gmin stepping at once. The deck takes 68, 60 
 each ``signoff sim``, commit 842f257). Doubling the record to 200 ns or halving the step
 to 50 ps moved t_entry by 1 ps at most.
 
+Kit PCells raced in the fault builds
+------------------------------------
+
+The sign-off builds each planted fault in its own copy, and two of them run
+``make layout`` side by side. In the sign-off run at commit cec6423 the build of
+varactor_well_vss stopped in the kit's PCell library with "No such file or directory:
+'/tmp/bondpad_code_pre.py'", so the fault counted as not caught. The library writes each
+preprocessed PCell module to that fixed name in the temporary folder and deletes it once
+loaded, so the other build had removed it first. The Makefile now runs KLayout with
+TMPDIR set to the build's own ``build/tmp``.
+
 Crossings
 ---------
 
