@@ -61,8 +61,8 @@ test: deps rtl
 	$(PYTHON) -m pytest -q tests
 	bash benches/seq.sh
 
-# Main job: the whole macro woken from power-down at one corner, with the drawn cells
-# and the routed sequencer that its bench simulates
+# Main job: the whole macro woken from power-down at one corner. It needs the drawn
+# cells, and the flow's routed sequencer for the bench's routed view.
 macro: deps layout flow
 	$(SIGNOFF) sim $(CONFIG) macro --corner $(CORNER)
 

@@ -10,9 +10,10 @@ timed by a small sequencer clocked by the reference.
 
 Each table below names the run that made it. The core, band switches, varactor and
 buffer are simulated from their extracted layouts, and the bias, clamp and coil cells
-from their schematics. The sequencer is its routed netlist in kit standard cells, except
-in the macro bench and the model bench's wake-up, which run its RTL behind the same kit
-edge cells because the routed logic makes them too slow for the sign-off. The phase noise is an estimate
+from their schematics, the MOS cells with each group of parallel fingers merged into
+one device. The sequencer is its routed netlist in kit standard cells, except in the
+macro bench and the model bench's wake-up, which run its RTL behind the same kit edge
+cells because the routed logic makes them too slow for the sign-off. The phase noise is an estimate
 from the ISF and ``.noise`` densities, because ngspice has no periodic noise analysis.
 The analog cells are the same in every run named here.
 
@@ -108,9 +109,9 @@ Electrical characteristics
 --------------------------
 
 Frequency, swing, current and wake-up are taken at band code 1 and vtune 0.6 V with out
-loaded by 20 fF, 5 fF of wiring and the next inverter. The power-down row is from the
-pdown bench at commit 5655496, with the routed sequencer; every other row is from the
-sign-off run of ``.ci/run`` on a clean clone of commit 7ea1eaa, with the sequencer's RTL.
+loaded by 20 fF, 5 fF of wiring and the next inverter. Every row is from the sign-off
+run of ``.ci/run`` on a clean clone of commit 3e19bce, the power-down row with the routed
+sequencer and the macro-bench rows with the sequencer's RTL.
 
 .. list-table::
    :header-rows: 1
@@ -122,8 +123,8 @@ sign-off run of ``.ci/run`` on a clean clone of commit 7ea1eaa, with the sequenc
      - Source
    * - Output frequency
      - 4.993 GHz
-     - 4.875 GHz
-     - 5.112 GHz
+     - 4.876 GHz
+     - 5.111 GHz
      - extracted, macro bench
    * - Tuning range, all codes and vtune 0.2 to 1.0 V
      - 4.578 to 5.377 GHz
@@ -147,28 +148,28 @@ sign-off run of ``.ci/run`` on a clean clone of commit 7ea1eaa, with the sequenc
      - extracted, pnoise bench
    * - Output swing
      - 104.8% of vdd
-     - 94.8% of vdd
+     - 94.7% of vdd
      - 103.2% of vdd
      - extracted, macro bench
    * - Duty cycle, 20 mismatch samples
-     - 50.8 to 51.6%
-     - 50.4 to 52.1%
-     - 48.6 to 49.1%
+     - 50.6 to 51.7%
+     - 50.0 to 51.7%
+     - 48.5 to 49.4%
      - extracted, duty bench
    * - Active supply current
-     - 8.07 mA
+     - 8.05 mA
      - 5.74 mA
-     - 11.53 mA
+     - 11.51 mA
      - extracted, macro bench
    * - Power-down supply current
      - 0.021 uA
      - 0.001 uA
-     - 1.29 uA
+     - 1.28 uA
      - schematic and routed sequencer, pdown bench
    * - Wake-up, pd falling to the settled output
-     - 49.0 ns
-     - 73.7 ns
-     - 36.0 ns
+     - 50.0 ns
+     - 73.3 ns
+     - 37.0 ns
      - extracted, macro bench
    * - ready after pd falls
      - 112.5 ns
@@ -315,7 +316,7 @@ running.
 .. image:: wakeup.png
 
 The plot is drawn by ``make datasheet-plots`` from the macro bench's record at slow in the
-CI run at commit 7ea1eaa, with the sequencer's RTL.
+CI run at commit 3e19bce, with the sequencer's RTL.
 
 Core
 ----
@@ -422,7 +423,8 @@ Not yet in this datasheet
 -------------------------
 
 The wake-up row and the other macro-bench figures rest on the sequencer's RTL, because
-the macro bench with the routed logic in kit transistors runs over an hour a corner
-(``signoff/pending``, flow). The model bench's wake-up runs the RTL for the same reason.
-With the routed logic it read 51.2, 74.2 and 38.0 ns to 90% at typical, slow and fast
-(``signoff sim signoff/gazelle5.toml model`` at commit 754da63).
+the macro bench with the routed logic in kit transistors failed its operating point and
+overran its time-out in the whole sign-off (``signoff/pending``, flow). Run on its own
+with the routed logic, it read 51.2, 74.7 and 37.6 ns at typical, slow and fast
+(``signoff sim`` on scratch copies of commit 853d84b, before the bias cell's park PMOS
+on dn). The model bench's wake-up runs the RTL too.

@@ -27,16 +27,16 @@ reference times the wake-up.
 
 ## Results
 
-From the sign-off run of `.ci/run` on a clean clone of commit 7ea1eaa, 2026-12-25, except
-where a row names another run. The core, band switches, varactor and buffer are simulated
-from their extracted layouts, and the bias, clamp and coil cells from their schematics.
-The sequencer is its routed netlist in kit transistors in the seq_routed, pdown and
-supply benches and in the model bench's power-down deck, and its RTL through d_cosim,
-behind the same kit edge cells, in the macro bench and the model bench's wake-up. The
-macro bench's wake-up, frequency, swing and current rows therefore rest on the RTL
-(design notes, macro bench too slow with the routed sequencer). The analog cells have
-not changed since 7ea1eaa except for the bias cell's park PMOS on the diode node, added
-at commit 842f257 and not in that CI run. Rows that are not met yet are listed, with their reasons, in
+From the sign-off run of `.ci/run` on a clean clone of commit 3e19bce, 2026-12-26, with
+an empty HOME, except where a row names another run. The core, band switches, varactor
+and buffer are simulated from their extracted layouts, the MOS cells with each group of
+parallel fingers merged into one device (design notes, merged fingers), and the bias,
+clamp and coil cells from their schematics. The sequencer is its routed netlist in kit
+transistors in the seq_routed, pdown, pdentry and supply benches and in the model
+bench's power-down deck, and its RTL through d_cosim, behind the same kit edge cells, in
+the macro bench and the model bench's wake-up. The macro bench's wake-up, frequency,
+swing and current rows therefore rest on the RTL (design notes, routed sequencer in the
+macro bench). Rows that are not met yet are listed, with their reasons, in
 `signoff/pending`.
 The datasheet, `doc/datasheet.rst`, gives the same figures by corner for a PLL designer,
 and the record of the long sweeps, `doc/sweeps.rst` (`make sweeps`, runs at commit 2ddcbbc),
@@ -46,7 +46,7 @@ to 10 MHz at every corner; every point of them settled.
 | Row | Limit | Worst figure | At | Status |
 |---|---|---|---|---|
 | function_typical (macro.f_out_ghz) | 4.75 to 5.25 GHz | 4.993 GHz | typical | met |
-| function_corners (macro.swing_pct) | at least 90% of vdd | 94.8% | slow | met |
+| function_corners (macro.swing_pct) | at least 90% of vdd | 94.7% | slow | met |
 | oneport_peak (oneport.peak_ratio) | 1.0 to 1.10 | 1.072 | typical | met |
 | oneport_placement (oneport.osc_ratio) | 0.97 to 1.03 | 1.012 | typical | met |
 | startup (startup.loop_gain) | at least 2 | 1.16 | slow | open, see pending |
@@ -54,47 +54,41 @@ to 10 MHz at every corner; every point of them settled.
 | tuning_high (tuning.high_ghz) | at least 5.25 GHz | 5.290 GHz | slow | met |
 | tuning_gap (tuning.gap_mhz) | 0 MHz | 0 MHz | every corner | met |
 | phase_noise (pnoise.pn_1mhz_dbc, estimate) | at most -100 dBc/Hz | -103.1 dBc/Hz | slow | met |
-| wakeup (macro.t_wake_ns) | at most 100 ns | 73.7 ns | slow | met |
-| powerdown_current (pdown.i_vdd_ua, routed sequencer, commit 5655496) | at most 2 uA | 1.29 uA | fast | met |
-| active_current (macro.i_vdd_ma) | at most 8.5 mA | 8.07 mA | typical | met |
-| duty (duty.duty_pct, 20 samples a corner) | 45 to 55% | 48.6 to 52.1% | fast, slow | met |
-| model_agreement (model.mid_error_pct, see Model) | at most 1% | 0.092% | slow, band 0 | met (model bench, see below) |
+| wakeup (macro.t_wake_ns) | at most 100 ns | 73.3 ns | slow | met |
+| powerdown_current (pdown.i_vdd_ua, routed sequencer) | at most 2 uA | 1.28 uA | fast | met |
+| active_current (macro.i_vdd_ma) | at most 8.5 mA | 8.05 mA | typical | met |
+| duty (duty.duty_pct, 20 samples a corner) | 45 to 55% | 48.5 to 51.7% | fast, slow | met |
+| model_agreement (model.mid_error_pct, see Model) | at most 1% | 0.092% | slow, band 0 | met |
 | sequencer_bench, sequencer_reset (seq) | 0 failures, 0 unknown outputs | 0, 0 | | met |
-| flow_setup, flow_hold, flow_violations | no negative slack, 0 violations | 2.34 ns setup, 0.134 ns hold, 0 | slow, fast | met (flow bench, see below) |
-| phase_noise_stretch, wakeup_stretch | -106 dBc/Hz, 50 ns | -103.1 dBc/Hz, 73.7 ns | slow | missed (stretch) |
+| flow_setup, flow_hold, flow_violations | no negative slack, 0 violations | 2.34 ns setup, 0.134 ns hold, 0 | slow, fast | met |
+| phase_noise_stretch, wakeup_stretch | -106 dBc/Hz, 50 ns | -103.1 dBc/Hz, 73.3 ns | slow | missed (stretch) |
 
 The phase-noise estimate is -103.5, -103.1 and -105.6 dBc/Hz at typical, slow and fast,
 each within 0.5% of 5.0 GHz (band 1 at 0.64 V, band 0 at 0.29 V and band 1 at 0.25 V),
-and the wake-up takes 49.0, 73.7 and 36.0 ns. The duty spans 50.8 to 51.6% at typical,
-50.4 to 52.1% at slow and 48.6 to 49.1% at fast.
+and the wake-up takes 50.0, 73.3 and 37.0 ns. The duty spans 50.6 to 51.7% at typical,
+50.0 to 51.7% at slow and 48.5 to 49.4% at fast.
 
 Project rows. The margins kept for the layout: phase noise at most -103 dBc/Hz (met,
--103.1 at slow), active current at most 8.2 mA (met, 8.07 mA), and tuning with 2% to
+-103.1 at slow), active current at most 8.2 mA (met, 8.05 mA), and tuning with 2% to
 spare at each end (open, 4.707 GHz at fast against 4.655 and 5.290 GHz at slow against
 5.355, out of reach after three recorded attempts in `doc/attempts/`). From the design
 review: vbp noise 4.07 nV/rtHz at fast (at most 5), bias headroom 16.5 mV and core
 headroom 202 mV at slow (at least 0), largest sg13_lv terminal-pair voltage 1.35 V at
 fast (at most 1.5), band bit ratio 1.960 to 1.963 (1.9 to 2.1), varactor step 158.5 fF
-at slow (at least 100), M2's power-down leakage 670 nA at fast (at most 1000) and R_fb
-power-down current 3.33 nA at fast (at most 100, `signoff sim signoff/gazelle5.toml pdown
---corner fast` at commit 23bfe83). With the routed sequencer (pdown and seq_routed
-benches at commit 5655496) two stay open: the sequencer draws 393 nA in power-down at
-fast against the plan's 300 nA, and the fast window ends 48.6 ns after release at slow
-against the plan's 45 ns. When pd rises on the running macro, its supply current
-settles below 10 uA within 15.4, 22.2 and 12.0 ns at typical, slow and fast (at most
-50 ns), and every parked node is within 32.0 mV of its park level by then (at most 50;
-pdentry bench with the routed sequencer, `signoff sim` at commit 842f257).
-A PMOS on the bias diode node parks vbp since that commit (design notes, power-down
-entry). With it the pdown bench reads 1.28 uA and M2 657 nA at fast.
+at slow (at least 100), M2's power-down leakage 657 nA at fast (at most 1000) and R_fb's
+power-down current 3.33 nA at fast (at most 100). When pd rises on the running macro,
+its supply current settles below 10 uA within 15.4, 22.2 and 12.0 ns at typical, slow
+and fast (at most 50 ns), and every parked node is within 32.0 mV of its park level by
+then (at most 50 mV). A PMOS on the bias diode node parks vbp (design notes, power-down
+entry held up by the vbp park device). With the routed sequencer two stay open: it
+draws 393 nA in power-down at fast against the plan's 300 nA, and the fast window ends
+48.6 ns after release at slow against the plan's 45 ns.
 
-The flow rows come from `signoff sim signoff/gazelle5.toml flow` at commit 5655496 (setup
-slack 2.34 ns at slow, hold slack 0.134 ns at fast, no violation) and the model row from
-the model bench (see Model), not from the CI run above. The flow leaves port buffering to
-the sequencer's edge cells and builds its clock tree of sg13g2_buf_1, which cut its
-power-down leakage at fast from 443 to 393 nA. The flow's DRC runs without the deck's global density rules
-(every metal, Activ and GatPoly over the whole layout and in 800 um windows), because a
-96 um block with no fill of its own misses them all and they hold for the chip after its
-fill.
+The flow leaves port buffering to the sequencer's edge cells and builds its clock tree
+of sg13g2_buf_1, which cut its power-down leakage at fast from 443 to 393 nA. The flow's
+DRC runs without the deck's global density rules (every metal, Activ and GatPoly over
+the whole layout and in 800 um windows), because a 96 um block with no fill of its own
+misses them all and they hold for the chip after its fill.
 
 The drawn cells, each from its own `signoff run signoff/gazelle5_CELL.toml` in the same
 CI run, with zero DRC errors and an LVS match:
@@ -113,8 +107,9 @@ Together they take 0.022 mm². The drawn core and buffer (`make plot` redraws th
 ![Drawn buffer](doc/buffer_layout.png)
 
 Supply current by block at typical, from one settled transient of the supply bench
-(`signoff sim signoff/gazelle5.toml supply --corner typical` at commit 5655496, 404 s),
-averaged over five reference cycles while the sequencer counts:
+(`signoff sim signoff/gazelle5.toml supply --corner typical` at commit 5655496, 404 s,
+before the bias cell's park PMOS on dn), averaged over five reference cycles while the
+sequencer counts:
 
 | Block | Current |
 |---|---|
@@ -125,27 +120,34 @@ averaged over five reference cycles while the sequencer counts:
 | band switches and clamp | under 0.01 mA |
 | macro | 8.15 mA |
 
-Run times, from the run folders of the same CI run, where each ngspice run had a core of
-its own. Budgets are the plan's.
+Run times in the same CI run. The gazelle5 sign-off took 1499 s (25.0 minutes) on 8
+cores, and the whole of `.ci/run` 28.1 minutes and 146 CPU-minutes (user and system time
+of every process, from `/usr/bin/time`). For each run folder the wall time is read from its
+first and last file; the command benches print their own CPU time, and every deck is
+one ngspice thread, but eight or more runs shared the 8 cores, so a deck's wall time is
+an upper bound on its CPU time. Budgets are the plan's.
 
-| Bench | Time a corner or sample | Budget |
-|---|---|---|
-| macro | 1374 to 1827 s | 900 s |
-| tuning | 515 to 522 s | 180 s |
-| pnoise | 428 to 470 s (CPU, printed by the bench) | 180 s |
-| duty | 106 to 168 s a sample | 180 s |
-| pdown | 60 to 70 s; 142 s at fast with the routed sequencer (`signoff sim` at commit 5655496, on a loaded machine) | 180 s |
-| bias | 21 to 22 s | 180 s |
-| model | 646 to 714 s (CPU, printed by the bench, `signoff sim` at commit 32dff16, the wake-up with the RTL); 1643 s at typical with the routed sequencer in the wake-up (commit 7d4dac7) | not set |
-| pdentry | 60 to 78 s (`/usr/bin/time` on `signoff sim` at commit 842f257) | 180 s |
-| seq_routed | about 185 s (`signoff sim` at commit 5655496, on a loaded machine) | 180 s |
-| startup, oneport, tank | 8 s or less | 180 s |
+| Bench | Wall time a corner or sample | CPU time | Budget (CPU) |
+|---|---|---|---|
+| macro (3 runs) | 312 to 373 s | 415 to 537 s | 900 s |
+| model (3 runs) | 790 to 875 s | 788 to 872 s | 180 s |
+| tuning (3 runs) | 294 to 324 s | one thread | 180 s |
+| pnoise (3 runs) | 235 to 314 s | 220 to 235 s | 180 s |
+| duty (60 runs) | 28 to 40 s a sample | one thread | 180 s |
+| pdown (3 runs) | 120 to 145 s | one thread | 180 s |
+| seq_routed (3 runs) | 105 to 147 s | one thread | 180 s |
+| pdentry (3 runs) | 83 to 110 s | one thread | 180 s |
+| bias (3 runs) | 5 to 6 s | one thread | 180 s |
+| startup (3 runs) | 5 to 7 s | one thread | 180 s |
+| oneport (1 run) | 2 s | one thread | 180 s |
+| tank (3 runs) | 1 s | one thread | 180 s |
+| flow (1 run) | 71 s | on 3 cores | |
+| seq (1 run) | 0 s | Icarus | |
 
-The extracted core has every finger of M1 and M2 as a device of its own, which makes the
-macro, tuning and pnoise benches over their budgets. The whole run took 34 minutes on
-8 cores. With the model and flow benches added, the gazelle5 run in CI at commit e9b5002
-took 49.5 minutes, against the 30 minutes aimed at, and met the model and flow rows with
-the same figures as below. `make times` tables each bench's CPU time when run on its own.
+On its own at typical the tuning bench took 203 CPU-s on the merged netlists, against
+about 520 s before (design notes, merged fingers). The model bench runs its seven decks one at a time, so that the sign-off's
+runs do not crowd the cores. `make times` tables each bench's CPU time when run on its
+own.
 
 The extracted core's small-signal conductance from the oneport bench (`signoff sim
 signoff/gazelle5.toml oneport --corner typical` at commit 6682632, drawn by
@@ -157,8 +159,8 @@ and the g wire, C_g from the series resonance and R_s from the gate branch:
 
 ## Commands
 
-The main job, the whole macro woken from power-down at typical by its routed sequencer,
-beside a settled copy:
+The main job, the whole macro woken from power-down at typical by its sequencer, beside
+a settled copy:
 
     make macro
 
@@ -174,8 +176,8 @@ bench):
 Each target installs the Python packages of `requirements.txt` first (`make deps`).
 `make flow` takes the sequencer through the kit's stock OpenROAD flow into `build/flow/`
 (`flow/gazelle5_seq.sh`, on 3 cores, about 75 s), times it at the slow and fast corners
-with a 5% derate and writes the routed netlist in kit cells that the macro, seq_routed,
-pdown, supply and model benches simulate.
+with a 5% derate and writes the routed netlist in kit cells that the seq_routed, pdown,
+pdentry, supply and model benches simulate.
 `make layout` draws the core, band switches, buffer and varactor into `build/layout/`,
 extracts the varactor, writes Magic's netlists of the core, band switches and buffer
 with each group of parallel fingers as one device into `build/merged/`, and names the
@@ -253,7 +255,10 @@ bench prints its supply current, iref pin voltage, ready delay and edge beside t
 fitted figures. The fitted card is left in the run folder as gazelle5_fit.model.
 
 From `signoff sim signoff/gazelle5.toml model --corner CORNER` at commit 32dff16, on the
-extracted core, band switches, varactor and buffer, about 646 to 714 CPU s a corner:
+extracted core, band switches, varactor and buffer, before the bias cell's park PMOS on
+dn, about 646 to 714 CPU s a corner. The CI run at commit 3e19bce, with that PMOS, read
+the same mid_error_pct, and t_bias 20.3, 32.3 and 13.1 ns and tau_start 14.2, 17.9 and
+11.5 ns at typical, slow and fast:
 
 | Corner | mid_error_pct, worst code | t_bias | tau_start | t_edge | t_ready | i_active | i_powerdown | r_iref | Wake-up to 90%, transistors / model |
 |---|---|---|---|---|---|---|---|---|---|
