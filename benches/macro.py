@@ -2,7 +2,6 @@
 """Gazelle5 macro woken from power-down by its sequencer, against a settled copy."""
 
 import argparse
-import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -10,7 +9,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from gazelle5 import MeasureError, deck, wave, wrdata  # noqa: E402
+from gazelle5 import MeasureError, deck, wave  # noqa: E402
 from gazelle5.deck import VARWELL, band_sources  # noqa: E402
 from gazelle5.deck import DeckError as BenchError  # noqa: E402
 
@@ -116,18 +115,6 @@ def settled_deck(header, netlist, view):
     ])
 
 
-def read(path, stop):
-    table = wrdata.read(path)
-    if table.scale[-1] < 0.999 * stop:
-        raise BenchError(f"{path.name}: the record ends at {table.scale[-1]:.4g} s, short of {stop:g} s")
-    return table
-
-
-def average(t, y, start, stop):
-    t, y = wave.window(t, y, start, stop)
-    return float(((y[1:] + y[:-1]) / 2 * (t[1:] - t[:-1])).sum() / (t[-1] - t[0]))
-
-
 def first_rise(t, y, level, after):
     rises = wave.crossings(t, y, level, "rise")
     rises = rises[rises > after]
@@ -137,8 +124,8 @@ def first_rise(t, y, level, after):
 
 
 def measure(wake_path, settled_path, vdd):
-    woken = read(wake_path, WAKE_STOP)
-    settled = read(settled_path, SETTLED_STOP)
+    woken = deck.record(wake_path, WAKE_STOP)
+    settled = deck.record(settled_path, SETTLED_STOP)
     t, out = woken.scale, woken.real("v(out)")
 
     # final frequency and amplitude from the settled copy
@@ -149,12 +136,12 @@ def measure(wake_path, settled_path, vdd):
     a_final = float(final.amplitude.mean())
     t_wake = wave.wake_time(wave.cycles(t, out, level), RELEASE, t[-1], f_final, a_final)
 
-    # woken output once ready is up
+    # woken output after the specification's wake-up time
     found = wave.cycles(t, out, None, OUT_START, None)
     f_out = len(found) / (found.stop[-1] - found.start[0])
     t_ready = first_rise(t, woken.real("v(ready)"), vdd / 2, RELEASE)
 
-    blocks = {block: average(ts, settled.real(f"i(vs_{block})"), CURRENT_START, CURRENT_STOP) for block in SUPPLIES}
+    blocks = {block: wave.average(ts, settled.real(f"i(vs_{block})"), CURRENT_START, CURRENT_STOP) for block in SUPPLIES}
     return [
         ("f_out_ghz", f_out / 1e9),
         ("swing_pct", wave.swing_pct(found, vdd)),
@@ -165,7 +152,7 @@ def measure(wake_path, settled_path, vdd):
         ("ready_rise_ns", (t_ready - RELEASE) * 1e9),
         ("i_vdd_ma", sum(blocks.values()) * 1e3),
         *((f"i_{block}_ma", current * 1e3) for block, current in blocks.items()),
-        ("i_wake_ma", average(t, woken.real("i(vmacro)"), WAKE_STOP - 5 * 6.4e-9, WAKE_STOP) * 1e3),
+        ("i_wake_ma", wave.average(t, woken.real("i(vmacro)"), WAKE_STOP - 5 * 6.4e-9, WAKE_STOP) * 1e3),
     ]
 
 
@@ -175,9 +162,8 @@ def main():
                         help="the sequencer's routed netlist in kit cells, or its RTL through d_cosim")
     args = parser.parse_args()
     header, netlist, folder, vdd = deck.environment()
-    stdcells = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
-    jobs = [(folder / "wake", "wake", wake_deck(header, netlist, stdcells, args.sequencer), ["wake.txt"]),
+    jobs = [(folder / "wake", "wake", wake_deck(header, netlist, deck.stdcells(), args.sequencer), ["wake.txt"]),
             (folder / "settled", "settled", settled_deck(header, netlist, args.sequencer), ["settled.txt"])]
     with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
         for future in [pool.submit(deck.run, *job) for job in jobs]:

@@ -3,7 +3,6 @@
 
 import argparse
 import math
-import os
 import re
 import subprocess
 import sys
@@ -100,10 +99,6 @@ def band_deck(header, netlist, code):
                              STEP, SETTLED_STOP)
 
 
-def stdcells():
-    return Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-
-
 def wake_deck(header, netlist):
     """The whole macro woken from power-down, with the sequencer's RTL behind its kit edge cells.
 
@@ -115,7 +110,7 @@ def wake_deck(header, netlist):
         "* Gazelle5 model bench: macro woken from power-down at band code 1 and tune 0.6 V",
         f'.include "{header}"',
         f'.include "{netlist}"',
-        f'.include "{stdcells()}"',
+        f'.include "{deck.stdcells()}"',
         ".param vtune=0.6",
         f".include {ROOT}/benches/bench_pins.sp",
         f".include {ROOT}/cells/gazelle5.sp",
@@ -190,7 +185,7 @@ def pdown_deck(header, netlist):
         "* Gazelle5 model bench: macro in power-down, ref and iref running",
         f'.include "{header}"',
         f'.include "{netlist}"',
-        f'.include "{stdcells()}"',
+        f'.include "{deck.stdcells()}"',
         ".param vtune=0.6",
         f".include {ROOT}/benches/bench_pins.sp",
         f".include {ROOT}/cells/gazelle5.sp",
@@ -275,9 +270,7 @@ def model_wake_deck(osdi, parameters, vdd, sink):
 
 def settled(path, stop, half_cycles=HALF_CYCLES, max_drift=MAX_DRIFT):
     """Settled frequency and swing of out over the last whole cycles of a record."""
-    table = wrdata.read(path)
-    if table.scale[-1] < 0.999 * stop:
-        raise BenchError(f"{path.name}: the record ends at {table.scale[-1]:.4g} s, short of {stop:g} s")
+    table = deck.record(path, stop)
     try:
         return wave.settled(table.scale, table.real("v(out)"), half_cycles, max_drift)
     except MeasureError as error:
@@ -327,16 +320,6 @@ def fit_wake(path, vdd):
             "f_final": out.frequency, "a_final": out.amplitude, "tank_amplitude": tank.amplitude, "tail": tail}
 
 
-def record(path, stop, vectors):
-    """A record that reaches stop and holds every vector."""
-    table = wrdata.read(path)
-    if table.scale[-1] < 0.999 * stop:
-        raise BenchError(f"{path.name}: the record ends at {table.scale[-1]:.4g} s, short of {stop:g} s")
-    for vector in vectors:
-        table.real(vector)
-    return table
-
-
 def ref_cycles(stop, count):
     """Bounds of the last count whole ref cycles before stop."""
     last = math.floor((stop - REF_DELAY) / REF_PERIOD + 1e-9)
@@ -348,7 +331,7 @@ def ref_cycles(stop, count):
 def fit_active(path, stop=ACTIVE_STOP):
     """Supply current of the settled macro: the block supplies over the last whole ref cycles,
     once out has settled as in the band records."""
-    table = record(path, stop, ["v(out)", *SUPPLIES])
+    table = deck.record(path, stop, ["v(out)", *SUPPLIES])
     settled(path, stop)
     total = sum(table.real(vector) for vector in SUPPLIES)
     start, *_, end = ref_cycles(stop, ACTIVE_CYCLES)
@@ -361,7 +344,7 @@ def fit_active(path, stop=ACTIVE_STOP):
 def fit_powerdown(path):
     """Sleep current of the macro, averaged over whole ref cycles after the settling."""
     stop = PDOWN_START + PDOWN_CYCLES * REF_PERIOD
-    table = record(path, stop, ["i(vmacro)"])
+    table = deck.record(path, stop, ["i(vmacro)"])
     current = wave.average(table.scale, table.real("i(vmacro)"), PDOWN_START, stop)
     if current <= 0:
         raise BenchError(f"{path.name}: the power-down current is {current:.4g} A, not positive")
@@ -400,7 +383,7 @@ def fit_iref(path):
 
 def fit_ready(path, vdd, stop):
     """Delay from pd falling to ready rising, each at half supply."""
-    table = record(path, stop, ["v(pd)", "v(ready)"])
+    table = deck.record(path, stop, ["v(pd)", "v(ready)"])
     t, pd, ready = table.scale, table.real("v(pd)"), table.real("v(ready)")
     half = vdd / 2
     falls = wave.crossings(t, pd, half, "fall")
@@ -507,12 +490,12 @@ def main():
 
     # model's pins and edges: awake in band code 1's record, asleep before the release
     mid_record = model_folder / f"model_b{WAKE_CODE}.txt"
-    awake = record(mid_record, MODEL_STOP, ["i(vdd)", "v(iref)"])
+    awake = deck.record(mid_record, MODEL_STOP, ["i(vdd)", "v(iref)"])
     start, end = ref_cycles(MODEL_STOP, 1)
     i_vdd_model = -wave.average(awake.scale, awake.real("i(vdd)"), start, end)
     v_iref_model = wave.average(awake.scale, awake.real("v(iref)"), start, end)
     edge_model = fit_edge(mid_record, MODEL_STOP / 2)
-    asleep = record(model_folder / "model_wake.txt", MODEL_WAKE_STOP, ["i(vvss)"])
+    asleep = deck.record(model_folder / "model_wake.txt", MODEL_WAKE_STOP, ["i(vvss)"])
     i_powerdown_model = wave.average(asleep.scale, asleep.real("i(vvss)"), *ref_cycles(RELEASE, 1))
     t_ready_model = fit_ready(model_folder / "model_wake.txt", vdd, MODEL_WAKE_STOP)
 

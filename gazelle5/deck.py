@@ -6,6 +6,8 @@ import resource
 import subprocess
 from pathlib import Path
 
+from gazelle5 import wrdata
+
 ROOT = Path(__file__).resolve().parents[1]
 
 # log lines that mean the run did not do what the deck asked
@@ -26,6 +28,21 @@ VARWELL = [
 
 class DeckError(Exception):
     pass
+
+
+def stdcells():
+    """The kit's standard-cell SPICE, for the decks that place the sequencer's kit cells."""
+    return Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+
+def record(path, stop, vectors=()):
+    """A wrdata record that reaches stop and holds every vector."""
+    table = wrdata.read(path)
+    if table.scale[-1] < 0.999 * stop:
+        raise DeckError(f"{path.name}: the record ends at {table.scale[-1]:.4g} s, short of {stop:g} s")
+    for vector in vectors:
+        table.real(vector)
+    return table
 
 
 def environment():
