@@ -38,21 +38,25 @@ build/model/gazelle5.osdi: model/gazelle5.va
 model: build/model/gazelle5.osdi
 
 # Drawn blocks, one GDS each under build/layout. The macro's benches simulate the
-# drawn MOS cells from Magic's netlist with each group of parallel fingers merged
-# (build/merged), and read M1 and M2 of the merged core and R_fb of the merged
-# buffer by name.
-MERGED_CELLS := gazelle5_core gazelle5_band gazelle5_buffer
+# drawn MOS cells from Magic's capacitance-only netlist with each group of parallel
+# fingers merged (build/merged), and read M1 and M2 of the merged core and R_fb of
+# the merged buffer by name. The wired configuration simulates the same cells
+# extracted with resistance (build/rc), finger by finger.
+MOS_CELLS := gazelle5_core gazelle5_band gazelle5_buffer
 
 layout:
 	$(KLAYOUT) -r layout/gazelle5_layout.py
 	$(PYTHON) layout/gazelle5_extract.py
 	mkdir -p build/merged build/probes
-	for cell in $(MERGED_CELLS); do \
-	  $(SIGNOFF) extract signoff/$$cell.toml $$cell --to build/magic --out build/signoff/magic_$$cell && \
-	  $(PYTHON) layout/gazelle5_merge.py build/magic/$$cell.spice build/merged/$$cell.spice || exit 1; \
+	for cell in $(MOS_CELLS); do \
+	  $(SIGNOFF) extract signoff/$$cell.toml -D pex=c $$cell --to build/magic --out build/signoff/magic_$$cell && \
+	  $(PYTHON) layout/gazelle5_merge.py build/magic/$$cell.spice build/merged/$$cell.spice && \
+	  $(SIGNOFF) extract signoff/$$cell.toml $$cell --to build/rc --out build/signoff/rc_$$cell || exit 1; \
 	done
 	$(PYTHON) -m gazelle5 probes build/merged/gazelle5_core.spice > build/probes/core.tmp
 	mv build/probes/core.tmp build/probes/core.sp
+	$(PYTHON) -m gazelle5 probes build/rc/gazelle5_core.spice > build/probes/core_rc.tmp
+	mv build/probes/core_rc.tmp build/probes/core_rc.sp
 	$(PYTHON) -m gazelle5 probes build/merged/gazelle5_buffer.spice --buffer > build/probes/buffer.tmp
 	mv build/probes/buffer.tmp build/probes/buffer.sp
 

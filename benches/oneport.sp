@@ -7,8 +7,8 @@
 
 * macro blocks, mid band, tune 0.6 V, settled bias
 .include $ROOT/benches/macro_blocks.sp
-* one instance of M1 and M2 in the simulated netlist, made by make layout
-.include $ROOT/build/probes/core.sp
+* One instance of M1 and M2 in the simulated netlist, made by make layout, comes in
+* through the configuration's [spice] include, next to the netlist that it names.
 
 Vb1 band1 0 0
 Vb0 band0 0 {vdd}

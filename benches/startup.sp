@@ -4,8 +4,8 @@
 .param vtune=0.6 bit1=0 bit0=0
 .include $ROOT/benches/bench_pins.sp
 .include $ROOT/benches/macro_blocks.sp
-* one instance of M1 and M2 in the simulated netlist, made by make layout
-.include $ROOT/build/probes/core.sp
+* One instance of M1 and M2 in the simulated netlist, made by make layout, comes in
+* through the configuration's [spice] include, next to the netlist that it names.
 Vb1 band1 0 {bit1*vdd}
 Vb0 band0 0 {bit0*vdd}
 Iinject 0 gcore dc 0 ac 0

@@ -1,7 +1,8 @@
 """Names of the core's and the buffer's devices in a netlist, schematic or extracted.
 
 The extracted core has every finger of M1 and M2 as a device of its own, numbered
-by the extractor. Benches that read a device's operating point take one instance in
+by the extractor. With resistance extraction a net's pieces are NET__SUFFIX, and a
+terminal counts as on NET. Benches that read a device's operating point take one instance in
 the normal orientation and the instance count, from the very netlist they simulate.
 The extractor also splits the buffer's R_fb into segments, and the pdown bench reads
 the current of the segment at fb.
@@ -34,6 +35,11 @@ def subcircuit(text, cell):
     return [line for line in found[1].splitlines() if line.strip() and not line.startswith("*")]
 
 
+def net(node):
+    """The net that a node of the resistance-extracted netlist is a piece of."""
+    return node.lower().split("__")[0]
+
+
 def width(words):
     for word in words:
         key, _, value = word.partition("=")
@@ -56,7 +62,7 @@ def core(text, cell="gazelle5_core"):
             words = line.split()
             if len(words) < 6 or words[5].lower() != model:
                 continue
-            nodes = [node.lower() for node in words[1:5]]
+            nodes = [net(node) for node in words[1:5]]
             if nodes[1] != gate or {nodes[0], nodes[2]} != {drain, source}:
                 continue
             count += 1

@@ -128,3 +128,22 @@ def test_buffer_command_prints_the_segment(tmp_path, capsys):
     out = capsys.readouterr().out
     assert "set rfb_device = n.xbuf.x27.nr1\n" in out and "set rfb_sign = -1\n" in out
     assert cli.main(["probes", str(tmp_path / "none.spice"), "--buffer"]) == 1
+
+
+# fingers of the core extracted with resistance: each terminal is a piece NET__SUFFIX of its net
+RESISTIVE = """* gazelle5_core, extracted with resistance
+.subckt gazelle5_core d g vbp vdd vss
+Rw0 g g__label0xt1 27.3
+Rw1 vss vss__label4xt2 0.5
+X0 vss__label4xt2 g__label0xt1 d__label1xt3 vss__label4xt1 sg13_lv_nmos w=5u l=0.13u
+X1 d__label1xt4 g__label0xt1 vss__label4xt5 vss__label4xt1 sg13_lv_nmos w=5u l=0.13u
+X2 vdd__label3xt1 gp d__label1xt6 vdd__label3xt0 sg13_lv_pmos w=3.33u l=0.13u
+X3 d__label1xt7 gp vdd__label3xt2 vdd__label3xt0 sg13_lv_pmos w=3.33u l=0.13u
+.ends gazelle5_core
+"""
+
+
+def test_resistive_core_reads_each_piece_as_its_net():
+    devices = probes.core(RESISTIVE)
+    assert devices["m1"] == probes.Device("x1", 2)
+    assert devices["m2"] == probes.Device("x3", 2)
