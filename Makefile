@@ -66,13 +66,15 @@ test: deps rtl
 	bash benches/seq.sh
 
 # Main job: the whole macro woken from power-down at one corner. It needs the drawn
-# cells, and the flow's routed sequencer for the bench's routed view.
+# cells, and the flow's routed sequencer for the bench's routed view. The decks'
+# progress is printed every 30 s while signoff runs them.
+RUNS := build/signoff/gazelle5.sim
 macro: deps layout flow
-	$(SIGNOFF) sim $(CONFIG) macro --corner $(CORNER)
+	$(PYTHON) benches/watch.py $(RUNS).macro/spec/macro/$(CORNER) -- $(SIGNOFF) sim $(CONFIG) macro --corner $(CORNER)
 
 # Any other bench, for example make bench BENCH=tuning CORNER=slow
 bench: deps layout flow
-	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
+	$(PYTHON) benches/watch.py $(RUNS).$(BENCH)/spec/$(BENCH)/$(CORNER) -- $(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 signoff: deps all
 	$(SIGNOFF) run $(CONFIG)

@@ -9,6 +9,8 @@ CORE = {
     "m2_w": 186.48, "m2_ng": 56,
     "cd_side": 38, "cd_count": 4,
     "cc_side": 11.5,
+    # room between M1 and M2 for the drain stack to TopMetal1
+    "strap_gap": 6.0,
     "rb_w": 0.5, "rb_l": 2.5,
 }
 BAND = {"unit_side": 9.3, "switch_w": 40, "switch_ng": 8, "hold_w": 0.5, "hold_l": 96}
@@ -39,7 +41,14 @@ CUTS = {
     "Via3": (0.19, 0.29, 0.05, 0.05, 0.40), "Via4": (0.19, 0.29, 0.05, 0.05, 0.62),
     "TopVia1": (0.42, 0.42, 0.10, 0.42, 1.64),
 }
+# depth of a wide MOS's gate plate below its channel
+GATE_DEPTH = 3.0
 VIA_ABOVE = {"Metal1": "Via1", "Metal2": "Via2", "Metal3": "Via3", "Metal4": "Via4", "Metal5": "TopVia1"}
+
+
+def inset(box, margin):
+    left, bottom, right, top = box
+    return left + margin, bottom + margin, right - margin, top - margin
 
 
 def grid(value):
@@ -96,6 +105,15 @@ class Drawing:
                 y = start_y + j * (size + space)
                 self.box(via, x, y, x + size, y + size)
 
+    def column(self, via, x, y1, y2):
+        """One cut wide, so each cut has two neighbours and takes the plain 0.22 um spacing."""
+        size = CUTS[via][0]
+        count = max(1, int((y2 - y1 + 0.22) / (size + 0.22) + 1e-6))
+        start = grid((y1 + y2) / 2 - (count * size + (count - 1) * 0.22) / 2)
+        for j in range(count):
+            y = start + j * (size + 0.22)
+            self.box(via, x - size / 2, y, x + size / 2, y + size)
+
     def stack(self, x, y, bottom, top, width=0.0, height=0.0):
         """Vias from metal bottom to metal top over a box centred on (x, y), with their pads."""
         for level in range(METALS.index(bottom), METALS.index(top)):
@@ -143,6 +161,60 @@ class Drawing:
                 self.box("Via1", *place(centre - 0.095, level - 0.095, centre + 0.095, level + 0.095))
             bars[name] = self.box("Metal2", *place(0, level - 0.25, width, level + 0.25))
         return {"g": gate, **bars}
+
+    def rf_mos(self, kind, w, ng, x, y, mirror=False, split=0.5):
+        """A wide sg13_lv MOS whose every finger is strapped up to Metal3.
+
+        Each source and drain strip gets a Via1 column up to a Metal2 strip of its own.
+        The source strips drop to Metal3 over the part of the finger next to the gate
+        strap (split of its width) and the drain strips over the rest, so the caller
+        lays a source plate and a drain plate side by side on Metal3. The gate strap
+        has two rows of contacts, and its Metal1 and Metal2 run on below the strap
+        as a plate with a via array, for the caller's gate stack. Returns the
+        absolute boxes of those regions and the strips' centres."""
+        finger = w / ng
+        self.pcell(kind, x, y, mirror=mirror, w=f"{w:g}u", l="0.13u", ng=ng)
+        sign = -1 if mirror else 1
+        width = 0.51 * ng + 0.3
+
+        def place(x1, y1, x2, y2):
+            return x + x1, y + sign * y1, x + x2, y + sign * y2
+
+        def region(x1, y1, x2, y2):
+            left, bottom, right, top = place(x1, y1, x2, y2)
+            return min(left, right), min(bottom, top), max(left, right), max(bottom, top)
+
+        # gate strap, two contact rows, Metal1 and Metal2 gate plates with a Via1 array
+        first, last = 0.405, 0.405 + 0.51 * (ng - 1)
+        self.box("GatPoly", *place(first - 0.15, -1.02, last + 0.15, -0.18))
+        for j in range(ng):
+            centre = 0.405 + 0.51 * j
+            for low in (-0.48, -0.84):
+                self.box("Cont", *place(centre - 0.08, low, centre + 0.08, low + 0.16))
+        self.box("Metal1", *place(0.05, -GATE_DEPTH, width - 0.05, -0.27))
+        self.box("Metal2", *place(0.05, -GATE_DEPTH, width - 0.05, -0.25))
+        self.cuts("Via1", *region(0.2, -GATE_DEPTH + 0.1, width - 0.2, -1.12))
+
+        # strips, Via1 columns, and the Via2 columns of each plate
+        near = split * finger
+        strips = {"s": [], "d": []}
+        for i in range(ng + 1):
+            centre = 0.15 + 0.51 * i
+            name = "s" if i % 2 == 0 else "d"
+            strips[name].append(x + centre)
+            self.box("Metal1", *place(centre - 0.125, 0, centre + 0.125, finger))
+            self.box("Metal2", *place(centre - 0.125, 0, centre + 0.125, finger))
+            ends = (0.08, finger - 0.08)
+            self.column("Via1", x + centre, *sorted(y + sign * end for end in ends))
+            ends = (0.08, near - 0.125) if name == "s" else (near + 0.125, finger - 0.08)
+            self.column("Via2", x + centre, *sorted(y + sign * end for end in ends))
+        return {
+            "gate": region(0.05, -GATE_DEPTH, width - 0.05, -0.27),
+            "s": region(0, 0, width, near - 0.12),
+            "d": region(0, near + 0.12, width, finger),
+            "channel": region(0, 0, width, finger),
+            "strips": strips,
+        }
 
     def save(self):
         os.makedirs(OUT, exist_ok=True)
@@ -303,97 +375,144 @@ def draw_band():
 
 # Core
 def draw_core():
+    """M1 below and M2 above a drain strap that C_d's four plates reach on TopMetal1.
+    The g port is M1's gate plate under the device, and a riser at the right takes g
+    up to C_c, which sits over M2's gate."""
     core = Drawing(new_layout(), "gazelle5_core")
     nmos_finger = CORE["m1_w"] / CORE["m1_ng"]
     pmos_finger = CORE["m2_w"] / CORE["m2_ng"]
     nmos_width = 0.51 * CORE["m1_ng"] + 0.3
     pmos_width = 0.51 * CORE["m2_ng"] + 0.3
     side, cc_side = CORE["cd_side"], CORE["cc_side"]
+    gap = CORE["strap_gap"]
     assert CORE["cd_count"] == 4
 
-    # d strap between the drains, C_d in two columns beside it
+    # M1 below the strap, M2 above it, drains inward
     cap_left = 0.6
     pmos_x = cap_left + side + 0.6 + 1.0 + 3.5
     nmos_x = pmos_x + (pmos_width - nmos_width) / 2
-    nmos_y = side - nmos_finger
-    strap = nmos_y + nmos_finger + 1.5
-    pmos_y = nmos_y + nmos_finger + 3.0 + pmos_finger
+    strap = 2.0 + side
+    nmos_y = strap - gap / 2 - nmos_finger
+    pmos_bottom = strap + gap / 2
+    pmos_y = pmos_bottom + pmos_finger
     cap_right = pmos_x + pmos_width + 3.5 + 1.0 + 0.6
     lower, upper = strap - 2.0 - side, strap + 2.0
+    m1 = core.rf_mos("nmos", CORE["m1_w"], CORE["m1_ng"], nmos_x, nmos_y)
+    m2 = core.rf_mos("pmos", CORE["m2_w"], CORE["m2_ng"], pmos_x, pmos_y, mirror=True)
+    nmos_right = nmos_x + nmos_width
+    pmos_right = pmos_x + pmos_width
+    centre = nmos_x + nmos_width / 2
+    m1_top = nmos_y + nmos_finger
 
-    # M1 and M2, drains inward
-    m1 = core.mos("nmos", CORE["m1_w"], CORE["m1_ng"], nmos_x, nmos_y)
-    m2 = core.mos("pmos", CORE["m2_w"], CORE["m2_ng"], pmos_x, pmos_y, mirror=True)
-    low, high = m1["d"].center().y, m2["d"].center().y
-    core.box("Metal3", nmos_x, low - 0.25, nmos_x + nmos_width, high + 0.25)
-    for y in (low, high):
-        core.cuts("Via2", nmos_x + 0.1, y - 0.15, nmos_x + nmos_width - 0.1, y + 0.15)
-    core.stack(nmos_x + nmos_width / 2, strap, "Metal3", "TopMetal1", width=nmos_width - 1.0, height=high - low - 0.6)
-
-    # C_d, top plates on the strap, bottom plates to vss
+    # C_d, top plates to a TopMetal1 plate over the strap and M2
     for x in (cap_left, cap_right):
         for y in (lower, upper):
             core.pcell("cmim", x, y, w=f"{side:g}u", l=f"{side:g}u")
         plate = core.plate()
         core.box("TopMetal1", plate.left, strap - 2.6, plate.right, strap + 2.6)
-    core.box("TopMetal1", cap_left + 0.47, strap - 1.0, cap_right + side - 0.47, strap + 1.0)
-    core.box("Metal5", cap_left - 0.6, lower, cap_left + 1.5, upper + 1.0)
-    core.box("Metal5", cap_right + side - 1.5, lower, cap_right + side + 0.6, upper + 1.0)
-    core.box("Metal5", cap_left - 0.6, nmos_y - 2.5, cap_right + side + 0.6, nmos_y + 0.5)
+    # The plate starts 0.6 um above the lower pair's MIM edge and flush with their top plates,
+    # and keeps 1.64 um from the vss band over M1.
+    core.box("TopMetal1", cap_left + side - 0.1, lower + side + 0.6, cap_right + 0.1, pmos_y + GATE_DEPTH)
 
-    # M1 source and substrate ties
-    for x in (nmos_x - 2.0, nmos_x + nmos_width + 1.0):
+    # vss: one Metal5 sheet of C_d's bottom plates and everything between the lower pair up to
+    # M1's drains, with a TopMetal1 band over M1 between the C_d columns
+    for x in (cap_left, cap_right):
+        core.box("Metal5", x - 0.6, lower + side, x + side + 0.6, upper)
+    # The sheet between the lower pair stops 29 um below M1's drains, short of the 30 um
+    # that needs a slit.
+    core.box("Metal5", cap_left + side, m1_top - 29.0, cap_right, m1_top)
+    band = (cap_left + side + 1.6, m1["gate"][1], cap_right - 1.6, lower + side + 0.6 - 1.64)
+    core.box("TopMetal1", *band)
+    core.cuts("TopVia1", band[0] + 0.45, band[1] + 0.45, band[2] - 0.45, band[3] - 0.45)
+
+    # M1 sources: Metal3 plate, Metal4 and Metal5 over the whole device
+    core.box("Metal3", *m1["s"])
+    core.cuts("Via3", *inset(m1["s"], 0.1))
+    core.box("Metal4", *m1["channel"])
+    core.cuts("Via4", *inset(m1["channel"], 0.1))
+
+    # drains: one Metal3 plate from M1 through the strap to M2, and a full stack to TopMetal1 in the strap
+    core.box("Metal3", *m1["d"])
+    core.box("Metal3", *m2["d"])
+    core.box("Metal3", pmos_x, m1_top, pmos_right, pmos_bottom)
+    stack = (pmos_x, m1_top + 0.6, pmos_right, pmos_bottom - 0.6)
+    core.cuts("Via3", *inset(stack, 0.1))
+    core.box("Metal4", *stack)
+    core.cuts("Via4", *inset(stack, 0.1))
+    core.box("Metal5", *stack)
+    core.cuts("TopVia1", stack[0] + 0.45, lower + side + 0.6 + 0.45, stack[2] - 0.45, stack[3] - 0.1)
+
+    # M2 sources: Metal3 to Metal5 over the device and its gate plate, clear of the gp stack at the left
+    gp_stack = (pmos_x + 0.05, m2["gate"][1], pmos_x + 2.0, m2["gate"][3])
+    vdd_plate = (gp_stack[2] + 0.6, m2["gate"][1] + 0.3, pmos_right, m2["gate"][3])
+    core.box("Metal3", *m2["s"])
+    core.box("Metal3", vdd_plate[0], m2["s"][3], pmos_right, vdd_plate[1])
+    core.box("Metal3", *vdd_plate)
+    core.cuts("Via3", *inset(m2["s"], 0.1))
+    core.cuts("Via3", *inset(vdd_plate, 0.1))
+    for metal, via in (("Metal4", "Via4"), ("Metal5", None)):
+        core.box(metal, *m2["channel"])
+        core.box(metal, *vdd_plate)
+        core.box(metal, vdd_plate[0], m2["channel"][3], pmos_right, vdd_plate[1])
+        if via:
+            core.cuts(via, *inset(m2["channel"], 0.1))
+            core.cuts(via, *inset(vdd_plate, 0.1))
+    core.box("Metal5", pmos_x - 2.0, pmos_bottom, pmos_x, pmos_y)
+
+    # substrate ties beside M1, well ties beside M2, each strapped to the outer source strip
+    for x, strip in ((nmos_x - 2.0, nmos_x + 0.15), (nmos_right + 1.0, nmos_right - 0.15)):
         core.pcell("ptap1", x, nmos_y, w="1u", l="1u")
-        core.stack(x + 0.5, nmos_y + 0.5, "Metal1", "Metal5")
-    core.box("Metal2", nmos_x - 2.0, m1["s"].bottom, nmos_x + nmos_width + 2.0, m1["s"].top)
-
-    # M2 source and well ties
+        core.box("Metal1", min(x + 0.5, strip), nmos_y + 0.35, max(x + 0.5, strip), nmos_y + 0.65)
+        core.stack(x + 0.5, nmos_y + 0.5, "Metal1", "Metal2")
     # The kit grows nBuLay under NWell deeper than 1.5 um, so the ties sit wholly inside it.
-    for x in (pmos_x - 2.0, pmos_x + pmos_width + 1.0):
+    for x, strip in ((pmos_x - 2.0, pmos_x + 0.15), (pmos_right + 1.0, pmos_right - 0.15)):
         core.pcell("ntap1", x, pmos_y - 1.0, w="1u", l="1u")
-        core.stack(x + 0.5, pmos_y - 0.5, "Metal1", "Metal2")
-    core.box("Metal2", pmos_x - 2.0, m2["s"].bottom, pmos_x + pmos_width + 2.0, m2["s"].top)
-    core.box("NWell", pmos_x - 3.5, pmos_y - pmos_finger - 1.0, pmos_x + pmos_width + 3.5, pmos_y + 1.5)
+        core.box("Metal1", min(x + 0.5, strip), pmos_y - 0.65, max(x + 0.5, strip), pmos_y - 0.35)
+    core.stack(pmos_x - 1.5, pmos_y - 0.5, "Metal1", "Metal5")
+    core.box("NWell", pmos_x - 3.5, pmos_bottom - 1.0, pmos_right + 3.5, pmos_y + 1.5)
 
-    # g from M1's gate to C_c
-    riser = nmos_x + nmos_width + 0.6
-    gate_y = m1["g"].center().y
-    core.box("Metal3", nmos_x, gate_y - 0.25, riser + 0.25, gate_y + 0.25)
-    x = nmos_x + 0.405
-    while x < nmos_x + nmos_width - 0.3:
-        core.stack(x, gate_y, "Metal1", "Metal3")
-        x += 2.04
-    cc_x, cc_y = pmos_x + 0.6, pmos_y + 3.0
-    g_y = cc_y + cc_side / 2
-    core.wire("Metal4", [(riser, gate_y), (riser, g_y)], 0.5)
-    core.stack(riser, gate_y, "Metal3", "Metal4")
-    core.stack(riser, g_y, "Metal4", "TopMetal1")
-    core.box("TopMetal1", cc_x + cc_side - 1.0, g_y - 0.85, riser + 0.82, g_y + 0.85)
+    # M1's gate: Metal1 to Metal4 plates under the device, the g port, under the vss sheet
+    gate = m1["gate"]
+    core.cuts("Via2", *inset(gate, 0.1))
+    core.box("Metal3", *gate)
+    core.cuts("Via3", *inset(gate, 0.1))
+    core.box("Metal4", *gate)
 
-    # C_c and R_b on gp
+    # g riser on Metal3 and Metal4 at the right, up to C_c's top plate
+    cc_x, cc_y = pmos_x + 0.6, m2["gate"][3] + 1.7
+    riser = (pmos_right + 0.65, gate[1], cap_right - 1.6, cc_y + cc_side - 1.0)
+    core.box("Metal3", gate[2] - 2.0, gate[1], riser[2], gate[3])
+    for metal in ("Metal3", "Metal4"):
+        core.box(metal, *riser)
+    core.cuts("Via3", *inset(riser, 0.1))
+    head = (riser[0], cc_y + 1.0, riser[2], riser[3])
+    core.cuts("Via4", *inset(head, 0.1))
+    core.box("Metal5", *head)
+    core.cuts("TopVia1", head[0] + 0.45, head[1] + 0.2, head[2] - 0.45, head[3] - 0.2)
     core.pcell("cmim", cc_x, cc_y, w=f"{cc_side:g}u", l=f"{cc_side:g}u")
-    rb_x = cc_x + cc_side + 2.0
+    plate = core.plate()
+    core.box("TopMetal1", plate.right - 1.0, head[1] - 0.3, riser[2], head[3] + 0.3)
+
+    # gp: C_c's bottom plate down a stack at the left end of M2's gate plate, and R_b to vbp
+    core.cuts("Via2", *inset(gp_stack, 0.1))
+    for via, metal in (("Via3", "Metal3"), ("Via4", "Metal4"), (None, "Metal5")):
+        core.box(metal, *gp_stack)
+        if via:
+            core.cuts(via, *inset(gp_stack, 0.1))
+    core.box("Metal5", gp_stack[0], gp_stack[1], gp_stack[2], cc_y + 1.0)
+    rb_x = cc_x + cc_side + 1.5
     core.pcell("rppd", rb_x, cc_y, w=f"{CORE['rb_w']:g}u", l=f"{CORE['rb_l']:g}u")
-    gp_y = m2["g"].center().y
-    x = pmos_x + 0.405
-    while x < nmos_x + nmos_width - 3.0:
-        core.stack(x, gp_y, "Metal1", "Metal5")
-        x += 3.06
-    core.box("Metal5", pmos_x, gp_y - 0.3, rb_x + 0.8, cc_y)
     core.stack(rb_x + 0.25, cc_y - 0.28, "Metal1", "Metal5")
+    core.box("Metal5", cc_x + cc_side - 1.0, cc_y - 0.6, rb_x + 0.6, cc_y + 1.0)
     vbp_y = cc_y + CORE["rb_l"] + 0.28
     core.box("Metal1", rb_x + 0.02, vbp_y - 0.15, rb_x + 0.48, vbp_y + 2.0)
 
-    # g run to the band and varactor
-    top = upper + side + 0.6
-    core.box("TopMetal1", cc_x + cc_side / 2 - 1.0, cc_y + cc_side - 1.0, cc_x + cc_side / 2 + 1.0, top)
-
     # ports
-    core.label("TopMetal1", "g", cc_x + cc_side / 2, top - 1.0)
-    core.label("TopMetal1", "d", cap_left + side / 2, strap)
+    core.label("Metal4", "g", centre, (gate[1] + gate[3]) / 2)
+    core.label("TopMetal1", "d", centre, strap)
     core.label("Metal1", "vbp", rb_x + 0.25, vbp_y + 1.5)
-    core.label("Metal2", "vdd", pmos_x - 1.5, m2["s"].center().y)
-    core.label("Metal5", "vss", cap_left + side / 2, nmos_y - 1.0)
+    core.label("Metal5", "vdd", (pmos_x + pmos_right) / 2, pmos_y - pmos_finger / 2)
+    core.label("Metal5", "vss", centre, nmos_y + nmos_finger / 2)
     core.save()
     return core
 
