@@ -74,8 +74,10 @@ def run(folder, name, text, outputs, errors=ERROR_LINE):
     for output in outputs:
         (folder / output).unlink(missing_ok=True)
     with open(log, "w") as stream:
-        # the shared bench files include each other through $ROOT, which ngspice reads from the environment
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT,
+        # The shared bench files include each other through $ROOT, which ngspice reads from the
+        # environment. Unbuffered, the log shows how far the run has got (benches/watch.py).
+        done = subprocess.run(["stdbuf", "-o0", "ngspice", "-b", path.name], cwd=folder, stdout=stream,
+                              stderr=subprocess.STDOUT,
                               env={**os.environ, "ROOT": str(ROOT)})
     found = errors.search(log.read_text(errors="replace"))
     if done.returncode != 0 or found:
