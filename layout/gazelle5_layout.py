@@ -216,6 +216,47 @@ class Drawing:
             "strips": strips,
         }
 
+    def comb_mos(self, kind, w, ng, x, y, source_to, drain_to, spread=(2.4, 1.3), mirror=False):
+        """A folded sg13_lv MOS wired as two interleaved Metal1 combs.
+
+        The source strips run out over the gate strap into a source column on Metal1 and
+        Metal2 that reaches source_to, and widens by spread (left, right) once clear of the
+        gate pads. The drain strips run the other way to drain_to. The gate strap stays on
+        poly under the source strips and is contacted beyond both ends of the device, so
+        nothing crosses the source path. The strips stay on Metal1: a Metal2 strip beside
+        the drains would add to their side-wall capacitance, which the stage's swing pays
+        for. Returns the gate pads, left and right, and the source column."""
+        finger = w / ng
+        self.pcell(kind, x, y, mirror=mirror, w=f"{w:g}u", l="0.13u", ng=ng)
+        sign = -1 if mirror else 1
+        width = 0.51 * ng + 0.3
+
+        def place(x1, y1, x2, y2):
+            return x + x1, y + sign * y1, x + x2, y + sign * y2
+
+        far = (source_to - y) * sign
+        self.box("GatPoly", *place(-0.98, -0.62, width + 0.68, -0.18))
+        pads = []
+        for centre in (-0.75, width + 0.45):
+            self.box("Cont", *place(centre - 0.08, -0.48, centre + 0.08, -0.32))
+            pads.append(self.box("Metal1", *place(centre - 0.18, -0.53, centre + 0.18, -0.27)))
+        self.box("Metal1", *place(-0.3, -0.85, width + 0.1, -1.25))
+        column = self.box("Metal1", *place(-spread[0], -1.25, width + spread[1], far))
+        self.box("Metal2", column.left, column.bottom, column.right, column.top)
+        # Rows of Via1 0.9 um apart: Magic lumps one array into a single contact at one node.
+        row = -1.4
+        while row > far + 0.5:
+            low, high = sorted((y + sign * row, y + sign * (row - 0.2)))
+            self.cuts("Via1", column.left + 0.1, low, column.right - 0.1, high)
+            row -= 0.9
+        for i in range(0, ng + 1, 2):
+            centre = 0.15 + 0.51 * i
+            self.box("Metal1", *place(centre - 0.125, -1.25, centre + 0.125, finger))
+        for i in range(1, ng + 1, 2):
+            centre = 0.15 + 0.51 * i
+            self.box("Metal1", *place(centre - 0.125, 0.0, centre + 0.125, (drain_to - y) * sign))
+        return {"pads": pads, "column": column, "width": width}
+
     def save(self):
         os.makedirs(OUT, exist_ok=True)
         self.layout.write(os.path.join(OUT, f"{self.cell.name}.gds"))
@@ -257,21 +298,53 @@ def draw_band():
         band.cuts("TopVia1", x + 1.0, cap_y - 2.6, x + side - 1.0, cap_y - 1.4)
         band.stack(x + side / 2, 13.5, "Metal1", "Metal5", width=3.0)
 
-    # switches, drains up to their units
+    # switches: drain strips rise on Metal1 into a plate under their unit, and source
+    # strips, doubled on Metal2 over a column of Via1, fall into the vss strap
+    finger = BAND["switch_w"] / BAND["switch_ng"]
+    channel_top = switch_y + finger
+    plate_bottom, plate_top = channel_top - 0.75, cap_y - 0.1
+    strap_bottom, strap_top = 12.75, switch_y - 0.2
     switches = []
     for k in (1, 2, 3):
         x = caps[k] + 2.06
         pins = band.mos("nmos", BAND["switch_w"], BAND["switch_ng"], x, switch_y)
-        drain = pins["d"]
-        band.stack(drain.center().x, drain.center().y, "Metal2", "Metal5", width=3.8)
-        band.box("Metal5", drain.left, drain.bottom - 0.3, drain.right, cap_y)
-        band.box("Metal2", x - 0.8, pins["s"].bottom, x, pins["s"].top)
-        band.box("Metal2", x - 0.8, 13.3, x - 0.4, pins["s"].top)
-        band.stack(x - 0.6, 13.5, "Metal1", "Metal2")
+        for i in range(BAND["switch_ng"] + 1):
+            centre = x + 0.15 + 0.51 * i
+            if i % 2:
+                band.box("Metal1", centre - 0.11, switch_y, centre + 0.11, channel_top + 0.3)
+                continue
+            band.box("Metal1", centre - 0.105, switch_y, centre + 0.105, channel_top)
+            band.box("Metal2", centre - 0.145, strap_top, centre + 0.145, plate_bottom - 0.24)
+            for n in range(8):
+                row = switch_y + 0.5 + 0.48 * n
+                band.box("Via1", centre - 0.095, row - 0.095, centre + 0.095, row + 0.095)
+
+        # drain plate from Metal1 to the unit's bottom plate
+        plate_left, plate_right = caps[k] + 0.4, caps[k] + 8.9
+        band.box("Metal1", plate_left, channel_top + 0.25, plate_right, plate_top)
+        for metal in ("Metal2", "Metal3", "Metal4"):
+            band.box(metal, plate_left, plate_bottom, plate_right, plate_top)
+        band.box("Metal5", plate_left, plate_bottom, plate_right, cap_y)
+        band.cuts("Via1", plate_left + 0.05, channel_top + 0.3, plate_right - 0.05, plate_top - 0.05)
+        for via in ("Via2", "Via3", "Via4"):
+            band.cuts(via, plate_left + 0.05, plate_bottom + 0.05, plate_right - 0.05, plate_top - 0.05)
         switches.append((x, pins))
 
+    # vss strap under the switches, Metal2 to Metal4
+    strap_left, strap_right = caps[1] + 0.4, caps[3] + 8.9
+    for metal in ("Metal2", "Metal3", "Metal4"):
+        band.box(metal, strap_left, strap_bottom, strap_right, strap_top)
+    for via in ("Via2", "Via3"):
+        band.cuts(via, strap_left + 0.05, strap_bottom + 0.05, strap_right - 0.05, strap_top - 0.05)
+
     # vss rails and substrate ties
-    band.box("Metal1", left, 13.05, caps[4] + side + 0.5, 13.95)
+    # The rail is cut where each enable rises on Metal1 under the strap to its switch's gate.
+    risers = [x - 0.4 for x, _ in switches]
+    ends = [left] + [edge for riser in risers for edge in (riser - 0.45, riser + 0.45)] + [caps[4] + side + 0.5]
+    for start, stop in zip(ends[::2], ends[1::2]):
+        band.box("Metal1", start, 13.05, stop, 13.95)
+        if stop > strap_left and start < strap_right:
+            band.cuts("Via1", max(start, strap_left) + 0.05, 13.1, min(stop, strap_right) - 0.05, 13.9)
     for x in (left + 0.5, caps[1] - 0.5, caps[2] - 0.7, caps[3] - 0.7, caps[4] - 1.0, caps[4] + side - 0.5):
         band.pcell("ptap1", x, 13.0, w="1u", l="1u")
     band.box("Metal1", 22.5, 0.6, 43.5, 1.4)
@@ -297,11 +370,11 @@ def draw_band():
     band.stack(7.25, top, "Metal4", "TopMetal1")
     band.box("TopMetal1", 6.43, g_bar, 8.07, top + 0.82)
 
-    # s lines from the switch drains to the resistor heads
-    for (x, pins), net, level in zip(switches, ("s1a", "s0", "s1b"), (20.0, 21.2, 22.4)):
+    # s lines from the drain plates up under their own units, then over to the resistor heads
+    for (x, pins), k, net, level in zip(switches, (1, 2, 3), ("s1a", "s0", "s1b"), (39.2, 40.2, 41.2)):
         head_x, head_y = heads[net]
-        drain_y = pins["d"].center().y
-        band.wire("Metal3", [(x + 1.0, drain_y), (x + 1.0, level), (head_x, level), (head_x, head_y)], 0.5)
+        rise_x = caps[k] + 8.4
+        band.wire("Metal3", [(rise_x, plate_top - 0.5), (rise_x, level), (head_x, level), (head_x, head_y)], 0.3)
         # labelled, so that benches can probe the switch drains of the extracted cell
         band.label("Metal3", net, head_x, level)
 
@@ -349,26 +422,25 @@ def draw_band():
     band.stack(36.405, 5.5, "Metal2", "Metal3")
     band.wire("Metal3", [(24.405, 5.5), (36.405, 5.5)], 0.4)
 
-    # enables up to the switch gates
-    gate_y = switches[0][1]["g"].center().y
-    en0 = enables["0"]
-    band.wire("Metal2", [(en0, 8.0), (en0, gate_y)], 0.3)
-    band.stack(en0, gate_y, "Metal1", "Metal2")
-    en1 = enables["1"]
-    band.wire("Metal2", [(en1, 8.0), (en1, gate_y)], 0.3)
-    band.stack(en1, gate_y, "Metal1", "Metal2")
-    far = switches[2][1]["g"].center().x + 0.5
+    # enables to the switch gates, on Metal1 under the vss strap
+    for (x, pins), riser in zip(switches, risers):
+        gate = pins["g"]
+        band.box("Metal1", riser - 0.15, 12.1, riser + 0.15, gate.top)
+        band.box("Metal1", riser - 0.15, gate.bottom, gate.left, gate.top)
+    en0, en1 = enables["0"], enables["1"]
+    band.wire("Metal2", [(en0, 8.0), (en0, 12.3), (risers[1], 12.3)], 0.3)
+    band.stack(risers[1], 12.3, "Metal1", "Metal2")
+    band.wire("Metal2", [(en1, 8.0), (en1, 12.3)], 0.3)
     band.stack(en1, 12.3, "Metal2", "Metal3")
-    band.stack(far, 12.3, "Metal2", "Metal3")
-    band.wire("Metal3", [(en1, 12.3), (far, 12.3)], 0.4)
-    band.wire("Metal2", [(far, 12.3), (far, gate_y)], 0.3)
-    band.stack(far, gate_y, "Metal1", "Metal2")
+    band.wire("Metal3", [(risers[0], 12.3), (risers[2], 12.3)], 0.4)
+    band.stack(risers[0], 12.3, "Metal1", "Metal3")
+    band.stack(risers[2], 12.3, "Metal1", "Metal3")
 
     # ports
     band.label("TopMetal1", "g", 30.0, g_bar + 1.2)
     band.label("Metal3", "pdb", 30.0, 5.5)
     band.label("Metal1", "vdd", 30.0, 10.5)
-    band.label("Metal1", "vss", 30.0, 1.0)
+    band.label("Metal3", "vss", (strap_left + strap_right) / 2, (strap_bottom + strap_top) / 2)
     band.save()
     return band
 
@@ -524,6 +596,9 @@ def draw_buffer():
     buffer = Drawing(new_layout(), "gazelle5_buffer")
     mid = 12.0
     vss_y, vdd_y, vbn_y = mid - 7.6, mid + 7.6, mid - 6.8
+    # Supply bands, Metal1 to TopMetal1, beyond everything else: every stage's sources
+    # reach them down a column of their own, and the ports sit at their middle.
+    vss_band, vdd_band = (mid - 15.1, mid - 12.4), (mid + 11.4, mid + 14.1)
     buses = {("pdb", "low"): mid - 8.7, ("pd", "low"): mid - 9.6,
              ("pdb", "high"): mid + 8.7, ("pd", "high"): mid + 9.6}
     taps = {"ptap1": [], "ntap1": []}
@@ -543,33 +618,33 @@ def draw_buffer():
         buffer.stack(x, vbn_y, "Metal2", "Metal3")
         vbn_reach.append(x)
 
-    def stage(x, n, p):
-        """Folded NMOS below and PMOS above the middle, drains joined there; gate ends returned."""
+    def stage(x, n, p, p_right=1.3):
+        """Folded NMOS below and PMOS above the middle, drains joined there on Metal1 and
+        Metal2, sources straight out to their bands; gate levels and right pads returned."""
         (wn, ngn), (wp, ngp) = n, p
         fn, fp = wn / ngn, wp / ngp
-        nmos = buffer.mos("nmos", wn, ngn, x, mid - 0.8 - fn)
-        pmos = buffer.mos("pmos", wp, ngp, x, mid + 0.8 + fp, mirror=True)
-        buffer.box("Metal2", x, nmos["d"].bottom, x + 0.51 * ngn + 0.3, pmos["d"].top)
-        # sources out to the left and on to their rails
-        for pins, rail in ((nmos, vss_y), (pmos, vdd_y)):
-            level = pins["s"].center().y
-            buffer.box("Metal2", x - 0.9, level - 0.25, x, level + 0.25)
-            buffer.box("Metal2", x - 0.9, min(level, rail), x - 0.4, max(level, rail))
-            buffer.stack(x - 0.65, rail, "Metal1", "Metal2")
+        nmos = buffer.comb_mos("nmos", wn, ngn, x, mid - 0.8 - fn, vss_band[1], mid)
+        pmos = buffer.comb_mos("pmos", wp, ngp, x, mid + 0.8 + fp, vdd_band[0], mid, (2.4, p_right), mirror=True)
+        width = max(nmos["width"], pmos["width"])
+        for metal in ("Metal1", "Metal2"):
+            buffer.box(metal, x + 0.025, mid - 0.3, x + width - 0.025, mid + 0.3)
+        buffer.cuts("Via1", x + 0.075, mid - 0.25, x + width - 0.075, mid + 0.25)
         gates = []
         for pins in (nmos, pmos):
-            strap = pins["g"]
-            level = strap.center().y
-            buffer.box("Metal1", x - 2.0, level - 0.13, strap.right, level + 0.13)
-            gates.append((level, strap.right))
+            left, right = pins["pads"]
+            level = left.center().y
+            buffer.box("Metal1", x - 2.0, level - 0.13, left.right, level + 0.13)
+            gates.append((level, right.left + 0.2))
         taps["ptap1"].append(x + 0.3)
         taps["ntap1"].append(x + 0.3)
-        wells.append((x - 1.2, x + 0.51 * ngp + 0.9))
+        wells.append((x - 1.2, x + pmos["width"] + 0.9))
         return gates
 
     def cap_gate(x_cap, x_device, level):
-        """Metal5 tab from a coupling cap's bottom plate to the gate stack left of the device."""
-        buffer.stack(x_device - 1.8, level, "Metal1", "Metal5")
+        """Metal5 tab from a coupling cap's bottom plate to the gate stack left of the device.
+        Four cuts a level: with one, the stack's 36 ohm and the gate's capacitance cost the
+        stage a few per cent of its gain at 5 GHz."""
+        buffer.stack(x_device - 1.8, level, "Metal1", "Metal5", width=0.7, height=0.2)
         buffer.box("Metal5", x_cap, level - 0.5, x_device - 1.49, level + 0.5)
 
     def resistor(x, length, heads_at, level, strips=2, kind="rppd"):
@@ -613,9 +688,10 @@ def draw_buffer():
         points[gate] = (x + 0.405, level)
         return points
 
-    def stack_up(x, level):
-        """Metal2 to TopMetal1, for an output that feeds the next coupling caps."""
-        buffer.stack(x, level, "Metal2", "TopMetal1")
+    def stack_up(x, level, width, height):
+        """Metal2 to TopMetal1, for an output that feeds the next coupling caps: a via array,
+        since one cut a level (29 ohm) into their 0.2 to 0.5 pF is a pole near 5 GHz."""
+        buffer.stack(x, level, "Metal2", "TopMetal1", width=width, height=height)
 
     # gain stages
     x_cap = 1.0
@@ -627,7 +703,7 @@ def draw_buffer():
             buffer.pcell("cmim", x_cap, y, w=f"{side:g}u", l=f"{side:g}u")
         buffer.box("TopMetal1", x_cap + 0.5, mid - 2.5, x_cap + 2.7, mid + 2.5)
         if index > 1:
-            stack_up(x_cap + 1.6, mid)
+            stack_up(x_cap + 1.6, mid, 1.2, 0.2)
         if index == 1:
             buffer.label("TopMetal1", "g", x_cap + 1.6, mid)
         x = x_cap + side + 3.2
@@ -656,15 +732,16 @@ def draw_buffer():
         buffer.wire("Metal2", [(x + 1.0, mid), (x_top if last else x_cap + 1.6, mid)], 0.6)
         buffer.wire("Metal2", [points[out], (points[out][0], mid)], 0.2)
         if last:
-            stack_up(x_top, mid)
-            buffer.box("TopMetal1", x_top - 0.82, mid - 1.0, x_cap + 2.7, mid + 1.0)
+            stack_up(x_top, mid, 0.7, 1.2)
+            buffer.box("TopMetal1", x_top - 0.82, mid - 1.1, x_cap + 2.7, mid + 1.1)
 
     # output inverter, its gates on the bottom plate of the big coupling cap
     sizes = BUFFER["output"]
     side = sizes["cap"]
     buffer.pcell("cmim", x_cap, mid - side / 2, w=f"{side:g}u", l=f"{side:g}u")
     x = x_cap + side + 3.2
-    (n_level, n_end), (p_level, p_end) = stage(x, sizes["n"], sizes["p"])
+    # og's park switch sits just right of the PMOS
+    (n_level, n_end), (p_level, p_end) = stage(x, sizes["n"], sizes["p"], p_right=0.1)
     cap_gate(x_cap + side, x, n_level)
     cap_gate(x_cap + side, x, p_level)
 
@@ -704,7 +781,8 @@ def draw_buffer():
     out_x = lower["out"][0]
     buffer.wire("Metal2", [(x + 1.0, mid), (out_x, mid)], 0.6)
     buffer.wire("Metal2", [lower["out"], upper["out"]], 0.2)
-    buffer.label("Metal2", "out", out_x, mid)
+    # out is taken at the inverter's own drain bar; the feedback branch taps it further on
+    buffer.label("Metal2", "out", x + 1.0, mid)
 
     # vbn reference: pd switch, rppd and diode
     reference = BUFFER["reference"]
@@ -745,8 +823,16 @@ def draw_buffer():
         buffer.pcell("ntap1", x, vdd_y - 0.5, w="1u", l="1u")
     for left, right_edge in wells:
         buffer.box("NWell", left, mid + 0.45, right_edge, vdd_y + 1.8)
-    buffer.label("Metal1", "vdd", 0.5, vdd_y)
-    buffer.label("Metal1", "vss", 0.5, vss_y)
+    for net, (low, high) in (("vss", vss_band), ("vdd", vdd_band)):
+        for metal in METALS:
+            buffer.box(metal, 0.0, low, right + 2.0, high)
+        # Cuts in blocks 2 um apart rather than one array: Magic lumps an array into a single
+        # contact at one node, which would join the layers at one point of the band only.
+        for start in range(0, int(right + 2.0) - 1, 2):
+            for via in ("Via1", "Via2", "Via3", "Via4"):
+                buffer.cuts(via, start + 0.2, low + 0.05, start + 1.4, high - 0.05)
+            buffer.cuts("TopVia1", start + 0.45, low + 0.42, start + 1.73, high - 0.42)
+        buffer.label("TopMetal1", net, (right + 2.0) / 2, (low + high) / 2)
     buffer.save()
     return buffer
 
