@@ -216,7 +216,8 @@ class Drawing:
             "strips": strips,
         }
 
-    def comb_mos(self, kind, w, ng, x, y, source_to, drain_to, spread=(2.4, 1.3), mirror=False):
+    def comb_mos(self, kind, w, ng, x, y, source_to, drain_to, spread=(2.4, 1.3), mirror=False,
+                 drain_metal2=False):
         """A folded sg13_lv MOS wired as two interleaved Metal1 combs.
 
         The source strips run out over the gate strap into a source column on Metal1 and
@@ -249,12 +250,18 @@ class Drawing:
             low, high = sorted((y + sign * row, y + sign * (row - 0.2)))
             self.cuts("Via1", column.left + 0.1, low, column.right - 0.1, high)
             row -= 0.9
+        # The outer source strips widen outward, where no drain is beside them.
         for i in range(0, ng + 1, 2):
             centre = 0.15 + 0.51 * i
-            self.box("Metal1", *place(centre - 0.125, -1.25, centre + 0.125, finger))
+            left = -0.3 if i == 0 else centre - 0.125
+            right = width + 0.05 if i == ng else centre + 0.125
+            self.box("Metal1", *place(left, -1.25, right, finger))
         for i in range(1, ng + 1, 2):
             centre = 0.15 + 0.51 * i
             self.box("Metal1", *place(centre - 0.125, 0.0, centre + 0.125, (drain_to - y) * sign))
+            if drain_metal2:
+                self.box("Metal2", *place(centre - 0.125, 0.0, centre + 0.125, (drain_to - y) * sign))
+                self.column("Via1", x + centre, *sorted(y + sign * end for end in (0.08, finger - 0.08)))
         return {"pads": pads, "column": column, "width": width}
 
     def save(self):
@@ -618,13 +625,15 @@ def draw_buffer():
         buffer.stack(x, vbn_y, "Metal2", "Metal3")
         vbn_reach.append(x)
 
-    def stage(x, n, p, p_right=1.3):
+    def stage(x, n, p, p_right=1.3, drain_metal2=False):
         """Folded NMOS below and PMOS above the middle, drains joined there on Metal1 and
         Metal2, sources straight out to their bands; gate levels and right pads returned."""
         (wn, ngn), (wp, ngp) = n, p
         fn, fp = wn / ngn, wp / ngp
-        nmos = buffer.comb_mos("nmos", wn, ngn, x, mid - 0.8 - fn, vss_band[1], mid)
-        pmos = buffer.comb_mos("pmos", wp, ngp, x, mid + 0.8 + fp, vdd_band[0], mid, (2.4, p_right), mirror=True)
+        nmos = buffer.comb_mos("nmos", wn, ngn, x, mid - 0.8 - fn, vss_band[1], mid,
+                               drain_metal2=drain_metal2)
+        pmos = buffer.comb_mos("pmos", wp, ngp, x, mid + 0.8 + fp, vdd_band[0], mid, (2.4, p_right),
+                               mirror=True)
         width = max(nmos["width"], pmos["width"])
         for metal in ("Metal1", "Metal2"):
             buffer.box(metal, x + 0.025, mid - 0.3, x + width - 0.025, mid + 0.3)
@@ -741,7 +750,7 @@ def draw_buffer():
     buffer.pcell("cmim", x_cap, mid - side / 2, w=f"{side:g}u", l=f"{side:g}u")
     x = x_cap + side + 3.2
     # og's park switch sits just right of the PMOS
-    (n_level, n_end), (p_level, p_end) = stage(x, sizes["n"], sizes["p"], p_right=0.1)
+    (n_level, n_end), (p_level, p_end) = stage(x, sizes["n"], sizes["p"], p_right=0.1, drain_metal2=True)
     cap_gate(x_cap + side, x, n_level)
     cap_gate(x_cap + side, x, p_level)
 
