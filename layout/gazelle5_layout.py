@@ -216,17 +216,18 @@ class Drawing:
             "strips": strips,
         }
 
-    def comb_mos(self, kind, w, ng, x, y, source_to, drain_to, spread=(2.4, 1.3), mirror=False,
-                 drain_metal2=False):
+    def comb_mos(self, kind, w, ng, x, y, source_to, drain_to, right=1.3, mirror=False):
         """A folded sg13_lv MOS wired as two interleaved Metal1 combs.
 
         The source strips run out over the gate strap into a source column on Metal1 and
-        Metal2 that reaches source_to, and widens by spread (left, right) once clear of the
-        gate pads. The drain strips run the other way to drain_to. The gate strap stays on
-        poly under the source strips and is contacted beyond both ends of the device, so
-        nothing crosses the source path. The strips stay on Metal1: a Metal2 strip beside
-        the drains would add to their side-wall capacitance, which the stage's swing pays
-        for. Returns the gate pads, left and right, and the source column."""
+        Metal2 that reaches source_to and widens to the right by right once clear of the
+        gate pads; widened to the left as well, under the gate stack, it cost the stage
+        0.3 points of swing at slow. The drain strips run the other way to drain_to. The
+        gate strap stays on poly under the source strips and is contacted beyond both ends
+        of the device, so nothing crosses the source path. The strips stay on Metal1 but
+        for a two-finger device's drain: a Metal2 strip beside every drain would add to
+        its side-wall capacitance, which the stage's swing pays for. Returns the gate pads,
+        left and right, and the source column."""
         finger = w / ng
         self.pcell(kind, x, y, mirror=mirror, w=f"{w:g}u", l="0.13u", ng=ng)
         sign = -1 if mirror else 1
@@ -236,13 +237,15 @@ class Drawing:
             return x + x1, y + sign * y1, x + x2, y + sign * y2
 
         far = (source_to - y) * sign
-        self.box("GatPoly", *place(-0.98, -0.62, width + 0.68, -0.18))
-        pads = []
-        for centre in (-0.75, width + 0.45):
+        # two contacts on the left, where the coupling cap drives the gate, one on the right
+        self.box("GatPoly", *place(-1.34, -0.62, width + 0.68, -0.18))
+        for centre in (-0.75, -1.11):
             self.box("Cont", *place(centre - 0.08, -0.48, centre + 0.08, -0.32))
-            pads.append(self.box("Metal1", *place(centre - 0.18, -0.53, centre + 0.18, -0.27)))
+        self.box("Cont", *place(width + 0.37, -0.48, width + 0.53, -0.32))
+        pads = [self.box("Metal1", *place(-1.29, -0.53, -0.57, -0.27)),
+                self.box("Metal1", *place(width + 0.27, -0.53, width + 0.63, -0.27))]
         self.box("Metal1", *place(-0.3, -0.85, width + 0.1, -1.25))
-        column = self.box("Metal1", *place(-spread[0], -1.25, width + spread[1], far))
+        column = self.box("Metal1", *place(-0.3, -1.25, width + right, far))
         self.box("Metal2", column.left, column.bottom, column.right, column.top)
         # Rows of Via1 0.9 um apart: Magic lumps one array into a single contact at one node.
         row = -1.4
@@ -250,16 +253,20 @@ class Drawing:
             low, high = sorted((y + sign * row, y + sign * (row - 0.2)))
             self.cuts("Via1", column.left + 0.1, low, column.right - 0.1, high)
             row -= 0.9
-        # The outer source strips widen outward, where no drain is beside them.
+        # Current density: an interior strip takes two fingers' current, up to 0.51 mA in a
+        # stage's NMOS at fast, against Metal1's 1 mA/um. The one drain of a two-finger
+        # device takes a Metal2 strip over a Via1 column as well, and the interior strips of
+        # wider devices are 0.26 um. The outer source strips widen outward.
+        half = 0.125 if ng == 2 else 0.13
         for i in range(0, ng + 1, 2):
             centre = 0.15 + 0.51 * i
-            left = -0.3 if i == 0 else centre - 0.125
-            right = width + 0.05 if i == ng else centre + 0.125
+            left = -0.3 if i == 0 else centre - half
+            right = width + 0.05 if i == ng else centre + (0.125 if i == 0 else half)
             self.box("Metal1", *place(left, -1.25, right, finger))
         for i in range(1, ng + 1, 2):
             centre = 0.15 + 0.51 * i
-            self.box("Metal1", *place(centre - 0.125, 0.0, centre + 0.125, (drain_to - y) * sign))
-            if drain_metal2:
+            self.box("Metal1", *place(centre - half, 0.0, centre + half, (drain_to - y) * sign))
+            if ng == 2:
                 self.box("Metal2", *place(centre - 0.125, 0.0, centre + 0.125, (drain_to - y) * sign))
                 self.column("Via1", x + centre, *sorted(y + sign * end for end in (0.08, finger - 0.08)))
         return {"pads": pads, "column": column, "width": width}
@@ -625,14 +632,13 @@ def draw_buffer():
         buffer.stack(x, vbn_y, "Metal2", "Metal3")
         vbn_reach.append(x)
 
-    def stage(x, n, p, p_right=1.3, drain_metal2=False):
+    def stage(x, n, p, p_right=1.3):
         """Folded NMOS below and PMOS above the middle, drains joined there on Metal1 and
         Metal2, sources straight out to their bands; gate levels and right pads returned."""
         (wn, ngn), (wp, ngp) = n, p
         fn, fp = wn / ngn, wp / ngp
-        nmos = buffer.comb_mos("nmos", wn, ngn, x, mid - 0.8 - fn, vss_band[1], mid,
-                               drain_metal2=drain_metal2)
-        pmos = buffer.comb_mos("pmos", wp, ngp, x, mid + 0.8 + fp, vdd_band[0], mid, (2.4, p_right),
+        nmos = buffer.comb_mos("nmos", wn, ngn, x, mid - 0.8 - fn, vss_band[1], mid)
+        pmos = buffer.comb_mos("pmos", wp, ngp, x, mid + 0.8 + fp, vdd_band[0], mid, p_right,
                                mirror=True)
         width = max(nmos["width"], pmos["width"])
         for metal in ("Metal1", "Metal2"):
@@ -750,7 +756,7 @@ def draw_buffer():
     buffer.pcell("cmim", x_cap, mid - side / 2, w=f"{side:g}u", l=f"{side:g}u")
     x = x_cap + side + 3.2
     # og's park switch sits just right of the PMOS
-    (n_level, n_end), (p_level, p_end) = stage(x, sizes["n"], sizes["p"], p_right=0.1, drain_metal2=True)
+    (n_level, n_end), (p_level, p_end) = stage(x, sizes["n"], sizes["p"], p_right=0.1)
     cap_gate(x_cap + side, x, n_level)
     cap_gate(x_cap + side, x, p_level)
 
@@ -787,8 +793,10 @@ def draw_buffer():
     buffer.wire("Metal3", [(fb_head, n_level), (fb_x, n_level), (fb_x, upper["fb"][1])], 0.2)
     for point in (lower["fb"], upper["fb"]):
         buffer.stack(*point, "Metal2", "Metal3")
+    # The feedback tap carries R_fb's current alone; drawn 0.6 um wide, it cost 0.17 points
+    # of swing at slow.
     out_x = lower["out"][0]
-    buffer.wire("Metal2", [(x + 1.0, mid), (out_x, mid)], 0.6)
+    buffer.wire("Metal2", [(x + 1.0, mid), (out_x, mid)], 0.2)
     buffer.wire("Metal2", [lower["out"], upper["out"]], 0.2)
     # out is taken at the inverter's own drain bar; the feedback branch taps it further on
     buffer.label("Metal2", "out", x + 1.0, mid)
