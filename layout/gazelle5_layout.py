@@ -15,12 +15,15 @@ CORE = {
 }
 BAND = {"unit_side": 9.3, "switch_w": 40, "switch_ng": 8, "hold_w": 0.5, "hold_l": 96}
 BUFFER = {
-    # gain stages: NMOS and PMOS as (w, fingers), coupling cap side, bias resistor length
+    # gain stages: NMOS and PMOS as (w, fingers), coupling cap side, bias resistor length,
+    # and the PMOS's interior strip width for its current at fast (0.53, 0.54 and 0.49 mA
+    # running, two fingers to a strip, against Metal1's 1 mA/um); each 0.01 um wider costs
+    # about 0.2 points of swing at slow
     "stages": [
-        {"n": (8, 2), "p": (12, 4), "cap": 8, "bias": 30},
-        {"n": (7, 2), "p": (10.5, 4), "cap": 8, "bias": 30},
+        {"n": (8, 2), "p": (12, 4), "cap": 8, "bias": 30, "strip": 0.27},
+        {"n": (7, 2), "p": (10.5, 4), "cap": 8, "bias": 30, "strip": 0.28},
     ],
-    "output": {"n": (10, 2), "p": (20, 4), "cap": 18, "feedback": 20, "trim": 25},
+    "output": {"n": (10, 2), "p": (20, 4), "cap": 18, "feedback": 20, "trim": 25, "strip": 0.27},
     "switch_w": 0.5,
     "reference": {"top": 1, "resistor": 24, "diode": 1},
 }
@@ -216,7 +219,7 @@ class Drawing:
             "strips": strips,
         }
 
-    def comb_mos(self, kind, w, ng, x, y, source_to, drain_to, right=1.3, mirror=False):
+    def comb_mos(self, kind, w, ng, x, y, source_to, drain_to, right=1.3, mirror=False, strip=0.27):
         """A folded sg13_lv MOS wired as two interleaved Metal1 combs.
 
         The source strips run out over the gate strap into a source column on Metal1 and
@@ -257,7 +260,7 @@ class Drawing:
         # stage's NMOS at fast, against Metal1's 1 mA/um. The one drain of a two-finger
         # device takes a Metal2 strip over a Via1 column as well, and the interior strips of
         # wider devices are 0.26 um. The outer source strips widen outward.
-        half = 0.125 if ng == 2 else 0.13
+        half = 0.125 if ng == 2 else strip / 2
         for i in range(0, ng + 1, 2):
             centre = 0.15 + 0.51 * i
             left = -0.3 if i == 0 else centre - half
@@ -632,14 +635,14 @@ def draw_buffer():
         buffer.stack(x, vbn_y, "Metal2", "Metal3")
         vbn_reach.append(x)
 
-    def stage(x, n, p, p_right=1.3):
+    def stage(x, n, p, strip, p_right=1.3):
         """Folded NMOS below and PMOS above the middle, drains joined there on Metal1 and
         Metal2, sources straight out to their bands; gate levels and right pads returned."""
         (wn, ngn), (wp, ngp) = n, p
         fn, fp = wn / ngn, wp / ngp
         nmos = buffer.comb_mos("nmos", wn, ngn, x, mid - 0.8 - fn, vss_band[1], mid)
         pmos = buffer.comb_mos("pmos", wp, ngp, x, mid + 0.8 + fp, vdd_band[0], mid, p_right,
-                               mirror=True)
+                               mirror=True, strip=strip)
         width = max(nmos["width"], pmos["width"])
         for metal in ("Metal1", "Metal2"):
             buffer.box(metal, x + 0.025, mid - 0.3, x + width - 0.025, mid + 0.3)
@@ -722,7 +725,7 @@ def draw_buffer():
         if index == 1:
             buffer.label("TopMetal1", "g", x_cap + 1.6, mid)
         x = x_cap + side + 3.2
-        (n_level, n_end), (p_level, p_end) = stage(x, sizes["n"], sizes["p"])
+        (n_level, n_end), (p_level, p_end) = stage(x, sizes["n"], sizes["p"], sizes["strip"])
         cap_gate(x_cap + side, x, n_level)
         cap_gate(x_cap + side, x, p_level)
 
@@ -756,7 +759,7 @@ def draw_buffer():
     buffer.pcell("cmim", x_cap, mid - side / 2, w=f"{side:g}u", l=f"{side:g}u")
     x = x_cap + side + 3.2
     # og's park switch sits just right of the PMOS
-    (n_level, n_end), (p_level, p_end) = stage(x, sizes["n"], sizes["p"], p_right=0.1)
+    (n_level, n_end), (p_level, p_end) = stage(x, sizes["n"], sizes["p"], sizes["strip"], p_right=0.1)
     cap_gate(x_cap + side, x, n_level)
     cap_gate(x_cap + side, x, p_level)
 
