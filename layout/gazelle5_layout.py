@@ -44,8 +44,9 @@ CUTS = {
     "Via3": (0.19, 0.29, 0.05, 0.05, 0.40), "Via4": (0.19, 0.29, 0.05, 0.05, 0.62),
     "TopVia1": (0.42, 0.42, 0.10, 0.42, 1.64),
 }
-# depth of a wide MOS's gate plate below its channel
-GATE_DEPTH = 3.0
+# depth of a wide MOS's gate plate below its channel; 3 um put 2 fF more on g and 3 fF
+# more on gp for 0.08 ohm less in M1's gate path
+GATE_DEPTH = 2.0
 VIA_ABOVE = {"Metal1": "Via1", "Metal2": "Via2", "Metal3": "Via3", "Metal4": "Via4", "Metal5": "TopVia1"}
 
 
@@ -560,27 +561,28 @@ def draw_core():
     core.stack(pmos_x - 1.5, pmos_y - 0.5, "Metal1", "Metal5")
     core.box("NWell", pmos_x - 3.5, pmos_bottom - 1.0, pmos_right + 3.5, pmos_y + 1.5)
 
-    # M1's gate: Metal1 to Metal4 plates under the device, the g port, under the vss sheet
+    # M1's gate: the Metal1 and Metal2 plate under the device is the g port. Metal3 and
+    # Metal4 over it, under the vss sheet, put 14 fF more on g, which the tuning range
+    # cannot spare (design notes, tuning lost to the wiring's capacitance).
     gate = m1["gate"]
-    core.cuts("Via2", *inset(gate, 0.1))
-    core.box("Metal3", *gate)
-    core.cuts("Via3", *inset(gate, 0.1))
-    core.box("Metal4", *gate)
+    joint = (gate[2] - 2.0, gate[1], gate[2], gate[3])
+    core.cuts("Via2", *inset(joint, 0.1))
 
-    # g riser on Metal3 and Metal4 at the right, up to C_c's top plate
+    # g riser on Metal4 at the right, up to C_c's top plate; 2.85 um wide on Metal3 and
+    # Metal4 it carried 6.5 fF more
     cc_x, cc_y = pmos_x + 0.6, m2["gate"][3] + 1.7
-    riser = (pmos_right + 0.65, gate[1], cap_right - 1.6, cc_y + cc_side - 1.0)
+    riser = (pmos_right + 0.65, gate[1], pmos_right + 1.85, cc_y + cc_side - 1.0)
     core.box("Metal3", gate[2] - 2.0, gate[1], riser[2], gate[3])
-    for metal in ("Metal3", "Metal4"):
-        core.box(metal, *riser)
-    core.cuts("Via3", *inset(riser, 0.1))
+    core.box("Metal4", *riser)
+    core.box("Metal3", riser[0], gate[1], riser[2], gate[3])
+    core.cuts("Via3", riser[0] + 0.1, gate[1] + 0.1, riser[2] - 0.1, gate[3] - 0.1)
     head = (riser[0], cc_y + 1.0, riser[2], riser[3])
     core.cuts("Via4", *inset(head, 0.1))
     core.box("Metal5", *head)
     core.cuts("TopVia1", head[0] + 0.45, head[1] + 0.2, head[2] - 0.45, head[3] - 0.2)
     core.pcell("cmim", cc_x, cc_y, w=f"{cc_side:g}u", l=f"{cc_side:g}u")
     plate = core.plate()
-    core.box("TopMetal1", plate.right - 1.0, head[1] - 0.3, riser[2], head[3] + 0.3)
+    core.box("TopMetal1", plate.right - 1.0, head[1] - 0.3, riser[2] + 0.3, head[3] + 0.3)
 
     # gp: C_c's bottom plate down a stack at the left end of M2's gate plate, and R_b to vbp
     core.cuts("Via2", *inset(gp_stack, 0.1))
@@ -597,7 +599,7 @@ def draw_core():
     core.box("Metal1", rb_x + 0.02, vbp_y - 0.15, rb_x + 0.48, vbp_y + 2.0)
 
     # ports
-    core.label("Metal4", "g", centre, (gate[1] + gate[3]) / 2)
+    core.label("Metal2", "g", centre, (gate[1] + gate[3]) / 2)
     core.label("TopMetal1", "d", centre, strap)
     core.label("Metal1", "vbp", rb_x + 0.25, vbp_y + 1.5)
     core.label("Metal5", "vdd", (pmos_x + pmos_right) / 2, pmos_y - pmos_finger / 2)
