@@ -1,9 +1,10 @@
 * Gazelle5 buffer alone: output swing at 5 GHz into 20 fF and the next inverter
 
 Vdd vdd 0 {vdd}
-* g as the macro's extracted core and tank swing at slow, mid band (tuning bench): 0.37 V
-* peak to peak about 0.585 V
-Vg g 0 dc 0.585 sin(0.585 0.185 5e9)
+* g as the macro's extracted core and tank swing at slow in band 1 (tuning bench at commit
+* 9617eb3: 0.349 and 0.326 V peak to peak at tune 0.2 and 1.0 V), 0.34 V peak to peak about
+* 0.585 V
+Vg g 0 dc 0.585 sin(0.585 0.17 5e9)
 Vpd pd 0 0
 Vpdb pdb 0 {vdd}
 Xbuf g out pd pdb vdd 0 gazelle5_buffer

@@ -7,16 +7,19 @@
 * vbn (about 0.7 V at slow) and each PMOS gate is fed back from its own drain, so
 * the stage carries a mirrored current at every corner. The output DC of these
 * stages is not at a trip point, so the output inverter is AC-coupled again.
-* Every wide device is folded so that its drain is the shared middle strip, because
-* at slow the drain junctions on s1, s2 and out cost more swing than the current did.
+* Every NMOS is folded so that its drain is the shared middle strip, and every PMOS has
+* its drains on interior strips only, because at slow the drain junctions on s1, s2 and
+* out cost more swing than the current did.
 
-* vbn mirror reference, about 37 uA at typical
+* vbn mirror reference, about 45 uA at typical. 18 um of rppd rather than 24 lifted every
+* stage's current by a sixth, which the swing at slow needed once the stages were drawn for
+* their wiring resistance (design notes, buffer swing after the wiring redraw).
 XPR rtop pd vdd vdd sg13_lv_pmos w=1u l=0.13u
-XRR rtop vbn vss rppd w=0.5u l=24u
+XRR rtop vbn vss rppd w=0.5u l=18u
 XNR vbn vbn vss vss sg13_lv_nmos w=1u l=0.13u
 XNRP vbn pd vss vss sg13_lv_nmos w=0.5u l=0.13u
 
-* first gain stage, 0.35 mA at typical
+* first gain stage, 0.41 mA at typical
 * Its 20 um of gate loads the tank. The PMOS is only 1.5 times the NMOS in this stage
 * and the next, because per fF of gate the NMOS gives about twice the transconductance.
 XCN1 g n1 cap_cmim w=8u l=8u
@@ -24,16 +27,18 @@ XRN1 vbn n1 vss rppd w=0.5u l=30u
 XCP1 g p1 cap_cmim w=8u l=8u
 XRP1 s1 p1 vss rppd w=0.5u l=30u
 XN1 s1 n1 vss vss sg13_lv_nmos w=8u l=0.13u ng=2
-XP1 s1 p1 vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4
+* eight PMOS fingers, so that a Metal1 strip between two carries 0.15 mA at fast
+XP1 s1 p1 vdd vdd sg13_lv_pmos w=12u l=0.13u ng=8
 XPS1 s1 pdb vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 
-* second gain stage, 0.31 mA at typical
+* second gain stage, the same as the first: 7 and 10.5 um left out 2.7 points of swing at
+* slow
 XCN2 s1 n2 cap_cmim w=8u l=8u
 XRN2 vbn n2 vss rppd w=0.5u l=30u
 XCP2 s1 p2 cap_cmim w=8u l=8u
 XRP2 s2 p2 vss rppd w=0.5u l=30u
-XN2 s2 n2 vss vss sg13_lv_nmos w=7u l=0.13u ng=2
-XP2 s2 p2 vdd vdd sg13_lv_pmos w=10.5u l=0.13u ng=4
+XN2 s2 n2 vss vss sg13_lv_nmos w=8u l=0.13u ng=2
+XP2 s2 p2 vdd vdd sg13_lv_pmos w=12u l=0.13u ng=8
 XPS2 s2 pdb vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 
 * output inverter, self-biased through R_fb so that the mean of out sits at its trip point

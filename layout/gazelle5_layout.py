@@ -16,16 +16,18 @@ CORE = {
 BAND = {"unit_side": 9.3, "switch_w": 40, "switch_ng": 8, "hold_w": 0.5, "hold_l": 96}
 BUFFER = {
     # gain stages: NMOS and PMOS as (w, fingers), coupling cap side, bias resistor length,
-    # and the PMOS's interior strip width for its current at fast (0.53, 0.54 and 0.49 mA
-    # running, two fingers to a strip, against Metal1's 1 mA/um); each 0.01 um wider costs
-    # about 0.2 points of swing at slow
+    # and the interior strip widths of NMOS and PMOS for their current at fast (0.61, 0.61
+    # and 0.50 mA running, two fingers to a strip, against Metal1's 1 mA/um; the NMOS's
+    # drain strip is doubled on Metal2). Each 0.01 um wider costs about 0.2 points of swing
+    # at slow, so the stages' PMOS have eight fingers, which halves a strip's current for
+    # the same drain area and side-wall length.
     "stages": [
-        {"n": (8, 2), "p": (12, 4), "cap": 8, "bias": 30, "strip": 0.27},
-        {"n": (7, 2), "p": (10.5, 4), "cap": 8, "bias": 30, "strip": 0.28},
+        {"n": (8, 2), "p": (12, 8), "cap": 8, "bias": 30, "strip": (0.27, 0.25)},
+        {"n": (8, 2), "p": (12, 8), "cap": 8, "bias": 30, "strip": (0.27, 0.25)},
     ],
-    "output": {"n": (10, 2), "p": (20, 4), "cap": 18, "feedback": 20, "trim": 25, "strip": 0.27},
+    "output": {"n": (10, 2), "p": (20, 4), "cap": 18, "feedback": 20, "trim": 25, "strip": (0.25, 0.27)},
     "switch_w": 0.5,
-    "reference": {"top": 1, "resistor": 24, "diode": 1},
+    "reference": {"top": 1, "resistor": 18, "diode": 1},
 }
 VARACTOR = {"cells": 56, "w": 3.74, "l": 0.3, "rw_w": 2, "rw_l": 7.3, "cw_side": 36, "cw_count": 2}
 
@@ -257,11 +259,11 @@ class Drawing:
             low, high = sorted((y + sign * row, y + sign * (row - 0.2)))
             self.cuts("Via1", column.left + 0.1, low, column.right - 0.1, high)
             row -= 0.9
-        # Current density: an interior strip takes two fingers' current, up to 0.51 mA in a
-        # stage's NMOS at fast, against Metal1's 1 mA/um. The one drain of a two-finger
-        # device takes a Metal2 strip over a Via1 column as well, and the interior strips of
-        # wider devices are 0.26 um. The outer source strips widen outward.
-        half = 0.125 if ng == 2 else strip / 2
+        # Current density: an interior strip takes two fingers' current, up to 0.61 mA in a
+        # stage's NMOS at fast, against Metal1's 1 mA/um. Interior strips are strip wide,
+        # and the one drain of a two-finger device takes a Metal2 strip over a Via1 column
+        # as well. The outer source strips widen outward.
+        half = strip / 2
         for i in range(0, ng + 1, 2):
             centre = 0.15 + 0.51 * i
             left = -0.3 if i == 0 else centre - half
@@ -271,7 +273,7 @@ class Drawing:
             centre = 0.15 + 0.51 * i
             self.box("Metal1", *place(centre - half, 0.0, centre + half, (drain_to - y) * sign))
             if ng == 2:
-                self.box("Metal2", *place(centre - 0.125, 0.0, centre + 0.125, (drain_to - y) * sign))
+                self.box("Metal2", *place(centre - half, 0.0, centre + half, (drain_to - y) * sign))
                 self.column("Via1", x + centre, *sorted(y + sign * end for end in (0.08, finger - 0.08)))
         return {"pads": pads, "column": column, "width": width}
 
@@ -617,7 +619,7 @@ def draw_buffer():
     vss_y, vdd_y, vbn_y = mid - 7.6, mid + 7.6, mid - 6.8
     # Supply bands, Metal1 to TopMetal1, beyond everything else: every stage's sources
     # reach them down a column of their own, and the ports sit at their middle.
-    vss_band, vdd_band = (mid - 15.1, mid - 12.4), (mid + 11.4, mid + 14.1)
+    vss_band, vdd_band = (mid - 16.1, mid - 13.4), (mid + 11.4, mid + 14.1)
     buses = {("pdb", "low"): mid - 8.7, ("pd", "low"): mid - 9.6,
              ("pdb", "high"): mid + 8.7, ("pd", "high"): mid + 9.6}
     taps = {"ptap1": [], "ntap1": []}
@@ -637,14 +639,14 @@ def draw_buffer():
         buffer.stack(x, vbn_y, "Metal2", "Metal3")
         vbn_reach.append(x)
 
-    def stage(x, n, p, strip, p_right=1.3):
+    def stage(x, n, p, strips, p_right=1.3):
         """Folded NMOS below and PMOS above the middle, drains joined there on Metal1 and
         Metal2, sources straight out to their bands; gate levels and right pads returned."""
         (wn, ngn), (wp, ngp) = n, p
         fn, fp = wn / ngn, wp / ngp
-        nmos = buffer.comb_mos("nmos", wn, ngn, x, mid - 0.8 - fn, vss_band[1], mid)
+        nmos = buffer.comb_mos("nmos", wn, ngn, x, mid - 0.8 - fn, vss_band[1], mid, strip=strips[0])
         pmos = buffer.comb_mos("pmos", wp, ngp, x, mid + 0.8 + fp, vdd_band[0], mid, p_right,
-                               mirror=True, strip=strip)
+                               mirror=True, strip=strips[1])
         width = max(nmos["width"], pmos["width"])
         for metal in ("Metal1", "Metal2"):
             buffer.box(metal, x + 0.025, mid - 0.3, x + width - 0.025, mid + 0.3)
@@ -732,7 +734,7 @@ def draw_buffer():
         cap_gate(x_cap + side, x, p_level)
 
         # bias resistors: vbn to the NMOS gate below, the stage output to the PMOS gate above
-        x_res = x + 4.0
+        x_res = x + 4.0 + 0.51 * (max(sizes["n"][1], sizes["p"][1]) - 4)
         n_head, vbn_head = resistor(x_res, sizes["bias"], "bottom", n_level)
         p_head, out_head = resistor(x_res + 3.6, sizes["bias"], "top", p_level)
         buffer.box("Metal1", n_end - 0.2, n_level - 0.13, n_head, n_level + 0.13)
