@@ -3,11 +3,14 @@
 
 signoff keeps a command bench's output until the bench ends, so the main job would
 otherwise print nothing for minutes. Every deck NAME.sp under the folder with a tran
-line is matched with its log NAME.log, where ngspice in batch mode writes
-'Reference value : T' as it goes.
+line is matched with its log NAME.log. ngspice in batch mode writes 'Reference value : T'
+there as it goes, unless its init sets norefvalue, as signoff's does for the decks that
+it runs. For those the report gives the CPU time of the deck's ngspice process instead,
+read from /proc, and says when the deck has ended.
 """
 
 import argparse
+import os
 import re
 import subprocess
 import sys
@@ -26,8 +29,26 @@ def seconds(text):
     return float(text)
 
 
-def progress(folder):
-    """(deck, simulated s, stop s) for every transient deck in folder."""
+def ngspice_cpu(deck):
+    """CPU seconds of the ngspice process running deck, or None if none is running."""
+    tick = os.sysconf("SC_CLK_TCK")
+    for proc in Path("/proc").glob("[0-9]*"):
+        try:
+            words = (proc / "cmdline").read_bytes().split(b"\0")
+            names = [Path(word.decode(errors="replace")).name for word in words]
+            if names[0] != "ngspice" or deck.name not in names[1:]:
+                continue
+            if Path(os.readlink(proc / "cwd")) != deck.parent.resolve():
+                continue
+            fields = (proc / "stat").read_text().rsplit(")", 1)[1].split()
+            return (int(fields[11]) + int(fields[12])) / tick
+        except (OSError, ValueError, IndexError):
+            continue
+    return None
+
+
+def progress(folder, cpu=ngspice_cpu):
+    """(deck, simulated s or None, stop s, CPU s or None) for every transient deck in folder."""
     found = []
     for deck in sorted(folder.rglob("*.sp")):
         match = TRAN.search(deck.read_text(errors="replace"))
@@ -35,8 +56,17 @@ def progress(folder):
         if not match or not log.is_file():
             continue
         reached = REACHED.findall(log.read_text(errors="replace"))
-        found.append((deck.stem, seconds(reached[-1]) if reached else 0.0, seconds(match[1])))
+        found.append((deck.stem, seconds(reached[-1]) if reached else None, seconds(match[1]), cpu(deck)))
     return found
+
+
+def describe(name, reached, stop, cpu):
+    """One deck's part of the report."""
+    if reached is not None:
+        return f"{name} {reached * 1e9:.0f} of {stop * 1e9:.0f} ns"
+    if cpu is not None:
+        return f"{name} running, {cpu:.0f} CPU-s"
+    return f"{name} ended"
 
 
 def main():
@@ -58,9 +88,11 @@ def main():
         except subprocess.TimeoutExpired:
             pass
         decks = progress(args.folder)
+        minutes = f"[{(time.monotonic() - start) / 60:4.1f} min]"
         if decks:
-            parts = [f"{name} {reached * 1e9:.0f} of {stop * 1e9:.0f} ns" for name, reached, stop in decks]
-            print(f"[{(time.monotonic() - start) / 60:4.1f} min] " + ", ".join(parts), flush=True)
+            print(f"{minutes} " + ", ".join(describe(*deck) for deck in decks), flush=True)
+        else:
+            print(f"{minutes} no deck started yet", flush=True)
     sys.exit(code)
 
 
