@@ -110,7 +110,7 @@ Electrical characteristics
 
 Frequency, swing, current and wake-up are taken at band code 1 and vtune 0.6 V with out
 loaded by 20 fF, 5 fF of wiring and the next inverter. Every row is from the sign-off
-run of ``.ci/run`` on a clean clone of commit 3e19bce, the power-down row with the routed
+run of ``.ci/run`` on a clean clone of commit bf64ebc, the power-down row with the routed
 sequencer and the macro-bench rows with the sequencer's RTL.
 
 .. list-table::
@@ -122,44 +122,44 @@ sequencer and the macro-bench rows with the sequencer's RTL.
      - fast
      - Source
    * - Output frequency
-     - 4.993 GHz
-     - 4.876 GHz
-     - 5.111 GHz
+     - 4.986 GHz
+     - 4.874 GHz
+     - 5.101 GHz
      - extracted, macro bench
    * - Tuning range, all codes and vtune 0.2 to 1.0 V
-     - 4.578 to 5.377 GHz
-     - 4.476 to 5.290 GHz
-     - 4.707 to 5.465 GHz
+     - 4.587 to 5.359 GHz
+     - 4.489 to 5.275 GHz
+     - 4.710 to 5.446 GHz
      - extracted, tuning bench
    * - Smallest overlap of neighbouring codes
-     - 1.8%
-     - 1.0%
-     - 2.0%
+     - 1.9%
+     - 1.1%
+     - 2.1%
      - extracted, tuning bench
    * - Phase noise at 1 MHz from 5.0 GHz
-     - -103.5 dBc/Hz
-     - -103.1 dBc/Hz
-     - -105.6 dBc/Hz
+     - -104.3 dBc/Hz
+     - -103.3 dBc/Hz
+     - -106.9 dBc/Hz
      - extracted, estimate
    * - Supply pushing at 5.0 GHz
-     - 47 MHz/mA
-     - 23 MHz/mA
-     - 32 MHz/mA
+     - 38 MHz/mA
+     - 22 MHz/mA
+     - 36 MHz/mA
      - extracted, pnoise bench
    * - Output swing
-     - 104.8% of vdd
-     - 94.7% of vdd
-     - 103.2% of vdd
+     - 104.5% of vdd
+     - 93.1% of vdd
+     - 102.9% of vdd
      - extracted, macro bench
    * - Duty cycle, 20 mismatch samples
-     - 50.6 to 51.7%
-     - 50.0 to 51.7%
-     - 48.5 to 49.4%
+     - 50.8 to 51.6%
+     - 50.1 to 51.7%
+     - 48.5 to 49.3%
      - extracted, duty bench
    * - Active supply current
-     - 8.05 mA
-     - 5.74 mA
-     - 11.51 mA
+     - 7.92 mA
+     - 5.76 mA
+     - 10.84 mA
      - extracted, macro bench
    * - Power-down supply current
      - 0.021 uA
@@ -167,9 +167,9 @@ sequencer and the macro-bench rows with the sequencer's RTL.
      - 1.28 uA
      - schematic and routed sequencer, pdown bench
    * - Wake-up, pd falling to the settled output
-     - 50.0 ns
-     - 73.3 ns
-     - 37.0 ns
+     - 50.5 ns
+     - 75.4 ns
+     - 37.4 ns
      - extracted, macro bench
    * - ready after pd falls
      - 112.5 ns
@@ -178,15 +178,22 @@ sequencer and the macro-bench rows with the sequencer's RTL.
      - macro bench
    * - Start-up loop gain, worst of four code and tune ends
      - 1.29
-     - 1.16
+     - 1.15
      - 1.39
      - extracted, startup bench
+   * - The same with the wiring's resistance
+     - 1.20
+     - 1.08
+     - 1.29
+     - extracted with resistance, startup bench
 
 The specification asks for a start-up loop gain of at least 2, and the macro does not
 meet that. It starts and settles at every corner, but with less margin than asked for
-(``signoff/pending``). The drawn core, band switches, varactor and buffer take 0.022 mm².
+(``signoff/pending``). The second start-up row is the wired configuration's, on the core,
+band switches and buffer extracted with resistance (Gazelle5 design notes, wiring
+resistance). The drawn core, band switches, varactor and buffer take 0.023 mm².
 
-Tuning by band code, in GHz at the ends of vtune (tuning bench, CI run at commit 7ea1eaa):
+Tuning by band code, in GHz at the ends of vtune (tuning bench, CI run at commit bf64ebc):
 
 .. list-table::
    :header-rows: 1
@@ -199,33 +206,33 @@ Tuning by band code, in GHz at the ends of vtune (tuning bench, CI run at commit
      - fast, 0.2 V
      - fast, 1.0 V
    * - 0
-     - 5.056
-     - 5.377
-     - 4.993
-     - 5.290
-     - 5.153
-     - 5.465
+     - 5.045
+     - 5.359
+     - 4.986
+     - 5.275
+     - 5.136
+     - 5.446
    * - 1
-     - 4.871
-     - 5.149
-     - 4.791
-     - 5.044
-     - 4.981
-     - 5.256
+     - 4.868
+     - 5.142
+     - 4.792
+     - 5.040
+     - 4.972
+     - 5.247
    * - 2
-     - 4.713
-     - 4.959
-     - 4.621
-     - 4.841
-     - 4.834
-     - 5.080
+     - 4.718
+     - 4.960
+     - 4.629
+     - 4.846
+     - 4.831
+     - 5.079
    * - 3
-     - 4.578
-     - 4.798
-     - 4.476
-     - 4.671
-     - 4.707
-     - 4.929
+     - 4.587
+     - 4.805
+     - 4.489
+     - 4.682
+     - 4.710
+     - 4.935
 
 Tuning curves
 -------------
@@ -233,8 +240,10 @@ Tuning curves
 Every band code from vtune 0 to 1.2 V in 50 mV steps, each point a settled record of g
 with vtune through the loop filter's 5 kohm (``make sweeps``, runs at commit 2ddcbbc; the
 whole table is in the long-sweeps record, Gazelle5 long sweeps, Tuning curves). Every
-point settled, and at vtune 0.2 and 1.0 V the sweep agrees with the tuning bench's table
-above.
+point settled. These runs are of the cells as drawn before their wiring was redrawn, with
+the coil at 0.92 nH, and were not run again. At vtune 0.2 and 1.0 V the tuning bench's
+table above, of the present cells, lies within -0.35 to +0.29% of the same bench's table
+in the CI run at commit 7ea1eaa, with which the sweeps agreed.
 
 .. image:: tuning_sweep.png
 
@@ -272,8 +281,9 @@ Phase noise against offset
 
 The estimate at 5.0 GHz from 10 kHz to 10 MHz, from the pnoise bench's ISF, ``.noise``
 and pushing runs with the estimator run again at each offset (``make sweeps``, runs at
-commit 2ddcbbc; the table is in the long-sweeps record, Gazelle5 long sweeps, Phase noise
-against offset). ESTIMATE; the tune line is left out.
+commit 2ddcbbc, of the cells as drawn before their wiring was redrawn, not run again; the
+table is in the long-sweeps record, Gazelle5 long sweeps, Phase noise against offset).
+ESTIMATE; the tune line is left out.
 
 .. image:: pnoise_offset.png
 
@@ -295,9 +305,9 @@ vss, the iref pin is cut from the bias diode, the band switches are off, og is p
 vdd and out and ready are low. The sequencer is held in reset with its clock stopped.
 
 When pd rises on the running macro, ready falls at once and out within a few ns. The
-supply current drops below 10 uA within 15.4, 22.2 and 12.0 ns at typical, slow and
-fast, with every parked node within 32 mV of its park level by then (pdentry bench at
-commit 842f257).
+supply current drops below 10 uA within 15.5, 22.3 and 12.1 ns at typical, slow and
+fast, with every parked node within 32 mV of its park level by then (pdentry bench, CI run
+at commit bf64ebc).
 
 When pd falls the bias and the clamp release at once. The sequencer synchronises the
 release to ref, closes the bias's fast-charge switch for six reference cycles (fast falls
@@ -316,7 +326,7 @@ running.
 .. image:: wakeup.png
 
 The plot is drawn by ``make datasheet-plots`` from the macro bench's record at slow in the
-CI run at commit 3e19bce, with the sequencer's RTL.
+CI run at commit bf64ebc, with the sequencer's RTL.
 
 Core
 ----
@@ -331,7 +341,8 @@ Lee, at typical:
 .. image:: buffer_layout.png
 
 The one-port plot is from ``signoff sim signoff/gazelle5.toml oneport --corner typical`` at
-commit 6682632, whose core is the one drawn here.
+commit bf64ebc, whose core is the one drawn here; ``make plot`` drew the three pictures
+there.
 
 Model
 -----

@@ -669,6 +669,348 @@ preprocessed PCell module to that fixed name in the temporary folder and deletes
 loaded, so the other build had removed it first. The Makefile now runs KLayout with
 TMPDIR set to the build's own ``build/tmp``.
 
+Wiring resistance
+-----------------
+
+The macro's benches extract the drawn cells with capacitance only, for the cost of the
+transient runs, and so saw no series resistance in the wiring. With the sign-off's own
+resistance extraction (``parasitics = "rc"``) on a scratch copy of commit 3da7b37, the
+drawn macro did not oscillate: M1's sources reached vss through one cut each of Via2 to
+Via4 from a 0.5 um Metal2 bar, its 48 gates reached g through one Via3 and a 21 um
+Metal4 riser, and each band switch reached its source through one Via1 (Gazelle5 design
+review, review of the drawn macro at commit 3da7b37, findings 10 to 12). The startup
+loop gain at typical fell from 1.29 to 0.56.
+
+The core, band and buffer configurations now extract with resistance, and so does the
+wired configuration (``signoff/gazelle5_wired.toml``), which runs the startup and oneport
+benches at every corner on the three MOS cells extracted with resistance (``build/rc``)
+and the varactor on its own extraction. Its wiring bench (``benches/wiring.py``,
+``gazelle5/wiring.py``) solves Magic's wiring resistors for the effective resistance from
+each device group's terminals to its port, with the group's current split equally among
+its fingers; ``tests/test_wiring.py`` checks it on networks whose answer is known. The
+budgets are the review's: 0.3 ohm for M1's and M2's sources and drains, 0.1 ohm for C_d's
+plates, 0.5 ohm for M1's gates and 1 ohm for each band switch's source and plate path.
+An ohm in series with C_d adds about omega^2 C_d C_g, some 10 mS, to the critical
+transconductance. The buffer's budget of 1 ohm is the project's own.
+
+The redraw:
+
+- Core. Every finger of M1 and M2 is strapped up to Metal3 through a Via1 column along
+  each source and drain strip and Via2 columns over the half of the finger next to its
+  plate, so each device has a source plate and a drain plate side by side on Metal3. M1's
+  source plate goes on to Metal4 and Metal5 over the channel, and one Metal5 sheet joins
+  it to the four bottom plates of C_d. The drain plates of M1 and M2 meet in the strap
+  between them, stacked to TopMetal1 and flush with C_d's top plates. M1's gate strap has
+  two contact rows and a Metal1 and Metal2 plate under the device; C_c sits over M2's
+  gate and is fed from M1's gate by a Metal4 riser. The ports sit on the
+  plates: vss at the centre of M1's source plate, vdd at M2's, d in the strap and g at
+  the centre of M1's gate plate. No g run is drawn beyond the core (``signoff/pending``,
+  layout_parent).
+- Band. Each switch's source strips are doubled on Metal2 over Via1 columns and drop
+  into a Metal2 to Metal4 vss strap under the three switches; the drain strips rise on
+  Metal1 into a plate under the unit, stacked through Via1 to Via4 arrays to the unit's
+  bottom plate. vss is labelled on the strap.
+- Buffer. Each stage is wired as two interleaved Metal1 combs: the source strips run out
+  over the poly gate strap, which is contacted beyond both ends of the device, into a
+  Metal1 and Metal2 column down to a supply band of Metal1 to TopMetal1 along the top or
+  bottom of the cell, and the drain strips run the other way to a bar in the middle. The
+  ports vdd and vss sit at the middle of the bands and out on the output inverter's drain
+  bar. The outputs reach the next coupling caps' top plates through via arrays instead of
+  one cut a level (29 ohm into 0.2 to 0.5 pF). The strips are sized for their current at
+  fast (current density at fast, below).
+
+Effective resistance, before (wiring bench on the layouts of commit 47b07ae; the buffer
+was unchanged at 5266efb, where its figures were read) and after (CI run at commit
+bf64ebc); one figure stands for the three switches where they agree within 3%:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Path
+     - Budget, ohm
+     - Before, ohm
+     - After, ohm
+   * - M1's sources to vss
+     - 0.3
+     - 14.8
+     - 0.228
+   * - M1's drains to d
+     - 0.3
+     - 0.86
+     - 0.252
+   * - M1's gates to g
+     - 0.5
+     - 27.5
+     - 0.339
+   * - M2's sources to vdd
+     - 0.3
+     - 2.11
+     - 0.275
+   * - M2's drains to d
+     - 0.3
+     - 0.82
+     - 0.286
+   * - C_d's top plates to d
+     - 0.1
+     - 0.062
+     - 0.021
+   * - C_d's bottom plates to vss
+     - 0.1
+     - 0.31
+     - 0.045
+   * - band switches' sources to vss (s0, s1a, s1b)
+     - 1
+     - 16.6 to 19.4
+     - 0.701, 0.808, 0.798
+   * - band units' bottom plates to their switch drains
+     - 1
+     - 6.2
+     - 0.762
+   * - buffer NMOS sources, stages on s1, s2, out
+     - 1
+     - 16.8, 20.7, 25.4
+     - 1.597, 1.510, 1.404 (missed)
+   * - buffer PMOS sources, stages on s1, s2, out
+     - 1
+     - 15.8, 19.7, 24.1
+     - 1.491, 1.414, 1.165 (missed)
+   * - output inverter's drains to out
+     - 1
+     - 6.08
+     - 1.588 (missed)
+
+The core's own row, core_transconductance (at least 60 mS), now reads
+70.2, 68.4 and 71.0 mS at typical, slow and fast with resistance (CI run at commit bf64ebc), against
+39.2 to 40.4 mS on the scratch copy of commit 3da7b37.
+
+Startup loop gain on both extractions, the worst of band codes 0 and 3 at tune 0.2 and
+1.0 V (startup bench):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Capacitance only
+     - With resistance
+     - With resistance, core redrawn, band and buffer not yet
+   * - typical
+     - 1.292
+     - 1.204
+     - 1.064
+   * - slow
+     - 1.146
+     - 1.076
+     - 0.919
+   * - fast
+     - 1.386
+     - 1.294
+     - 1.178
+
+The first two columns are the gazelle5 and gazelle5_wired configurations in the CI run at
+commit bf64ebc, the third the wired configuration on the layout of commit 42ae593. The
+resistance that remains costs some 7% of the loop gain; both extractions stay short of
+the specification's 2 (``signoff/pending``, startup).
+
+The planted fault m1_source_single_cut (``tests/faults/m1_source_single_cut.patch``)
+leaves a single Via3 cut between M1's source plate and Metal4. The wired configuration
+builds it and its wiring row catches it (9.58 ohm on a hand-run build of the patched
+copy).
+
+Magic lumps a via array into one contact
+----------------------------------------
+
+Magic reads an array of cuts as one contact region and, in its resistance extraction,
+joins the two metals at a single node of that region. A supply band of Metal1 to
+TopMetal1 along the whole buffer, with one array a level, read more from the buffer's
+first stage to a port at the band's first stage than to one 40 um away (2.20 against
+1.92 ohm). The bands' cuts are now in blocks 2 um apart, which brought the first stage's
+NMOS sources from 1.92 to 1.78 ohm, the buffer's source columns have rows of Via1 0.9 um
+apart, and the core's strips use columns one cut wide. An array drawn as one block can
+still read higher than the metal it joins would give by hand, so a figure near its budget
+is checked against a hand estimate before it is trusted.
+
+Magic's resistance of a wide sheet follows its tiles
+----------------------------------------------------
+
+The core's Metal5 vss sheet joins C_d's bottom plates to M1's sources. A 3 um notch at
+its foot raised C_d's bottom-plate path from 0.045 to 0.168 ohm and M1's sources from
+0.23 to 0.33 ohm, and a gap along the sheet raised the first to 0.101 ohm, far more than
+the metal removed would explain: Magic splits a sheet into rectangles (its tiles), and
+its resistance network follows them. The sheet is drawn as few rectangles as the rules
+allow, and its part between C_d's upper and lower plates is kept under 30 um tall, as
+the slit rule needs (Slt.c.M5).
+
+Buffer source paths at the contact floor
+----------------------------------------
+
+The buffer's stages are two-finger NMOS of 8 and 10 um and PMOS of 12 um in eight
+fingers and 20 um in four, and each source strip is contacted to its diffusion by one
+column of contacts, at 17 ohm a contact in Magic's extraction. The contacts alone set a
+floor of 0.77 ohm under the NMOS sources of each gain stage (22 contacts), 0.85 ohm under
+their PMOS sources (20) and 0.63 and 0.42 ohm under the output inverter's (27 and 40). With the Metal1
+strips that carry the current out of the channel, 1.1 to 1.6 ohm remains, against the
+budget of 1 ohm. Every way of lowering it loads the stage's drains or gates: Metal2 over
+each strip, wider interior strips or a source column widened under the gate stacks. The
+buffer's swing at slow, the row that the buffer exists for, is what pays: 2 fF more on
+s1, s2, og or a gate node took about 1 point of swing at slow, and on out 1.6 points,
+while taking every wiring resistance of vdd or vss to zero gave back 0.3 to 0.4 points
+(hand-run copies of the buffer_swing deck at slow on the buffer's resistance extraction
+during the redraw). Three drawings are recorded in ``doc/attempts`` (buffer wiring); the rows stay
+open in ``signoff/pending`` with their figures, and buffer_swing is met with resistance,
+92.2% of vdd at slow (CI run at commit bf64ebc).
+
+Buffer swing after the wiring redraw
+------------------------------------
+
+In the CI run at commit b3c8479 the macro's swing at slow read 87.5% of vdd against the
+specification's 90 (function_corners), where it had read 94.7% before the cells were
+redrawn. The redrawn buffer carries more wiring capacitance on s1, s2, og and out, and
+the re-centred coil raised the frequency at slow by about 1% and lowered g's swing there
+to 0.34 V peak to peak, against the 0.37 V that the buffer_swing bench had assumed. Two
+changes give it back: the vbn reference on 18 um of rppd instead of 24, which lifts each
+stage's current by about a sixth (0.41 mA at typical), and the second stage sized as the
+first (8 and 12 um instead of 7 and 10.5), worth 2.1 and 2.7 points of the bench's swing
+at slow. With both, the macro bench read 93.1% at slow and the active current 7.92 mA at
+typical, and the duty bench 50.1 to 51.7% at slow, 50.8 to 51.6% at typical and 48.5 to
+49.3% at fast (``signoff sim`` of each on the drawing of commit 82a6c51). The
+buffer_swing bench now drives g with the 0.34 V peak to peak of the tuning bench at
+slow.
+
+Current density at fast
+-----------------------
+
+The kit's process specification (its section on current density) is a PDF whose text the
+tools on this machine do not extract, so it was not read. The limits below are the
+average DC current densities of the flow's technology LEF
+(``$FLOW_HOME/platforms/ihp-sg13g2/lef/sg13g2_tech.lef``): Metal1 1 mA/um, Metal2 to
+Metal5 2 mA/um, TopMetal1 15 mA/um, Via1 to Via4 0.4 mA a cut and TopVia1 1.4 mA a cut.
+It gives none for Cont, so the diffusion contacts are not checked. No figure below
+allows for a line's length (the Blech effect) or for temperature beyond 85 C.
+
+Currents at fast (ff, 1.32 V, 85 C): the core from the operating point of the wired
+startup deck (5.89 mA through M1 and M2, band 0, tune 0.6 V, summed over the fingers of
+the resistance extraction, layout of commit 230dad4) and, with the core oscillating, its
+own supply current in the macro bench at fast, 9.11 mA (CI run at commit bf64ebc), which
+the table uses; the buffer's from the buffer_swing deck at fast on the resistance
+extraction of commit 82a6c51, summed over each group's fingers and averaged over the last
+2 ns of a 0.185 V drive at g (0.3 and 0.45 V gave less on the drawing of commit
+230dad4). Cut counts and strip widths are from the drawn cells.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Path
+     - Current
+     - Per cut or per um
+     - Limit
+   * - M1's source strips, 25 of 0.25 um on Metal1 and Metal2
+     - 9.11 mA, 0.25 um each layer
+     - at most 0.64 mA/um on Metal1 with 44% of the strip's current
+     - 1 mA/um
+   * - M1's sources, Via1 300, Via2 150, Via3 255, Via4 510 cuts; vss TopVia1 336
+     - 9.11 mA
+     - at most 0.061 mA a cut (Via2)
+     - 0.4 mA
+   * - M1's drains, Via1 288, Via2 144; strap Via3 600, Via4 600, TopVia1 132
+     - 9.11 mA
+     - at most 0.063 mA a cut (Via2)
+     - 0.4 mA
+   * - M2's sources, Via2 116, Via3 470, Via4 710 cuts
+     - 9.11 mA
+     - at most 0.079 mA a cut (Via2)
+     - 0.4 mA
+   * - buffer, two-finger NMOS drain strip on Metal1 and Metal2 over a Via1 column,
+       0.27 um in the gain stages and 0.25 um in the output inverter
+     - 0.607 and 0.500 mA
+     - 0.99 and 0.88 mA/um on Metal1 (44%), 1.26 and 1.12 mA/um on Metal2
+     - 1 and 2 mA/um
+   * - buffer, PMOS interior strips, two fingers each: 0.25 um in the gain stages (eight
+       fingers), 0.27 um in the output inverter (four)
+     - 0.152 and 0.241 mA a strip
+     - 0.61 and 0.89 mA/um
+     - 1 mA/um
+   * - buffer, NMOS outer source strips, one finger each, 0.335 um at the narrower
+     - 0.304 mA (gain stages)
+     - 0.91 mA/um
+     - 1 mA/um
+   * - band switches
+     - no DC current
+     -
+     -
+
+The buffer's strips are sized for these figures: Metal2 over the one drain strip of each
+two-finger NMOS, whose 0.6 mA would be more than twice Metal1's limit on 0.25 um, and
+eight fingers in the gain stages' PMOS, which halves a strip's current for the same drain
+area and side-wall length. Each 0.01 um of strip width cost about 0.2 points of swing at
+slow, and widening every interior strip to what the spacing allows took the buffer_swing
+bench at slow to 86.3% (drawing of commit 230dad4). The output inverter, biased at its
+trip point with g still, draws 0.79 mA, which puts its drain strips at 1.39 mA/um on
+Metal1 (NMOS) and 1.44 mA/um (PMOS) until the core oscillates; every wake-up passes
+through that state for less than the wake-up time.
+
+Fingers' gate resistance
+------------------------
+
+No netlist here carries the gate resistance of the fingers themselves: the kit's sg13_lv
+models add it only with rfmode on. By hand, with GatPoly at 7.0 ohm a square, contacts on
+one end (the core's gate straps) and a third of the finger's resistance as the
+distributed figure, a 5 um finger of M1 has 7.0 x 5 / 0.13 / 3 = 90 ohm plus some 7.5
+ohm of contacts, 2.0 ohm for the 48 fingers, and a 3.33 um finger of M2 67 ohm, 1.2 ohm
+for the 56. On scratch copies of the wired configuration on the layout of commit 42ae593
+(core redrawn, band and buffer not), the startup loop gain at typical, slow and fast read
+1.064, 0.919 and 1.178 as drawn, 1.056, 0.908 and 1.175 with rfmode = 1 on every finger
+of M1 and M2, and 1.046, 0.906 and 1.157 with the hand figures above as a series resistor
+at each finger's gate. The fingers' own gate resistance costs 1 to 2% of the loop gain.
+The buffer's gate straps are contacted at both ends, twice on the coupling cap's side.
+
+make macro on a fresh clone
+---------------------------
+
+``make macro`` stopped after 3 s on a fresh clone (Gazelle5 design review, finding 18),
+because the macro and bench targets
+depended on the Python packages only and the benches found no drawn cells. Both targets
+now build the layout and the sequencer's flow first. The bench also printed nothing for
+the 20 minutes that it ran, since signoff keeps a command bench's output until it ends.
+``benches/watch.py`` now runs the bench and prints a line every 30 s. It first read how
+far each transient deck had got from ngspice's "Reference value" lines, with ngspice run
+through ``stdbuf -o0`` so that the log fills as it goes, but on a fresh clone of commit
+98ea4ed with an empty HOME it printed 0 ns throughout: signoff's ngspice init sets
+norefvalue, and once that variable has been named in an init file, unsetting it brings
+the lines back neither there nor in the deck (hand-run decks on this machine). The report
+now gives each running deck's CPU time, read from /proc, and says when a deck has ended.
+On a fresh clone of commit bf64ebc with an empty HOME and nothing else running,
+``make macro`` printed that line every 30 s and took 4.9 minutes in all, 3.4 of them in
+the bench, and ``make test`` took 29 s; both ended with exit status 0.
+
+Tuning lost to the wiring's capacitance
+---------------------------------------
+
+The first redraw of the core put 58.8 fF of wiring on g and 246 fF on d, against 25.3
+and 99.5 fF before (Magic's capacitance-only extraction of the core at commits 230dad4
+and 3468250). In the CI run at commit d788c12 the output at typical fell from 4.993 to
+4.898 GHz, the top of the range at slow to 5.174 GHz against the specification's 5.25
+(the tuning_high and tuning_gap rows failed), and the phase noise at typical to
+-102.5 dBc/Hz against the project's -103. About 1 fF on g moves the top of the range by
+0.045%.
+
+M1's gate plate went back to Metal1 and Metal2, where Metal3 and Metal4 over it had sat
+under the vss sheet (14 fF on g); the riser to C_c became one 1.2 um Metal4 strip instead
+of 2.85 um of Metal3 and Metal4 (6.5 fF); the gate plates of M1 and M2 became 2 um deep
+instead of 3 (2 fF on g, 3 fF on gp). g carries 36.0 fF, M1's gate path reads 0.339 ohm
+against 0.325, and the top of the range at slow came back to 5.227 GHz (tuning bench at
+slow on the layout of commit 9617eb3 with the coil still at 0.92 nH). Moving the riser
+1.2 um away from the drain stack, on Metal3, changed nothing, and a band drain plate cut
+from 8.5 to 4.9 um wide took some 1.5 fF off each switch node for 0.16 ohm more in its
+1 ohm path; neither was kept.
+
+The coil's cell sets L last, against the extracted capacitance on g, so L went from 0.92
+to 0.9025 nH (R_s 2.835 ohm at a Q of 10), which puts the range at 4.711 GHz at fast and
+5.276 GHz at slow against 4.75 and 5.25 (tuning bench at each corner, commit 9617eb3),
+0.8% and 0.5% to spare. The phase noise at typical read -104.2 dBc/Hz on the same
+commit. The wiring on d (243 fF against 99.5) was left as drawn: C_d, four 38 um MIM
+squares of about 2.2 pF, is in series with C_g in the tank, so by hand the extra 0.14 pF
+on d moves the frequency by under 0.1%; no run isolated it.
+
 Crossings
 ---------
 

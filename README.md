@@ -27,7 +27,7 @@ reference times the wake-up.
 
 ## Results
 
-From the sign-off run of `.ci/run` on a clean clone of commit 3e19bce, 2026-12-26, with
+From the sign-off run of `.ci/run` on a clean clone of commit bf64ebc, 2026-12-26, with
 an empty HOME, except where a row names another run. The core, band switches, varactor
 and buffer are simulated from their extracted layouts, the MOS cells with each group of
 parallel fingers merged into one device (design notes, merged fingers), and the bias,
@@ -39,46 +39,51 @@ swing and current rows therefore rest on the RTL (design notes, routed sequencer
 macro bench). Rows that are not met yet are listed, with their reasons, in
 `signoff/pending`.
 The datasheet, `doc/datasheet.rst`, gives the same figures by corner for a PLL designer,
-and the record of the long sweeps, `doc/sweeps.rst` (`make sweeps`, runs at commit 2ddcbbc),
-the tuning of every band code from 0 to 1.2 V and the phase-noise estimate from 10 kHz
-to 10 MHz at every corner; every point of them settled.
+and the record of the long sweeps, `doc/sweeps.rst` (`make sweeps`, runs at commit
+2ddcbbc), the tuning of every band code from 0 to 1.2 V and the phase-noise estimate from
+10 kHz to 10 MHz at every corner; every point of them settled. The sweeps were not run
+again after the cells were redrawn for their wiring and the coil re-centred (design
+notes, wiring resistance and tuning lost to the wiring's capacitance): a run started on
+commit 98ea4ed was stopped to leave the cores to the CI run, so their figures and plots
+are of the earlier cells.
 
 | Row | Limit | Worst figure | At | Status |
 |---|---|---|---|---|
-| function_typical (macro.f_out_ghz) | 4.75 to 5.25 GHz | 4.993 GHz | typical | met |
-| function_corners (macro.swing_pct) | at least 90% of vdd | 94.7% | slow | met |
-| oneport_peak (oneport.peak_ratio) | 1.0 to 1.10 | 1.072 | typical | met |
+| function_typical (macro.f_out_ghz) | 4.75 to 5.25 GHz | 4.986 GHz | typical | met |
+| function_corners (macro.swing_pct) | at least 90% of vdd | 93.1% | slow | met |
+| oneport_peak (oneport.peak_ratio) | 1.0 to 1.10 | 1.070 | typical | met |
 | oneport_placement (oneport.osc_ratio) | 0.97 to 1.03 | 1.012 | typical | met |
-| startup (startup.loop_gain) | at least 2 | 1.16 | slow | open, see pending |
-| tuning_low (tuning.low_ghz) | at most 4.75 GHz | 4.707 GHz | fast | met |
-| tuning_high (tuning.high_ghz) | at least 5.25 GHz | 5.290 GHz | slow | met |
+| startup (startup.loop_gain) | at least 2 | 1.15 | slow | open, see pending |
+| tuning_low (tuning.low_ghz) | at most 4.75 GHz | 4.710 GHz | fast | met |
+| tuning_high (tuning.high_ghz) | at least 5.25 GHz | 5.275 GHz | slow | met |
 | tuning_gap (tuning.gap_mhz) | 0 MHz | 0 MHz | every corner | met |
-| phase_noise (pnoise.pn_1mhz_dbc, estimate) | at most -100 dBc/Hz | -103.1 dBc/Hz | slow | met |
-| wakeup (macro.t_wake_ns) | at most 100 ns | 73.3 ns | slow | met |
+| phase_noise (pnoise.pn_1mhz_dbc, estimate) | at most -100 dBc/Hz | -103.3 dBc/Hz | slow | met |
+| wakeup (macro.t_wake_ns) | at most 100 ns | 75.4 ns | slow | met |
 | powerdown_current (pdown.i_vdd_ua, routed sequencer) | at most 2 uA | 1.28 uA | fast | met |
-| active_current (macro.i_vdd_ma) | at most 8.5 mA | 8.05 mA | typical | met |
+| active_current (macro.i_vdd_ma) | at most 8.5 mA | 7.92 mA | typical | met |
 | duty (duty.duty_pct, 20 samples a corner) | 45 to 55% | 48.5 to 51.7% | fast, slow | met |
-| model_agreement (model.mid_error_pct, see Model) | at most 1% | 0.092% | slow, band 0 | met |
+| model_agreement (model.mid_error_pct, see Model) | at most 1% | 0.091% | slow, band 0 | met |
 | sequencer_bench, sequencer_reset (seq) | 0 failures, 0 unknown outputs | 0, 0 | | met |
 | flow_setup, flow_hold, flow_violations | no negative slack, 0 violations | 2.34 ns setup, 0.134 ns hold, 0 | slow, fast | met |
-| phase_noise_stretch, wakeup_stretch | -106 dBc/Hz, 50 ns | -103.1 dBc/Hz, 73.3 ns | slow | missed (stretch) |
+| phase_noise_stretch, wakeup_stretch | -106 dBc/Hz, 50 ns | -103.3 dBc/Hz, 75.4 ns | slow | missed (stretch) |
 
-The phase-noise estimate is -103.5, -103.1 and -105.6 dBc/Hz at typical, slow and fast,
-each within 0.5% of 5.0 GHz (band 1 at 0.64 V, band 0 at 0.29 V and band 1 at 0.25 V),
-and the wake-up takes 50.0, 73.3 and 37.0 ns. The duty spans 50.6 to 51.7% at typical,
-50.0 to 51.7% at slow and 48.5 to 49.4% at fast.
+The phase-noise estimate is -104.3, -103.3 and -106.9 dBc/Hz at typical, slow and fast,
+and the wake-up takes 50.5, 75.4 and 37.4 ns. The duty spans 50.8 to 51.6% at typical,
+50.1 to 51.7% at slow and 48.5 to 49.3% at fast. The start-up loop gain is 1.29, 1.15 and
+1.39 at typical, slow and fast; the tuning covers 4.587 to 5.359, 4.489 to 5.275 and
+4.710 to 5.446 GHz.
 
 Project rows. The margins kept for the layout: phase noise at most -103 dBc/Hz (met,
--103.1 at slow), active current at most 8.2 mA (met, 8.05 mA), and tuning with 2% to
-spare at each end (open, 4.707 GHz at fast against 4.655 and 5.290 GHz at slow against
+-103.3 at slow), active current at most 8.2 mA (met, 7.92 mA), and tuning with 2% to
+spare at each end (open, 4.710 GHz at fast against 4.655 and 5.275 GHz at slow against
 5.355, out of reach after three recorded attempts in `doc/attempts/`). From the design
-review: vbp noise 4.07 nV/rtHz at fast (at most 5), bias headroom 16.5 mV and core
+review: vbp noise 4.06 nV/rtHz at fast (at most 5), bias headroom 16.5 mV and core
 headroom 202 mV at slow (at least 0), largest sg13_lv terminal-pair voltage 1.35 V at
-fast (at most 1.5), band bit ratio 1.960 to 1.963 (1.9 to 2.1), varactor step 158.5 fF
+fast (at most 1.5), band bit ratio 1.956 to 1.959 (1.9 to 2.1), varactor step 158.5 fF
 at slow (at least 100), M2's power-down leakage 657 nA at fast (at most 1000) and R_fb's
 power-down current 3.33 nA at fast (at most 100). When pd rises on the running macro,
-its supply current settles below 10 uA within 15.4, 22.2 and 12.0 ns at typical, slow
-and fast (at most 50 ns), and every parked node is within 32.0 mV of its park level by
+its supply current settles below 10 uA within 15.5, 22.3 and 12.1 ns at typical, slow
+and fast (at most 50 ns), and every parked node is within 31.9 mV of its park level by
 then (at most 50 mV). A PMOS on the bias diode node parks vbp (design notes, power-down
 entry held up by the vbp park device). With the routed sequencer two stay open: it
 draws 393 nA in power-down at fast against the plan's 300 nA, and the fast window ends
@@ -91,16 +96,35 @@ the whole layout and in 800 um windows), because a 96 um block with no fill of i
 misses them all and they hold for the chip after its fill.
 
 The drawn cells, each from its own `signoff run signoff/gazelle5_CELL.toml` in the same
-CI run, with zero DRC errors and an LVS match:
+CI run, with zero DRC errors and an LVS match. The core, band and buffer rows are judged
+on Magic's resistance extraction of the cell; the wiring column is the capacitance of
+its capacitance-only extraction, which the macro's benches simulate:
 
-| Cell | Area | Wiring from extraction | Row | Worst figure |
+| Cell | Area | Wiring capacitance | Row | Worst figure |
 |---|---|---|---|---|
-| gazelle5_core | 9440 um² | 135 fF | core_transconductance at least 60 mS | 70.2 mS at slow |
-| gazelle5_band | 3445 um² | 110 fF | band_weighting 1.9 to 2.1 | 1.960 at fast |
+| gazelle5_core | 9440 um² | 299 fF | core_transconductance at least 60 mS | 68.4 mS at slow |
+| gazelle5_band | 3445 um² | 133 fF | band_weighting 1.9 to 2.1 | 1.952 at fast |
 | gazelle5_varactor | 6755 um² | 88 fF (own extraction) | varactor_swing at least 100 fF | 158.5 fF at slow |
-| gazelle5_buffer | 2528 um² | 118 fF | buffer_swing at least 90% of vdd | 96.3% at slow |
+| gazelle5_buffer | 3406 um² | 178 fF | buffer_swing at least 90% of vdd | 92.2% at slow |
 
-Together they take 0.022 mm². The drawn core and buffer (`make plot` redraws them):
+Together they take 0.023 mm².
+
+Wiring resistance. The macro's own benches extract the drawn cells with capacitance
+only. The wired configuration (`signoff run signoff/gazelle5_wired.toml`, the same CI
+run) simulates the core, band and buffer extracted with resistance: its startup loop
+gain reads 1.20, 1.08 and 1.29 at typical, slow and fast, against 1.29, 1.15 and 1.39
+with capacitance only (open, as the locked row is), its oneport rows 1.072 and 0.995 to
+1.016 (met at every corner), and its wiring bench the effective resistance of each
+current and RF path against its budget: 0.23 to 0.34 ohm in the core's source, drain
+and gate paths (at most 0.3, and 0.5 for M1's gates), 0.021 and 0.045 ohm for C_d's
+plates (at most 0.1), 0.70 to 0.81 ohm for the band switches' paths (at most 1), and 1.17
+to 1.60 ohm for the buffer's source and output paths against the project's 1 ohm (open,
+at the contacts' floor; design notes, buffer source paths at the contact floor). The
+varactor's wiring resistance is not checked, because Magic cannot extract the varicap.
+The design notes (wiring resistance) give the before and after of every path, the
+current density of each at fast, and the fingers' own gate resistance.
+
+The drawn core and buffer (`make plot` redraws them):
 
 ![Drawn core](doc/core_layout.png)
 
@@ -120,28 +144,31 @@ sequencer counts:
 | band switches and clamp | under 0.01 mA |
 | macro | 8.15 mA |
 
-Run times in the same CI run. The gazelle5 sign-off took 1499 s (25.0 minutes) on 8
-cores, and the whole of `.ci/run` 28.1 minutes and 146 CPU-minutes (user and system time
-of every process, from `/usr/bin/time`). For each run folder the wall time is read from its
+The cells have been redrawn since; in the CI run at commit bf64ebc the macro bench reads
+6.51 mA in the core, 1.32 mA in the buffer and 7.92 mA in all at typical.
+
+Run times in the same CI run. The gazelle5 sign-off took 1306 s (21.8 minutes) on 8
+cores, and the whole of `.ci/run` 25.4 minutes and 130 CPU-minutes (user and system time
+of every process, from the shell's `time`). For each run folder the wall time is read from its
 first and last file; the command benches print their own CPU time, and every deck is
 one ngspice thread, but eight or more runs shared the 8 cores, so a deck's wall time is
 an upper bound on its CPU time. Budgets are the plan's.
 
 | Bench | Wall time a corner or sample | CPU time | Budget (CPU) |
 |---|---|---|---|
-| macro (3 runs) | 312 to 373 s | 415 to 537 s | 900 s |
-| model (3 runs) | 790 to 875 s | 788 to 872 s | 180 s |
-| tuning (3 runs) | 294 to 324 s | one thread | 180 s |
-| pnoise (3 runs) | 235 to 314 s | 220 to 235 s | 180 s |
-| duty (60 runs) | 28 to 40 s a sample | one thread | 180 s |
-| pdown (3 runs) | 120 to 145 s | one thread | 180 s |
-| seq_routed (3 runs) | 105 to 147 s | one thread | 180 s |
-| pdentry (3 runs) | 83 to 110 s | one thread | 180 s |
-| bias (3 runs) | 5 to 6 s | one thread | 180 s |
-| startup (3 runs) | 5 to 7 s | one thread | 180 s |
-| oneport (1 run) | 2 s | one thread | 180 s |
+| macro (3 runs) | 250 to 281 s | 381 to 410 s | 900 s |
+| model (3 runs) | 733 to 750 s | 732 to 748 s | 180 s |
+| tuning (3 runs) | 261 to 275 s | one thread | 180 s |
+| pnoise (3 runs) | 213 to 287 s | 193 to 209 s | 180 s |
+| duty (60 runs) | 27 to 35 s a sample | one thread | 180 s |
+| pdown (3 runs) | 96 to 112 s | one thread | 180 s |
+| seq_routed (3 runs) | 90 to 105 s | one thread | 180 s |
+| pdentry (3 runs) | 73 to 96 s | one thread | 180 s |
+| bias (3 runs) | 4 s | one thread | 180 s |
+| startup (3 runs) | 3 to 4 s | one thread | 180 s |
+| oneport (1 run) | 1 s | one thread | 180 s |
 | tank (3 runs) | 1 s | one thread | 180 s |
-| flow (1 run) | 71 s | on 3 cores | |
+| flow (1 run) | 53 s | on 3 cores | |
 | seq (1 run) | 0 s | Icarus | |
 
 On its own at typical the tuning bench took 203 CPU-s on the merged netlists, against
@@ -150,7 +177,7 @@ runs do not crowd the cores. `make times` tables each bench's CPU time when run 
 own.
 
 The extracted core's small-signal conductance from the oneport bench (`signoff sim
-signoff/gazelle5.toml oneport --corner typical` at commit 6682632, drawn by
+signoff/gazelle5.toml oneport --corner typical` at commit bf64ebc, drawn by
 `benches/oneport_plot.py`; `make plot` redraws it) against
 equations (1) and (4) of Cha and Lee, with G_m0 from the operating point, L of the coil
 and the g wire, C_g from the series resonance and R_s from the gate branch:
@@ -164,9 +191,12 @@ a settled copy:
 
     make macro
 
-It first draws and extracts the cells and runs the sequencer's flow (about 90 s), and
-the bench then takes about 5 minutes on two cores, printing nothing until it ends. Its
-run folder is `build/signoff/gazelle5.sim.macro/spec/macro/typical`.
+It first draws and extracts the cells and runs the sequencer's flow (about 1.5 minutes),
+and then the bench, printing every 30 s each of its two transient decks' CPU time while
+it runs (`benches/watch.py`; signoff's ngspice init silences ngspice's own progress
+lines), and the bench's rows once it ends. On a fresh clone of commit bf64ebc with an
+empty HOME and nothing else running it took 4.9 minutes in all, 3.4 of them in the
+bench, and `make test` 29 s. Its run folder is `build/signoff/gazelle5.sim.macro/spec/macro/typical`.
 
 The tests (measurement unit tests, the rule script's drawn cases and the sequencer's RTL
 bench):
@@ -179,9 +209,10 @@ Each target installs the Python packages of `requirements.txt` first (`make deps
 with a 5% derate and writes the routed netlist in kit cells that the seq_routed, pdown,
 pdentry, supply and model benches simulate.
 `make layout` draws the core, band switches, buffer and varactor into `build/layout/`,
-extracts the varactor, writes Magic's netlists of the core, band switches and buffer
-with each group of parallel fingers as one device into `build/merged/`, and names the
-devices that the benches probe.
+extracts the varactor, writes Magic's capacitance-only netlists of the core, band
+switches and buffer with each group of parallel fingers as one device into
+`build/merged/` and their resistance extractions into `build/rc/`, and names the devices
+that the benches probe.
 `make rules` runs the project's own LU.b and wide-line spacing check on every drawn cell.
 `make bench BENCH=tuning CORNER=slow` runs one bench at one corner, `make signoff` runs
 the whole sign-off, `make times` tables the CPU time of each bench, and `make crossings`
@@ -256,9 +287,10 @@ fitted figures. The fitted card is left in the run folder as gazelle5_fit.model.
 
 From `signoff sim signoff/gazelle5.toml model --corner CORNER` at commit 32dff16, on the
 extracted core, band switches, varactor and buffer, before the bias cell's park PMOS on
-dn, about 646 to 714 CPU s a corner. The CI run at commit 3e19bce, with that PMOS, read
-the same mid_error_pct, and t_bias 20.3, 32.3 and 13.1 ns and tau_start 14.2, 17.9 and
-11.5 ns at typical, slow and fast:
+dn, about 646 to 714 CPU s a corner. The CI run at commit bf64ebc, with that PMOS, the
+redrawn cells and the re-centred coil, read mid_error_pct 0.048, 0.091 and 0.0025%, and
+t_bias 20.8, 32.8 and 13.4 ns and tau_start 14.1, 18.6 and 11.5 ns at typical, slow and
+fast; the table is the earlier run's:
 
 | Corner | mid_error_pct, worst code | t_bias | tau_start | t_edge | t_ready | i_active | i_powerdown | r_iref | Wake-up to 90%, transistors / model |
 |---|---|---|---|---|---|---|---|---|---|
