@@ -132,19 +132,26 @@ class Drawing:
                 half_h = max(cut_h / 2 + enclosure, least / 2)
                 self.box(metal, x - half_w, y - half_h, x + half_w, y + half_h)
 
+    def folded(self, kind, w, ng, x, y, mirror):
+        """Place the kit's MOS PCell of ng fingers at (x, y). Returns the finger width, the
+        device's width across its fingers, the sign of the channel's direction (mirror
+        flips it) and place(x1, y1, x2, y2), which maps a box in the device's own
+        coordinates, y along the fingers away from the gate strap, to absolute ones."""
+        self.pcell(kind, x, y, mirror=mirror, w=f"{w:g}u", l="0.13u", ng=ng)
+        sign = -1 if mirror else 1
+
+        def place(x1, y1, x2, y2):
+            return x + x1, y + sign * y1, x + x2, y + sign * y2
+
+        return w / ng, 0.51 * ng + 0.3, sign, place
+
     def mos(self, kind, w, ng, x, y, mirror=False, stubs=True):
         """An sg13_lv MOS with its gate strap below the channel and its terminals brought out.
 
         With one finger the source (left) and drain (right) leave on Metal1 stubs, or on none
         if stubs is false. With more, they are collected by two Metal2 bars across the fingers,
         source low and drain high."""
-        finger = w / ng
-        self.pcell(kind, x, y, mirror=mirror, w=f"{w:g}u", l="0.13u", ng=ng)
-        sign = -1 if mirror else 1
-        width = 0.51 * ng + 0.3
-
-        def place(x1, y1, x2, y2):
-            return x + x1, y + sign * y1, x + x2, y + sign * y2
+        finger, width, _, place = self.folded(kind, w, ng, x, y, mirror)
 
         first, last = 0.405, 0.405 + 0.51 * (ng - 1)
         self.box("GatPoly", *place(first - 0.15, -0.62, last + 0.15, -0.18))
@@ -178,13 +185,7 @@ class Drawing:
         has two rows of contacts, and its Metal1 and Metal2 run on below the strap
         as a plate with a via array, for the caller's gate stack. Returns the
         absolute boxes of those regions and the strips' centres."""
-        finger = w / ng
-        self.pcell(kind, x, y, mirror=mirror, w=f"{w:g}u", l="0.13u", ng=ng)
-        sign = -1 if mirror else 1
-        width = 0.51 * ng + 0.3
-
-        def place(x1, y1, x2, y2):
-            return x + x1, y + sign * y1, x + x2, y + sign * y2
+        finger, width, sign, place = self.folded(kind, w, ng, x, y, mirror)
 
         def region(x1, y1, x2, y2):
             left, bottom, right, top = place(x1, y1, x2, y2)
@@ -234,13 +235,7 @@ class Drawing:
         for a two-finger device's drain: a Metal2 strip beside every drain would add to
         its side-wall capacitance, which the stage's swing pays for. Returns the gate pads,
         left and right, and the source column."""
-        finger = w / ng
-        self.pcell(kind, x, y, mirror=mirror, w=f"{w:g}u", l="0.13u", ng=ng)
-        sign = -1 if mirror else 1
-        width = 0.51 * ng + 0.3
-
-        def place(x1, y1, x2, y2):
-            return x + x1, y + sign * y1, x + x2, y + sign * y2
+        finger, width, sign, place = self.folded(kind, w, ng, x, y, mirror)
 
         far = (source_to - y) * sign
         # two contacts on the left, where the coupling cap drives the gate, one on the right
@@ -266,9 +261,9 @@ class Drawing:
         half = strip / 2
         for i in range(0, ng + 1, 2):
             centre = 0.15 + 0.51 * i
-            left = -0.3 if i == 0 else centre - half
-            right = width + 0.05 if i == ng else centre + (0.125 if i == 0 else half)
-            self.box("Metal1", *place(left, -1.25, right, finger))
+            x1 = -0.3 if i == 0 else centre - half
+            x2 = width + 0.05 if i == ng else centre + (0.125 if i == 0 else half)
+            self.box("Metal1", *place(x1, -1.25, x2, finger))
         for i in range(1, ng + 1, 2):
             centre = 0.15 + 0.51 * i
             self.box("Metal1", *place(centre - half, 0.0, centre + half, (drain_to - y) * sign))
@@ -576,7 +571,6 @@ def draw_core():
     riser = (pmos_right + 0.65, gate[1], pmos_right + 1.85, cc_y + cc_side - 1.0)
     core.box("Metal3", gate[2] - 2.0, gate[1], riser[2], gate[3])
     core.box("Metal4", *riser)
-    core.box("Metal3", riser[0], gate[1], riser[2], gate[3])
     core.cuts("Via3", riser[0] + 0.1, gate[1] + 0.1, riser[2] - 0.1, gate[3] - 0.1)
     head = (riser[0], cc_y + 1.0, riser[2], riser[3])
     core.cuts("Via4", *inset(head, 0.1))
@@ -664,8 +658,8 @@ def draw_buffer():
 
     def cap_gate(x_cap, x_device, level):
         """Metal5 tab from a coupling cap's bottom plate to the gate stack left of the device.
-        Four cuts a level: with one, the stack's 36 ohm and the gate's capacitance cost the
-        stage a few per cent of its gain at 5 GHz."""
+        Two cuts a level: with one, the stack's 36 ohm in series with the gate cost swing at
+        slow, and with four their pads' capacitance cost more than the resistance saved."""
         buffer.stack(x_device - 1.8, level, "Metal1", "Metal5", width=0.7, height=0.2)
         buffer.box("Metal5", x_cap, level - 0.5, x_device - 1.49, level + 0.5)
 
