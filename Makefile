@@ -97,11 +97,14 @@ datasheet-plots: deps
 times: deps
 	$(PYTHON) benches/times.py --config $(CONFIG) --corner $(CORNER) $(if $(BENCHES),--benches $(BENCHES)) $(if $(SAMPLES),--samples $(SAMPLES))
 
-# Each block's shortest bench at the crossings of the specification's ranges, outside CI.
-# Rows that miss there are printed by signoff; the table goes into the design notes.
+# Each block's shortest bench at the crossings of the specification's ranges, and the woken
+# macro, tuning and duty at slow devices from -20 to 85 C on the cells extracted with
+# resistance, outside CI (about an hour on 8 cores). Rows that miss there are printed by
+# signoff; the tables go into the design notes.
 crossings: deps all
 	-$(SIGNOFF) run crossings/gazelle5_crossings.toml
-	cat build/signoff/gazelle5_crossings/spec/table.md
+	-$(SIGNOFF) run crossings/gazelle5_slow_wired.toml
+	cat build/signoff/gazelle5_crossings/spec/table.md build/signoff/gazelle5_slow_wired/spec/table.md
 
 # Long sweeps at every corner, outside CI: the tuning of every band code from 0 to 1.2 V in
 # 50 mV steps, and the phase-noise estimate from 10 kHz to 10 MHz at 5.0 GHz. About an
