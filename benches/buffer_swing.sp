@@ -7,7 +7,12 @@ Vdd vdd 0 {vdd}
 Vg g 0 dc 0.585 sin(0.585 0.17 5e9)
 Vpd pd 0 0
 Vpdb pdb 0 {vdd}
-Xbuf g out pd pdb vdd 0 gazelle5_buffer
+
+* vbp from the reference current into a copy of the bias cell's diode
+Iref vbp 0 100u
+XD vbp vbp vdd vdd sg13_lv_pmos w=3.33u l=0.13u
+
+Xbuf g out pd pdb vbp vdd 0 gazelle5_buffer
 
 Cout out 0 20f
 * estimated wiring of out beyond the cell, as in the top level

@@ -17,7 +17,7 @@ Vcoil d dcoil 0
 Xvar g vtune 0 gazelle5_varactor
 .include $ROOT/benches/varwell.sp
 Xband g band1 band0 pdb vdd_band 0 gazelle5_band
-Xbuf g out pd pdb vdd_buffer 0 gazelle5_buffer
+Xbuf g out pd pdb vbp vdd_buffer 0 gazelle5_buffer
 
 Lwg g gwire 0.1n
 Rwg gwire gbreak 0.2

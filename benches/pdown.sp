@@ -22,7 +22,7 @@ Xcoil d g 0 gazelle5_coil
 Xvar g vtune 0 gazelle5_varactor
 .include $ROOT/benches/varwell.sp
 Xband g band1 band0 pdb vdd_band 0 gazelle5_band
-Xbuf g out pd pdb vdd_buffer 0 gazelle5_buffer
+Xbuf g out pd pdb vbp vdd_buffer 0 gazelle5_buffer
 * R_fb's segment at fb, named from the extracted netlist
 .include $ROOT/build/probes/buffer.sp
 

@@ -8,7 +8,7 @@ Xcore d gcore vbp vdd vss gazelle5_core
 Xcoil d g vss gazelle5_coil
 Xvar g vtune vss gazelle5_varactor
 Xband g band1 band0 pdb vdd vss gazelle5_band
-Xbuf g out pd pdb vdd vss gazelle5_buffer
+Xbuf g out pd pdb vbp vdd vss gazelle5_buffer
 
 * The g run and the d strap are drawn inside the core, band and varactor cells, and
 * their capacitance comes from extraction. Magic extracts no inductance or resistance

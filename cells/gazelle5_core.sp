@@ -1,19 +1,20 @@
 * gazelle5_core: complementary Colpitts pair with the drain divider
 
 .subckt gazelle5_core d g vbp vdd vss
-* M1 is diode-connected through the coil; 240 um keeps V_GS near 0.55 V at 6 mA
-XM1 d g vss vss sg13_lv_nmos w=240u l=0.13u ng=48
-* M2 is the header, mirrored 56:1 from the bias diode's single 3.33 um finger.
-* Its gate carries some 45% of the g swing, so its mean current rises with the
-* amplitude (5.2 mA at rest, 6.3 mA oscillating at typical). Wider fingers at a
-* lower current density let it rise further (5 um: 7.8 mA, over the active-current
-* limit), narrower ones starve the iref sink at slow (2.5 um: -29 mV headroom).
-XM2 d gp vdd vdd sg13_lv_pmos w=186.48u l=0.13u ng=56
+* M1 is diode-connected through the coil. 300 um keeps V_GS near 0.57 V at 5.8 mA; at
+* 240 um the loop gain with the drawn wiring fell below 1 at ss, 1.08 V and 85 C.
+XM1 d g vss vss sg13_lv_nmos w=300u l=0.13u ng=60
+* M2 is the header, mirrored 60:1 from the bias diode's single 3.33 um finger: 5.8 mA at
+* rest and 6.2 mA oscillating at typical. Its gate follows g through C_c, so its mean
+* current rises with the amplitude. Wider fingers at a lower current density let it rise
+* further (5 um: 7.8 mA), narrower ones starve the iref sink at slow (2.5 um: -29 mV).
+XM2 d gp vdd vdd sg13_lv_pmos w=199.8u l=0.13u ng=60
 
-* C_c about 0.2 pF, near M2's gate capacitance. A larger C_c raises both the loop
-* gain and the oscillating current steeply (1 pF ran rail to rail at 28 mA).
-XCC g gp cap_cmim w=11.5u l=11.5u
-* R_b low enough that gp follows the filtered vbp at 1 MHz
+* C_c about 63 fF, a third of M2's gate capacitance, so gp carries a fifth of the g swing.
+* At 0.2 pF M2's share of the loop gain was larger, but its current rose with the
+* amplitude by 1.3 mA at typical, and by hand the series pair put some 70 fF more on g,
+* which the tuning range now spends on M1 and the band switches.
+XCC g gp cap_cmim w=6.5u l=6.5u
 XRB gp vbp vss rppd w=0.5u l=2.5u
 
 * C_d sets the oscillation just above the series resonance (C_d/C_g near 10)

@@ -5,15 +5,15 @@ import klayout.db as db
 
 # Sizes
 CORE = {
-    "m1_w": 240, "m1_ng": 48,
-    "m2_w": 186.48, "m2_ng": 56,
+    "m1_w": 300, "m1_ng": 60,
+    "m2_w": 199.8, "m2_ng": 60,
     "cd_side": 38, "cd_count": 4,
-    "cc_side": 11.5,
+    "cc_side": 6.5,
     # room between M1 and M2 for the drain stack to TopMetal1
     "strap_gap": 6.0,
     "rb_w": 0.5, "rb_l": 2.5,
 }
-BAND = {"unit_side": 9.3, "switch_w": 40, "switch_ng": 8, "hold_w": 0.5, "hold_l": 96}
+BAND = {"unit_side": 9.3, "switch_w": 70, "switch_ng": 12, "hold_w": 0.5, "hold_l": 96}
 BUFFER = {
     # gain stages: NMOS and PMOS as (w, fingers), coupling cap side, bias resistor length,
     # and the interior strip widths of NMOS and PMOS for their current at fast (0.61, 0.61
@@ -24,10 +24,14 @@ BUFFER = {
     "stages": [
         {"n": (8, 2), "p": (12, 8), "cap": 8, "bias": 30, "strip": (0.27, 0.25)},
         {"n": (8, 2), "p": (12, 8), "cap": 8, "bias": 30, "strip": (0.27, 0.25)},
+        {"n": (8, 2), "p": (12, 8), "cap": 8, "bias": 30, "strip": (0.27, 0.25)},
     ],
-    "output": {"n": (10, 2), "p": (20, 4), "cap": 18, "feedback": 20, "trim": 25, "strip": (0.25, 0.27)},
+    "output": {"n": (10, 2), "p": (20, 4), "cap": 18, "feedback": 20, "trim": 48, "strip": (0.25, 0.27)},
     "switch_w": 0.5,
-    "reference": {"top": 1, "resistor": 18, "diode": 1},
+    # vbn reference: PMOS mirrored from vbp, NMOS diode; the divider from each PMOS gate to
+    # its footer on pdb, in four strips
+    "reference": {"mirror": 1.1, "diode": 1},
+    "divider": 60, "footer": 1,
 }
 VARACTOR = {"cells": 56, "w": 3.74, "l": 0.3, "rw_w": 2, "rw_l": 7.3, "cw_side": 36, "cw_count": 2}
 
@@ -738,8 +742,25 @@ def draw_buffer():
         buffer.stack(out_head, p_level, "Metal1", "Metal2")
         buffer.wire("Metal2", [(out_head, p_level), (out_head, mid)], 0.2)
 
+        # divider from the PMOS gate to its footer: tapped on Metal3 between the gate pad and the
+        # bias resistors, whose heads hold the Metal1 at this level
+        x_div = x_res + 7.2
+        tap = p_end + 0.5
+        top_head, dv_head = resistor(x_div, BUFFER["divider"], "top", p_level, strips=4)
+        buffer.stack(tap, p_level, "Metal1", "Metal3")
+        buffer.stack(top_head, p_level, "Metal1", "Metal3")
+        buffer.wire("Metal3", [(tap, p_level), (top_head, p_level)], 0.2)
+        # the divider's footer, off in power-down, reached on Metal3 across the stage output
+        x_foot = x_div + 6.8
+        footer = switch("nmos", BUFFER["footer"], x_foot, "vss", "pdb", f"dv{index}")
+        bus("pdb", "low", *footer["pdb"])
+        buffer.stack(dv_head, p_level, "Metal1", "Metal3")
+        buffer.stack(*footer[f"dv{index}"], "Metal2", "Metal3")
+        buffer.wire("Metal3", [(dv_head, p_level), (dv_head, footer[f"dv{index}"][1]),
+                               footer[f"dv{index}"]], 0.2)
+
         # park switch to vdd, then up to the next caps
-        x_park = x_res + 7.5
+        x_park = x_foot + 2.6
         points = switch("pmos", BUFFER["switch_w"], x_park, "vdd", "pdb", out)
         bus("pdb", "high", *points["pdb"])
         x_top = x_park + 2.5
@@ -770,16 +791,17 @@ def draw_buffer():
     buffer.stack(og_x, p_level, "Metal1", "Metal2")
     buffer.box("Metal1", p_end - 0.2, p_level - 0.13, og_x, p_level + 0.13)
 
-    # pull-up from og to vdd, which trims the duty that the clipped s2 skews (design notes)
+    # pull-up from og to vdd, which evens out the duty
     x_trim = x_park + 2.6
-    og_trim, vdd_trim = resistor(x_trim, sizes["trim"], "top", p_level, strips=4, kind="rhigh")
+    # six strips, so that its far end stays clear of the vss rail
+    og_trim, vdd_trim = resistor(x_trim, sizes["trim"], "top", p_level, strips=6, kind="rhigh")
     buffer.stack(og_x, p_level, "Metal2", "Metal3")
     buffer.stack(og_trim, p_level, "Metal1", "Metal3")
     buffer.wire("Metal3", [(og_x, p_level), (og_trim, p_level)], 0.2)
     buffer.box("Metal1", vdd_trim - 0.23, p_level, vdd_trim + 0.23, vdd_y)
 
     # R_fb from og to fb, heads at the NMOS gate
-    x_res = x_trim + 6.8
+    x_res = x_trim + 10.0
     og_head, fb_head = resistor(x_res, sizes["feedback"], "bottom", n_level)
     buffer.box("Metal1", n_end - 0.2, n_level - 0.13, og_head, n_level + 0.13)
 
@@ -802,21 +824,16 @@ def draw_buffer():
     # out is taken at the inverter's own drain bar; the feedback branch taps it further on
     buffer.label("Metal2", "out", x + 1.0, mid)
 
-    # vbn reference: pd switch, rppd and diode
+    # vbn reference: PMOS on vbp into the NMOS diode, and vbn's park switch
     reference = BUFFER["reference"]
     x_ref = x_gate + 3.5
-    top = switch("pmos", reference["top"], x_ref, "vdd", "pd", "rtop")
-    bus("pd", "high", *top["pd"])
+    mirror = switch("pmos", reference["mirror"], x_ref, "vdd", "vbp", "vbn")
+    buffer.label("Metal2", "vbp", *mirror["vbp"])
     diode = switch("nmos", reference["diode"], x_ref, "vss", "gate", "vbn")
     to_vbn(*diode["gate"])
     to_vbn(*diode["vbn"])
-    x_res = x_ref + 2.6
-    rtop_head, vbn_head = resistor(x_res, reference["resistor"], "top", mid + 1.0)
-    buffer.stack(rtop_head, mid + 1.0, "Metal1", "Metal2")
-    buffer.wire("Metal2", [(rtop_head, mid + 1.0), (rtop_head, top["rtop"][1]), top["rtop"]], 0.2)
-    buffer.stack(vbn_head, mid + 1.0, "Metal1", "Metal2")
-    to_vbn(vbn_head, mid + 1.0)
-    x_park = x_res + 4.0
+    to_vbn(*mirror["vbn"])
+    x_park = x_ref + 2.6
     park = switch("nmos", BUFFER["switch_w"], x_park, "vss", "pd", "vbn")
     bus("pd", "low", *park["pd"])
     to_vbn(*park["vbn"])
