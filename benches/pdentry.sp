@@ -79,9 +79,8 @@ foreach copy $varwell
   end
 end
 save i(vmacro) v(vdd) v(pd) v(fast) v(ready) v(out) v(vbp) v(d) v(g) v(xcore.gp) v(xbias.dn)
-+ v(xband.en0) v(xband.en1) v(xbuf.vbn) v(xbuf.n1) v(xbuf.n2) v(xbuf.n3) v(xbuf.p1)
-+ v(xbuf.p2) v(xbuf.p3) v(xbuf.s1) v(xbuf.s2) v(xbuf.s3) v(xbuf.dv1) v(xbuf.dv2) v(xbuf.dv3)
-+ v(xbuf.og) v(xbuf.fb)
++ v(xband.en0) v(xband.en1) v(xbuf.vbn) v(xbuf.n1) v(xbuf.n2) v(xbuf.p1) v(xbuf.p2)
++ v(xbuf.s1) v(xbuf.s2) v(xbuf.dv1) v(xbuf.dv2) v(xbuf.og) v(xbuf.fb)
 
 * The record ends 90 ns after pd rises, four times the slowest entry. With the record
 * doubled to 200 ns, or the step halved to 50 ps, t_entry moved by 1 ps at most at any
@@ -132,7 +131,7 @@ setplot $tran_plot
 * a level more than vdd away, which fails the row.
 let miss = 0
 set worst = none
-foreach node vbp xcore.gp xbias.dn fast xbuf.p1 xbuf.s1 xbuf.p2 xbuf.s2 xbuf.p3 xbuf.s3 xbuf.dv1 xbuf.dv2 xbuf.dv3 xbuf.og xbuf.fb
+foreach node vbp xcore.gp xbias.dn fast xbuf.p1 xbuf.s1 xbuf.p2 xbuf.s2 xbuf.dv1 xbuf.dv2 xbuf.og xbuf.fb
   let level = -1
   meas tran level find v($node) at=$quiet
   let away = abs(vdd_level - level)
@@ -141,7 +140,7 @@ foreach node vbp xcore.gp xbias.dn fast xbuf.p1 xbuf.s1 xbuf.p2 xbuf.s2 xbuf.p3 
     set worst = $node
   end
 end
-foreach node d g xband.en0 xband.en1 xbuf.vbn xbuf.n1 xbuf.n2 xbuf.n3 out ready
+foreach node d g xband.en0 xband.en1 xbuf.vbn xbuf.n1 xbuf.n2 out ready
   let level = vdd_level + 1
   meas tran level find v($node) at=$quiet
   let away = abs(level)

@@ -6,7 +6,7 @@
 * needs every mV at ss, -20 C (8 um left it -29 mV with a 2.5 um diode).
 XSW iref pdb dn vss sg13_lv_nmos w=16u l=0.13u
 
-* one 3.33 um finger against M2's 60, for 5.8 mA in the resting core from 100 uA
+* one 3.33 um finger against M2's 64, for 6.2 mA in the resting core from 100 uA
 XD dn dn vdd vdd sg13_lv_pmos w=3.33u l=0.13u
 
 * R_f 6 Mohm against C_byp 1.8 pF plus M2's gate (about 0.8 pF): corner near 10 kHz.

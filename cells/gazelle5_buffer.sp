@@ -1,4 +1,4 @@
-* gazelle5_buffer: g to out, three split-gate gain stages and a self-biased output inverter
+* gazelle5_buffer: g to out, two split-gate gain stages and a self-biased output inverter
 
 .subckt gazelle5_buffer g out pd pdb vbp vdd vss
 * An inverter biased at its own trip point has V_GS,n + V_SG,p = vdd, which leaves
@@ -11,14 +11,14 @@
 * its drains on interior strips only, because at slow the drain junctions on s1, s2 and
 * out cost more swing than the current did.
 
-* vbn reference, about 40 uA, mirrored from the core's bias line. A resistor from vdd gave
+* vbn reference, about 35 uA, mirrored from the core's bias line. A resistor from vdd gave
 * 45 uA at typical but 28 uA at ss, 1.08 V, -20 C, where the swing needs the current most.
 * vbp sits at vdd in power-down, which turns XPR off.
 XPR vbn vbp vdd vdd sg13_lv_pmos w=1.1u l=0.13u
 XNR vbn vbn vss vss sg13_lv_nmos w=1u l=0.13u
 XNRP vbn pd vss vss sg13_lv_nmos w=0.5u l=0.13u
 
-* first gain stage, 0.41 mA at typical
+* first gain stage, about 0.3 mA at typical
 * Its 20 um of gate loads the tank. The PMOS is only 1.5 times the NMOS in this stage
 * and the next, because per fF of gate the NMOS gives about twice the transconductance.
 XCN1 g n1 cap_cmim w=8u l=8u
@@ -26,8 +26,8 @@ XRN1 vbn n1 vss rppd w=0.5u l=30u
 XCP1 g p1 cap_cmim w=8u l=8u
 XRP1 s1 p1 vss rppd w=0.5u l=30u
 * p1 divided down to vss through XRD1, so that s1 rests at about vdd/2 rather than one V_SG
-* below vdd, where the NMOS clipped the swing at ss (0.15 to 0.59 V at 85 C). The footer
-* XDF1 cuts the divider in power-down, when s1 and p1 are parked at vdd.
+* below vdd, where the NMOS clipped its swing at ss (0.15 to 0.59 V at 85 C for 0.25 V on g).
+* The footer XDF1 cuts the divider in power-down, when s1 and p1 are parked at vdd.
 XRD1 p1 dv1 vss rppd w=0.5u l=60u
 XDF1 dv1 pdb vss vss sg13_lv_nmos w=1u l=0.13u
 XN1 s1 n1 vss vss sg13_lv_nmos w=8u l=0.13u ng=2
@@ -47,23 +47,11 @@ XN2 s2 n2 vss vss sg13_lv_nmos w=8u l=0.13u ng=2
 XP2 s2 p2 vdd vdd sg13_lv_pmos w=12u l=0.13u ng=8
 XPS2 s2 pdb vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 
-* third gain stage, the same again. With two, og swung 0.55 V about the output inverter's
-* trip point at ss, 1.08 V and 85 C for 0.22 V on g, and out reached 78% of vdd.
-XCN3 s2 n3 cap_cmim w=8u l=8u
-XRN3 vbn n3 vss rppd w=0.5u l=30u
-XCP3 s2 p3 cap_cmim w=8u l=8u
-XRP3 s3 p3 vss rppd w=0.5u l=30u
-XRD3 p3 dv3 vss rppd w=0.5u l=60u
-XDF3 dv3 pdb vss vss sg13_lv_nmos w=1u l=0.13u
-XN3 s3 n3 vss vss sg13_lv_nmos w=8u l=0.13u ng=2
-XP3 s3 p3 vdd vdd sg13_lv_pmos w=12u l=0.13u ng=8
-XPS3 s3 pdb vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-
 * output inverter, self-biased through R_fb so that the mean of out sits at its trip point
 * R_fb is cut by a transmission gate in power-down, while og is parked at vdd and out is low.
 * 10/20 um drives the 20 fF load with the next inverter. og gets a 480 fF coupling cap,
-* so that it keeps about 90% of the swing on s3.
-XCO s3 og cap_cmim w=18u l=18u
+* so that it keeps about 90% of the swing on s2.
+XCO s2 og cap_cmim w=18u l=18u
 XPO out og vdd vdd sg13_lv_pmos w=20u l=0.13u ng=4
 XNO out og vss vss sg13_lv_nmos w=10u l=0.13u ng=2
 XRF og fb vss rppd w=0.5u l=20u

@@ -163,7 +163,7 @@ def band_paths(devices):
 
 def buffer_paths(devices):
     paths = []
-    stages = (("s1", "n1", "p1"), ("s2", "n2", "p2"), ("s3", "n3", "p3"), ("out", "og", "og"))
+    stages = (("s1", "n1", "p1"), ("s2", "n2", "p2"), ("out", "og", "og"))
     for drain, n_gate, p_gate in stages:
         n = group(f"NMOS on {drain}", mos(devices, "sg13_lv_nmos", n_gate, drain, "vss"))
         p = group(f"PMOS on {drain}", mos(devices, "sg13_lv_pmos", p_gate, drain, "vdd"))

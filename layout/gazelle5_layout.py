@@ -6,7 +6,7 @@ import klayout.db as db
 # Sizes
 CORE = {
     "m1_w": 300, "m1_ng": 60,
-    "m2_w": 199.8, "m2_ng": 60,
+    "m2_w": 213.12, "m2_ng": 64,
     "cd_side": 38, "cd_count": 4,
     "cc_side": 6.5,
     # room between M1 and M2 for the drain stack to TopMetal1
@@ -22,7 +22,6 @@ BUFFER = {
     # at slow, so the stages' PMOS have eight fingers, which halves a strip's current for
     # the same drain area and side-wall length.
     "stages": [
-        {"n": (8, 2), "p": (12, 8), "cap": 8, "bias": 30, "strip": (0.27, 0.25)},
         {"n": (8, 2), "p": (12, 8), "cap": 8, "bias": 30, "strip": (0.27, 0.25)},
         {"n": (8, 2), "p": (12, 8), "cap": 8, "bias": 30, "strip": (0.27, 0.25)},
     ],
