@@ -15,7 +15,9 @@ one device. The sequencer is its routed netlist in kit standard cells, except in
 macro bench and the model bench's wake-up, which run its RTL behind the same kit edge
 cells because the routed logic makes them too slow for the sign-off. The phase noise is an estimate
 from the ISF and ``.noise`` densities, because ngspice has no periodic noise analysis.
-The analog cells are the same in every run named here.
+The analog cells are those of commit 9c18f2d in every run named here except the long
+sweeps (commit 2ddcbbc), the supply bench (commit 5655496) and the wake-ups with the
+routed logic (commit 853d84b), which ran on earlier cells, as each says.
 
 Block diagram
 -------------
@@ -31,7 +33,7 @@ Block diagram
                  +-- VARACTOR --+           +-- d -- C_d
   band[1:0] ---- BAND ----------+---- M1 ---+
                                 +-- COIL ---+
-  g -- BUFFER (two split-gate gain stages, self-biased output inverter) -- out
+  g, vbp -- BUFFER (two split-gate gain stages, self-biased output inverter) -- out
   pd, ref -- SEQUENCER (routed kit cells) -- fast (bias fast charge), ready
   pd -- CLAMP (parks d, g, vbp and the buffer)
 
@@ -110,7 +112,7 @@ Electrical characteristics
 
 Frequency, swing, current and wake-up are taken at band code 1 and vtune 0.6 V with out
 loaded by 20 fF, 5 fF of wiring and the next inverter. Every row is from the sign-off
-run of ``.ci/run`` on a clean clone of commit bf64ebc, the power-down row with the routed
+run of ``.ci/run`` on a clean clone of commit 9c18f2d, the power-down row with the routed
 sequencer and the macro-bench rows with the sequencer's RTL.
 
 .. list-table::
@@ -122,54 +124,54 @@ sequencer and the macro-bench rows with the sequencer's RTL.
      - fast
      - Source
    * - Output frequency
-     - 4.986 GHz
-     - 4.874 GHz
-     - 5.101 GHz
+     - 4.996 GHz
+     - 4.905 GHz
+     - 5.095 GHz
      - extracted, macro bench
    * - Tuning range, all codes and vtune 0.2 to 1.0 V
-     - 4.587 to 5.359 GHz
-     - 4.489 to 5.275 GHz
-     - 4.710 to 5.446 GHz
+     - 4.637 to 5.337 GHz
+     - 4.548 to 5.266 GHz
+     - 4.737 to 5.407 GHz
      - extracted, tuning bench
    * - Smallest overlap of neighbouring codes
-     - 1.9%
-     - 1.1%
      - 2.1%
+     - 1.4%
+     - 2.6%
      - extracted, tuning bench
    * - Phase noise at 1 MHz from 5.0 GHz
-     - -104.3 dBc/Hz
-     - -103.3 dBc/Hz
-     - -106.9 dBc/Hz
+     - -104.1 dBc/Hz
+     - -103.2 dBc/Hz
+     - -106.2 dBc/Hz
      - extracted, estimate
    * - Supply pushing at 5.0 GHz
-     - 38 MHz/mA
-     - 22 MHz/mA
-     - 36 MHz/mA
+     - 13 MHz/mA
+     - 13 MHz/mA
+     - 12 MHz/mA
      - extracted, pnoise bench
    * - Output swing
-     - 104.5% of vdd
-     - 93.1% of vdd
-     - 102.9% of vdd
+     - 103.7% of vdd
+     - 99.1% of vdd
+     - 101.7% of vdd
      - extracted, macro bench
    * - Duty cycle, 20 mismatch samples
-     - 50.8 to 51.6%
-     - 50.1 to 51.7%
-     - 48.5 to 49.3%
+     - 50.8 to 51.8%
+     - 51.6 to 52.9%
+     - 48.5 to 49.7%
      - extracted, duty bench
    * - Active supply current
-     - 7.92 mA
-     - 5.76 mA
-     - 10.84 mA
+     - 8.11 mA
+     - 6.36 mA
+     - 9.71 mA
      - extracted, macro bench
    * - Power-down supply current
-     - 0.021 uA
+     - 0.022 uA
      - 0.001 uA
-     - 1.28 uA
+     - 1.38 uA
      - schematic and routed sequencer, pdown bench
    * - Wake-up, pd falling to the settled output
-     - 50.5 ns
-     - 75.4 ns
-     - 37.4 ns
+     - 44.1 ns
+     - 64.2 ns
+     - 33.2 ns
      - extracted, macro bench
    * - ready after pd falls
      - 112.5 ns
@@ -177,23 +179,28 @@ sequencer and the macro-bench rows with the sequencer's RTL.
      - 112.4 ns
      - macro bench
    * - Start-up loop gain, worst of four code and tune ends
-     - 1.29
-     - 1.15
-     - 1.39
+     - 1.34
+     - 1.21
+     - 1.44
      - extracted, startup bench
    * - The same with the wiring's resistance
-     - 1.20
-     - 1.08
-     - 1.29
+     - 1.25
+     - 1.14
+     - 1.35
      - extracted with resistance, startup bench
 
 The specification asks for a start-up loop gain of at least 2, and the macro does not
-meet that. It starts and settles at every corner, but with less margin than asked for
-(``signoff/pending``). The second start-up row is the wired configuration's, on the core,
+meet that. It starts and settles at the three corners above, but with less margin than
+asked for (``signoff/pending``). With the wiring's resistance, slow devices, wcs passives
+and 1.08 V, it starts at -20, 50 and 85 C, but out at the end of the wake-up reaches only
+88.8, 76.3 and 36.4% of vdd there, against 90%, and at 85 C the wake-up takes 109.0 ns,
+against 100 ns (``make crossings``, run at commit 9c18f2d on the core, band switches and
+buffer extracted with resistance; Gazelle5 design notes, no start at ss and 85 C with
+the wiring's resistance). The second start-up row is the wired configuration's, on the core,
 band switches and buffer extracted with resistance (Gazelle5 design notes, wiring
 resistance). The drawn core, band switches, varactor and buffer take 0.023 mm².
 
-Tuning by band code, in GHz at the ends of vtune (tuning bench, CI run at commit bf64ebc):
+Tuning by band code, in GHz at the ends of vtune (tuning bench, CI run at commit 9c18f2d):
 
 .. list-table::
    :header-rows: 1
@@ -206,33 +213,33 @@ Tuning by band code, in GHz at the ends of vtune (tuning bench, CI run at commit
      - fast, 0.2 V
      - fast, 1.0 V
    * - 0
-     - 5.045
-     - 5.359
-     - 4.986
-     - 5.275
-     - 5.136
-     - 5.446
+     - 5.039
+     - 5.337
+     - 4.990
+     - 5.266
+     - 5.098
+     - 5.407
    * - 1
-     - 4.868
-     - 5.142
-     - 4.792
-     - 5.040
-     - 4.972
-     - 5.247
+     - 4.887
+     - 5.153
+     - 4.821
+     - 5.063
+     - 4.962
+     - 5.241
    * - 2
-     - 4.718
-     - 4.960
-     - 4.629
-     - 4.846
-     - 4.831
-     - 5.079
+     - 4.754
+     - 4.994
+     - 4.675
+     - 4.891
+     - 4.843
+     - 5.096
    * - 3
-     - 4.587
-     - 4.805
-     - 4.489
-     - 4.682
-     - 4.710
-     - 4.935
+     - 4.637
+     - 4.855
+     - 4.548
+     - 4.742
+     - 4.737
+     - 4.969
 
 Tuning curves
 -------------
@@ -242,8 +249,9 @@ with vtune through the loop filter's 5 kohm (``make sweeps``, runs at commit 2dd
 whole table is in the long-sweeps record, Gazelle5 long sweeps, Tuning curves). Every
 point settled. These runs are of the cells as drawn before their wiring was redrawn, with
 the coil at 0.92 nH, and were not run again. At vtune 0.2 and 1.0 V the tuning bench's
-table above, of the present cells, lies within -0.35 to +0.29% of the same bench's table
-in the CI run at commit 7ea1eaa, with which the sweeps agreed.
+table above, of the present cells, lies within -0.74 to +1.31% of the same bench's table
+in the CI run at commit bf64ebc, and that table within -0.35 to +0.29% of the one in the
+CI run at commit 7ea1eaa, with which the sweeps agreed.
 
 .. image:: tuning_sweep.png
 
@@ -292,30 +300,35 @@ typical. Below about 500 kHz the bias line takes over: the noise of the bias blo
 of the bench's iref mirror on M2's current, times the pushing of 23 to 47 MHz/mA, rises
 by about 40 dB a decade towards low offsets and reaches -28 dBc/Hz at 10 kHz at
 typical. The PLL's loop must suppress it there, so its bandwidth should lie well above
-500 kHz. The plan's budget for the bias line is not met (``signoff/pending``,
-bias_noise).
+500 kHz. The present cells push by 12 to 13 MHz/mA (table above), and at 1 MHz the
+pnoise bench puts their bias line at -118.8, -121.3 and -117.1 dBc/Hz at typical, slow
+and fast, within the plan's -115 (CI run at commit 9c18f2d); the curve above is not
+scaled to them.
 
 Power-down and wake-up
 ----------------------
 
-While pd is high the macro draws 1.29 uA at fast and 0.02 uA at typical (pdown bench
-at commit 5655496), 0.39 uA of it at fast the leakage of the sequencer's kit cells. M2's
+While pd is high the macro draws 1.38 uA at fast and 0.02 uA at typical (pdown bench,
+CI run at commit 9c18f2d), 0.39 uA of it at fast the leakage of the sequencer's kit cells. M2's
 gate and vbp sit at vdd, d and g at
 vss, the iref pin is cut from the bias diode, the band switches are off, og is parked at
 vdd and out and ready are low. The sequencer is held in reset with its clock stopped.
 
 When pd rises on the running macro, ready falls at once and out within a few ns. The
-supply current drops below 10 uA within 15.5, 22.3 and 12.1 ns at typical, slow and
+supply current drops below 10 uA within 14.6, 20.8 and 11.5 ns at typical, slow and
 fast, with every parked node within 32 mV of its park level by then (pdentry bench, CI run
-at commit bf64ebc).
+at commit 9c18f2d).
 
 When pd falls the bias and the clamp release at once. The sequencer synchronises the
 release to ref, closes the bias's fast-charge switch for six reference cycles (fast falls
 about 48 ns after release) and raises ready about 18 reference cycles after release, two
 in the synchroniser and sixteen in its counter. While it counts, its clock tree and
 flops draw about 73 uA (supply bench at typical, commit 5655496); once ready has risen
-its clock is gated and it leaks only. The oscillation settles well
-before ready rises at every corner, so a divider that waits for ready sees a clean clock.
+its clock is gated and it leaks only. At the three corners the oscillation settles 44.1
+to 64.2 ns after release, well before ready rises at 112.5 ns, so a divider that waits for
+ready sees a clean clock. With the wiring's resistance at slow devices and 1.08 V this
+fails at 50 and 85 C: the settled out reaches 80.5 and 69.8% of vdd, and at 85 C it
+settles 109.0 ns after release, 3.5 ns before ready (crossings run at commit 9c18f2d).
 Before that, out can make a few slow excursions while the buffer's bias settles, as the
 plot below shows at slow.
 
@@ -326,7 +339,7 @@ running.
 .. image:: wakeup.png
 
 The plot is drawn by ``make datasheet-plots`` from the macro bench's record at slow in the
-CI run at commit bf64ebc, with the sequencer's RTL.
+CI run at commit 9c18f2d, with the sequencer's RTL.
 
 Core
 ----
@@ -340,9 +353,9 @@ Lee, at typical:
 
 .. image:: buffer_layout.png
 
-The one-port plot is from ``signoff sim signoff/gazelle5.toml oneport --corner typical`` at
-commit bf64ebc, whose core is the one drawn here; ``make plot`` drew the three pictures
-there.
+The one-port plot is from the oneport bench at typical in the CI run at commit 9c18f2d,
+whose core is the one drawn here, and the two layout pictures are of the cells that run
+built; ``make plot`` draws all three.
 
 Model
 -----
@@ -357,7 +370,7 @@ whole macro with the sequencer's RTL, i_active and r_iref from the settled macro
 bias operating point, and i_powerdown from the macro held in power-down with ref running
 and the routed sequencer in place. Only t_off keeps its default of 1 ns. The model is then
 checked against the transistors at vtune 0.6 V, a point that the fit did not use.
-``signoff sim signoff/gazelle5.toml model --corner CORNER`` at commit 32dff16:
+The model bench in the CI run at commit 9c18f2d:
 
 .. list-table::
    :header-rows: 1
@@ -367,61 +380,61 @@ checked against the transistors at vtune 0.6 V, a point that the fit did not use
      - slow
      - fast
    * - f0_0 to f0_3, frequency at 0.6 V, GHz
-     - 5.194, 4.991, 4.820, 4.674
-     - 5.100, 4.881, 4.700, 4.546
-     - 5.309, 5.119, 4.957, 4.818
+     - 5.161, 4.997, 4.853, 4.728
+     - 5.088, 4.907, 4.752, 4.618
+     - 5.241, 5.092, 4.961, 4.846
    * - kvco_0 to kvco_3, slope at 0.6 V, MHz/V
-     - 450, 390, 345, 309
-     - 393, 334, 290, 258
-     - 419, 370, 332, 300
+     - 420, 376, 339, 309
+     - 364, 321, 286, 259
+     - 442, 398, 362, 332
    * - swing, peak-to-peak of out over vdd
-     - 104.8%
-     - 94.8%
-     - 103.2%
+     - 103.7%
+     - 99.2%
+     - 101.7%
    * - duty
      - 51.1%
-     - 50.7%
-     - 48.8%
+     - 52.1%
+     - 48.9%
    * - t_edge, 20 to 80% of out (rise / fall)
-     - 21.1 ps (21.4 / 20.8)
-     - 36.2 ps (39.6 / 32.7)
-     - 16.1 ps (16.5 / 15.8)
+     - 21.5 ps (21.6 / 21.5)
+     - 33.0 ps (34.1 / 31.8)
+     - 18.0 ps (18.9 / 17.2)
    * - t_bias, pd falling to the start of the envelope
-     - 20.2 ns
-     - 32.2 ns
-     - 12.5 ns
+     - 19.5 ns
+     - 29.0 ns
+     - 12.8 ns
    * - tau_start, envelope time constant
-     - 13.8 ns
-     - 18.0 ns
-     - 11.4 ns
+     - 11.3 ns
+     - 15.5 ns
+     - 9.4 ns
    * - t_ready, pd falling to ready rising
      - 112.5 ns
      - 112.5 ns
      - 112.4 ns
    * - i_active, supply awake less the iref pin
-     - 7.98 mA
-     - 5.65 mA
-     - 11.44 mA
+     - 8.02 mA
+     - 6.27 mA
+     - 9.61 mA
    * - i_powerdown, supply asleep
-     - 21.51 nA
-     - 0.81 nA
-     - 1.288 uA
+     - 22.91 nA
+     - 1.43 nA
+     - 1.379 uA
    * - r_iref, iref pin to vdd while awake
-     - 7.32 kohm
-     - 8.55 kohm
-     - 6.23 kohm
+     - 7.14 kohm
+     - 8.42 kohm
+     - 6.01 kohm
    * - Model against transistors at 0.6 V, worst code
-     - 0.041%
-     - 0.092%
-     - 0.0023%
+     - 0.075%
+     - 0.091%
+     - 0.024%
    * - Wake-up to 90%, transistors / model
-     - 49.2 / 52.0 ns
-     - 73.3 / 72.4 ns
-     - 36.2 / 38.7 ns
+     - 44.1 / 45.5 ns
+     - 64.4 / 64.3 ns
+     - 33.2 / 34.6 ns
 
 i_active leaves out the iref pin's current, which the model draws from vdd through
 r_iref, so that the model's vdd current matches the macro's. The bench's iref sink draws
-97.3, 91.3 and 101.4 uA at typical, slow and fast. The fitted card of each corner is
+100.6, 93.0 and 106.3 uA at typical, slow and fast. The fitted card of each corner is
 written to the model bench's run folder as gazelle5_fit.model. Outside vtune 0.2 to 1.0
 V the model holds the end frequencies, while the transistors go on tuning (Tuning curves
 above). The model's wake-up takes the sequencer's timing as parameters and does not

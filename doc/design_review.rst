@@ -49,7 +49,8 @@ schematic, named beside each figure.
      - medium
      - R_f about 6 Mohm with C_byp of 1.8 pF, a corner near 10 kHz by calculation, and
        R_b kept small so that M2's gate follows the quiet vbp. R_b's own noise on M2's
-       gate still sets the bias line (design notes, listed as bias_noise).
+       gate sets the bias line, within its budget since C_c shrank (design notes, bias
+       line of the phase noise over its budget).
      - ``bias.vbp_noise_nv`` with its project row (at most 5 nV/rtHz at 1 MHz), and the
        bias line of the pnoise bench.
    * - 5
@@ -248,3 +249,9 @@ schematic, named beside each figure.
      - ``make macro`` and ``make bench`` build the cells and run the sequencer's flow
        first.
      - ``make macro`` and ``make test`` on a fresh clone with an empty HOME.
+   * - 28
+     - At ss, 1.08 V, 85 C with resistance the core did not start.
+     - high
+     - Smaller C_c; wider M1, M2 and band switches; buffer vbn from vbp. Starts at 85 C;
+       swing at ss and wake-up at 85 C still miss.
+     - ``crossings/gazelle5_slow_wired.toml``

@@ -20,14 +20,14 @@ reference times the wake-up.
                  +-- VARACTOR --+                                     +-- d -- C_d
   band[1:0] ---- BAND ----------+------------------------ M1 ---------+
                                 +------------ COIL (L, R_s) ----------+
-  g -- BUFFER (two split-gate gain stages, self-biased output inverter) -- out
+  g, vbp -- BUFFER (two split-gate gain stages, self-biased output inverter) -- out
   pd, ref -- SEQUENCER (routed in kit standard cells, kit cells at its edges) -- fast, ready
   pd -- CLAMP
 ```
 
 ## Results
 
-From the sign-off run of `.ci/run` on a clean clone of commit bf64ebc, 2026-12-26, with
+From the sign-off run of `.ci/run` on a clean clone of commit 9c18f2d, 2026-12-27, with
 an empty HOME, except where a row names another run. The core, band switches, varactor
 and buffer are simulated from their extracted layouts, the MOS cells with each group of
 parallel fingers merged into one device (design notes, merged fingers), and the bias,
@@ -49,41 +49,41 @@ are of the earlier cells.
 
 | Row | Limit | Worst figure | At | Status |
 |---|---|---|---|---|
-| function_typical (macro.f_out_ghz) | 4.75 to 5.25 GHz | 4.986 GHz | typical | met |
-| function_corners (macro.swing_pct) | at least 90% of vdd | 93.1% | slow | met |
-| oneport_peak (oneport.peak_ratio) | 1.0 to 1.10 | 1.070 | typical | met |
-| oneport_placement (oneport.osc_ratio) | 0.97 to 1.03 | 1.012 | typical | met |
-| startup (startup.loop_gain) | at least 2 | 1.15 | slow | open, see pending |
-| tuning_low (tuning.low_ghz) | at most 4.75 GHz | 4.710 GHz | fast | met |
-| tuning_high (tuning.high_ghz) | at least 5.25 GHz | 5.275 GHz | slow | met |
+| function_typical (macro.f_out_ghz) | 4.75 to 5.25 GHz | 4.996 GHz | typical | met |
+| function_corners (macro.swing_pct) | at least 90% of vdd | 99.1% | slow | met |
+| oneport_peak (oneport.peak_ratio) | 1.0 to 1.10 | 1.065 | typical | met |
+| oneport_placement (oneport.osc_ratio) | 0.97 to 1.03 | 1.018 | typical | met |
+| startup (startup.loop_gain) | at least 2 | 1.21 | slow | open, see pending |
+| tuning_low (tuning.low_ghz) | at most 4.75 GHz | 4.737 GHz | fast | met |
+| tuning_high (tuning.high_ghz) | at least 5.25 GHz | 5.266 GHz | slow | met |
 | tuning_gap (tuning.gap_mhz) | 0 MHz | 0 MHz | every corner | met |
-| phase_noise (pnoise.pn_1mhz_dbc, estimate) | at most -100 dBc/Hz | -103.3 dBc/Hz | slow | met |
-| wakeup (macro.t_wake_ns) | at most 100 ns | 75.4 ns | slow | met |
-| powerdown_current (pdown.i_vdd_ua, routed sequencer) | at most 2 uA | 1.28 uA | fast | met |
-| active_current (macro.i_vdd_ma) | at most 8.5 mA | 7.92 mA | typical | met |
-| duty (duty.duty_pct, 20 samples a corner) | 45 to 55% | 48.5 to 51.7% | fast, slow | met |
+| phase_noise (pnoise.pn_1mhz_dbc, estimate) | at most -100 dBc/Hz | -103.2 dBc/Hz | slow | met |
+| wakeup (macro.t_wake_ns) | at most 100 ns | 64.2 ns | slow | met |
+| powerdown_current (pdown.i_vdd_ua, routed sequencer) | at most 2 uA | 1.38 uA | fast | met |
+| active_current (macro.i_vdd_ma) | at most 8.5 mA | 8.11 mA | typical | met |
+| duty (duty.duty_pct, 20 samples a corner) | 45 to 55% | 48.5 to 52.9% | fast, slow | met |
 | model_agreement (model.mid_error_pct, see Model) | at most 1% | 0.091% | slow, band 0 | met |
 | sequencer_bench, sequencer_reset (seq) | 0 failures, 0 unknown outputs | 0, 0 | | met |
 | flow_setup, flow_hold, flow_violations | no negative slack, 0 violations | 2.34 ns setup, 0.134 ns hold, 0 | slow, fast | met |
-| phase_noise_stretch, wakeup_stretch | -106 dBc/Hz, 50 ns | -103.3 dBc/Hz, 75.4 ns | slow | missed (stretch) |
+| phase_noise_stretch, wakeup_stretch | -106 dBc/Hz, 50 ns | -103.2 dBc/Hz, 64.2 ns | slow | missed (stretch) |
 
-The phase-noise estimate is -104.3, -103.3 and -106.9 dBc/Hz at typical, slow and fast,
-and the wake-up takes 50.5, 75.4 and 37.4 ns. The duty spans 50.8 to 51.6% at typical,
-50.1 to 51.7% at slow and 48.5 to 49.3% at fast. The start-up loop gain is 1.29, 1.15 and
-1.39 at typical, slow and fast; the tuning covers 4.587 to 5.359, 4.489 to 5.275 and
-4.710 to 5.446 GHz.
+The phase-noise estimate is -104.1, -103.2 and -106.2 dBc/Hz at typical, slow and fast,
+and the wake-up takes 44.1, 64.2 and 33.2 ns. The duty spans 50.8 to 51.8% at typical,
+51.6 to 52.9% at slow and 48.5 to 49.7% at fast. The start-up loop gain is 1.34, 1.21 and
+1.44 at typical, slow and fast; the tuning covers 4.637 to 5.337, 4.548 to 5.266 and
+4.737 to 5.407 GHz.
 
 Project rows. The margins kept for the layout: phase noise at most -103 dBc/Hz (met,
--103.3 at slow), active current at most 8.2 mA (met, 7.92 mA), and tuning with 2% to
-spare at each end (open, 4.710 GHz at fast against 4.655 and 5.275 GHz at slow against
+-103.2 at slow), active current at most 8.2 mA (met, 8.11 mA), and tuning with 2% to
+spare at each end (open, 4.737 GHz at fast against 4.655 and 5.266 GHz at slow against
 5.355, out of reach after three recorded attempts in `doc/attempts/`). From the design
-review: vbp noise 4.06 nV/rtHz at fast (at most 5), bias headroom 16.5 mV and core
-headroom 202 mV at slow (at least 0), largest sg13_lv terminal-pair voltage 1.35 V at
-fast (at most 1.5), band bit ratio 1.956 to 1.959 (1.9 to 2.1), varactor step 158.5 fF
-at slow (at least 100), M2's power-down leakage 657 nA at fast (at most 1000) and R_fb's
+review: vbp noise 4.20 nV/rtHz at fast (at most 5), bias headroom 97.1 mV and core
+headroom 206 mV at slow (at least 0), largest sg13_lv terminal-pair voltage 1.33 V at
+fast (at most 1.5), band bit ratio 1.962 to 1.966 (1.9 to 2.1), varactor step 158.5 fF
+at slow (at least 100), M2's power-down leakage 751 nA at fast (at most 1000) and R_fb's
 power-down current 3.33 nA at fast (at most 100). When pd rises on the running macro,
-its supply current settles below 10 uA within 15.5, 22.3 and 12.1 ns at typical, slow
-and fast (at most 50 ns), and every parked node is within 31.9 mV of its park level by
+its supply current settles below 10 uA within 14.6, 20.8 and 11.5 ns at typical, slow
+and fast (at most 50 ns), and every parked node is within 31.5 mV of its park level by
 then (at most 50 mV). A PMOS on the bias diode node parks vbp (design notes, power-down
 entry held up by the vbp park device). With the routed sequencer two stay open: it
 draws 393 nA in power-down at fast against the plan's 300 nA, and the fast window ends
@@ -102,27 +102,37 @@ its capacitance-only extraction, which the macro's benches simulate:
 
 | Cell | Area | Wiring capacitance | Row | Worst figure |
 |---|---|---|---|---|
-| gazelle5_core | 9440 um² | 299 fF | core_transconductance at least 60 mS | 68.4 mS at slow |
-| gazelle5_band | 3445 um² | 133 fF | band_weighting 1.9 to 2.1 | 1.952 at fast |
+| gazelle5_core | 9772 um² | 342 fF | core_transconductance at least 60 mS | 70.1 mS at slow |
+| gazelle5_band | 3445 um² | 148 fF | band_weighting 1.9 to 2.1 | 1.959 at fast |
 | gazelle5_varactor | 6755 um² | 88 fF (own extraction) | varactor_swing at least 100 fF | 158.5 fF at slow |
-| gazelle5_buffer | 3406 um² | 178 fF | buffer_swing at least 90% of vdd | 92.2% at slow |
+| gazelle5_buffer | 3931 um² | 219 fF | buffer_swing at least 90% of vdd | 98.8% at fast |
 
-Together they take 0.023 mm².
+Together they take 0.024 mm².
 
 Wiring resistance. The macro's own benches extract the drawn cells with capacitance
 only. The wired configuration (`signoff run signoff/gazelle5_wired.toml`, the same CI
 run) simulates the core, band and buffer extracted with resistance: its startup loop
-gain reads 1.20, 1.08 and 1.29 at typical, slow and fast, against 1.29, 1.15 and 1.39
-with capacitance only (open, as the locked row is), its oneport rows 1.072 and 0.995 to
-1.016 (met at every corner), and its wiring bench the effective resistance of each
-current and RF path against its budget: 0.23 to 0.34 ohm in the core's source, drain
-and gate paths (at most 0.3, and 0.5 for M1's gates), 0.021 and 0.045 ohm for C_d's
-plates (at most 0.1), 0.70 to 0.81 ohm for the band switches' paths (at most 1), and 1.17
-to 1.60 ohm for the buffer's source and output paths against the project's 1 ohm (open,
+gain reads 1.25, 1.14 and 1.35 at typical, slow and fast, against 1.34, 1.21 and 1.44
+with capacitance only (open, as the locked row is), its oneport rows 1.066 and 1.004 to
+1.024 (met at every corner), and its wiring bench the effective resistance of each
+current and RF path against its budget: 0.19 to 0.31 ohm in the core's source, drain
+and gate paths (at most 0.3, and 0.5 for M1's gates), 0.023 and 0.049 ohm for C_d's
+plates (at most 0.1), 0.49 to 0.61 ohm for the band switches' paths (at most 1), and 1.19
+to 1.63 ohm for the buffer's source and output paths against the project's 1 ohm (open,
 at the contacts' floor; design notes, buffer source paths at the contact floor). The
 varactor's wiring resistance is not checked, because Magic cannot extract the varicap.
 The design notes (wiring resistance) give the before and after of every path, the
 current density of each at fast, and the fingers' own gate resistance.
+
+Slow devices with the wiring's resistance. The sign-off corners put ss devices at -20 C
+only. `make crossings` runs the woken macro, tuning, duty and startup benches at ss, wcs
+passives and 1.08 V at -20, 50 and 85 C on the core, band switches and buffer extracted
+with resistance (`crossings/gazelle5_slow_wired.toml`, run on a clean clone of commit
+9c18f2d). The core starts at each: loop gain 1.136, 1.096 and 1.068. Tuning (4.549 to
+5.289 GHz over the three, no gap) and duty (48.6 to 51.3%) are met. The wake-up takes
+75.8, 91.1 and 109.0 ns, and out at its end reaches 88.8, 76.3 and 36.4% of vdd, so
+wakeup at 85 C and function_corners at each temperature are open (`signoff/pending`;
+design notes, no start at ss and 85 C with the wiring's resistance).
 
 The drawn core and buffer (`make plot` redraws them):
 
@@ -144,31 +154,32 @@ sequencer counts:
 | band switches and clamp | under 0.01 mA |
 | macro | 8.15 mA |
 
-The cells have been redrawn since; in the CI run at commit bf64ebc the macro bench reads
-6.51 mA in the core, 1.32 mA in the buffer and 7.92 mA in all at typical.
+The cells have been redrawn since; in the CI run at commit 9c18f2d the macro bench reads
+6.63 mA in the core, 1.39 mA in the buffer and 8.11 mA in all at typical.
 
-Run times in the same CI run. The gazelle5 sign-off took 1306 s (21.8 minutes) on 8
-cores, and the whole of `.ci/run` 25.4 minutes and 130 CPU-minutes (user and system time
-of every process, from the shell's `time`). For each run folder the wall time is read from its
+Run times in the same CI run. The gazelle5 sign-off took 1589 s (26.5 minutes) on 8
+cores, and the whole of `.ci/run` 31.1 minutes from the clone's first file to the log's
+last line; its CPU time was not taken. The crossings configuration ran beside it on the
+same cores at the lowest priority. For each run folder the wall time is read from its
 first and last file; the command benches print their own CPU time, and every deck is
 one ngspice thread, but eight or more runs shared the 8 cores, so a deck's wall time is
 an upper bound on its CPU time. Budgets are the plan's.
 
 | Bench | Wall time a corner or sample | CPU time | Budget (CPU) |
 |---|---|---|---|
-| macro (3 runs) | 250 to 281 s | 381 to 410 s | 900 s |
-| model (3 runs) | 733 to 750 s | 732 to 748 s | 180 s |
-| tuning (3 runs) | 261 to 275 s | one thread | 180 s |
-| pnoise (3 runs) | 213 to 287 s | 193 to 209 s | 180 s |
-| duty (60 runs) | 27 to 35 s a sample | one thread | 180 s |
-| pdown (3 runs) | 96 to 112 s | one thread | 180 s |
-| seq_routed (3 runs) | 90 to 105 s | one thread | 180 s |
-| pdentry (3 runs) | 73 to 96 s | one thread | 180 s |
-| bias (3 runs) | 4 s | one thread | 180 s |
-| startup (3 runs) | 3 to 4 s | one thread | 180 s |
+| macro (3 runs) | 323 to 370 s | 473 to 503 s | 900 s |
+| model (3 runs) | 880 to 910 s | 871 to 900 s | 180 s |
+| tuning (3 runs) | 339 to 342 s | one thread | 180 s |
+| pnoise (3 runs) | 249 to 372 s | 224 to 261 s | 180 s |
+| duty (60 runs) | 32 to 45 s a sample | one thread | 180 s |
+| pdown (3 runs) | 109 to 119 s | one thread | 180 s |
+| seq_routed (3 runs) | 102 to 117 s | one thread | 180 s |
+| pdentry (3 runs) | 60 to 86 s | one thread | 180 s |
+| bias (3 runs) | 5 to 6 s | one thread | 180 s |
+| startup (3 runs) | 4 to 6 s | one thread | 180 s |
 | oneport (1 run) | 1 s | one thread | 180 s |
 | tank (3 runs) | 1 s | one thread | 180 s |
-| flow (1 run) | 53 s | on 3 cores | |
+| flow (1 run) | 79 s | on 3 cores | |
 | seq (1 run) | 0 s | Icarus | |
 
 On its own at typical the tuning bench took 203 CPU-s on the merged netlists, against
@@ -177,8 +188,8 @@ runs do not crowd the cores. `make times` tables each bench's CPU time when run 
 own.
 
 The extracted core's small-signal conductance from the oneport bench (`signoff sim
-signoff/gazelle5.toml oneport --corner typical` at commit bf64ebc, drawn by
-`benches/oneport_plot.py`; `make plot` redraws it) against
+signoff/gazelle5.toml oneport --corner typical` in the CI run at commit 9c18f2d, drawn
+by `benches/oneport_plot.py`; `make plot` redraws it) against
 equations (1) and (4) of Cha and Lee, with G_m0 from the operating point, L of the coil
 and the g wire, C_g from the series resonance and R_s from the gate branch:
 
@@ -216,8 +227,9 @@ that the benches probe.
 `make rules` runs the project's own LU.b and wide-line spacing check on every drawn cell.
 `make bench BENCH=tuning CORNER=slow` runs one bench at one corner, `make signoff` runs
 the whole sign-off, `make times` tables the CPU time of each bench, and `make crossings`
-runs each block's shortest bench at the crossings of the specification's ranges (outside
-CI). `make sweeps` runs the long sweeps at every corner, outside CI: the tuning of every
+runs each block's shortest bench at the crossings of the specification's ranges, and the
+woken macro, tuning and duty at slow devices from -20 to 85 C on the cells extracted with
+resistance (outside CI). `make sweeps` runs the long sweeps at every corner, outside CI: the tuning of every
 band code from 0 to 1.2 V in 50 mV steps and the phase-noise estimate from 10 kHz to
 10 MHz, about an hour on 6 cores, and writes their record, doc/sweeps.rst, with its two
 plots. `make plot` redraws the one-port plot and the pictures of the drawn core and buffer, and
@@ -285,23 +297,19 @@ error of the four codes as mid_error_pct. The model also runs its own wake-up, a
 bench prints its supply current, iref pin voltage, ready delay and edge beside the
 fitted figures. The fitted card is left in the run folder as gazelle5_fit.model.
 
-From `signoff sim signoff/gazelle5.toml model --corner CORNER` at commit 32dff16, on the
-extracted core, band switches, varactor and buffer, before the bias cell's park PMOS on
-dn, about 646 to 714 CPU s a corner. The CI run at commit bf64ebc, with that PMOS, the
-redrawn cells and the re-centred coil, read mid_error_pct 0.048, 0.091 and 0.0025%, and
-t_bias 20.8, 32.8 and 13.4 ns and tau_start 14.1, 18.6 and 11.5 ns at typical, slow and
-fast; the table is the earlier run's:
+From the model bench in the CI run at commit 9c18f2d, on the extracted core, band
+switches, varactor and buffer, 871 to 900 CPU s a corner:
 
 | Corner | mid_error_pct, worst code | t_bias | tau_start | t_edge | t_ready | i_active | i_powerdown | r_iref | Wake-up to 90%, transistors / model |
 |---|---|---|---|---|---|---|---|---|---|
-| typical | 0.041% (band 0) | 20.2 ns | 13.8 ns | 21.1 ps | 112.5 ns | 7.98 mA | 21.51 nA | 7.32 kohm | 49.2 / 52.0 ns |
-| slow | 0.092% (band 0) | 32.2 ns | 18.0 ns | 36.2 ps | 112.5 ns | 5.65 mA | 0.81 nA | 8.55 kohm | 73.3 / 72.4 ns |
-| fast | 0.0023% (band 0) | 12.5 ns | 11.4 ns | 16.1 ps | 112.4 ns | 11.44 mA | 1.288 uA | 6.23 kohm | 36.2 / 38.7 ns |
+| typical | 0.075% (band 0) | 19.5 ns | 11.3 ns | 21.5 ps | 112.5 ns | 8.02 mA | 22.91 nA | 7.14 kohm | 44.1 / 45.5 ns |
+| slow | 0.091% (band 0) | 29.0 ns | 15.5 ns | 33.0 ps | 112.5 ns | 6.27 mA | 1.43 nA | 8.42 kohm | 64.4 / 64.3 ns |
+| fast | 0.024% (band 0) | 12.8 ns | 9.4 ns | 18.0 ps | 112.4 ns | 9.61 mA | 1.379 uA | 6.01 kohm | 33.2 / 34.6 ns |
 
 The model's own runs give back the fitted figures at typical, slow and fast: its vdd
-current awake is 8.081, 5.740 and 11.541 mA, as the transistors' is, its iref pin sits at
-0.487, 0.299 and 0.689 V, as theirs does, ready rises 112.3, 112.4 and 112.3 ns after
-release, and out's edge takes 21.1, 36.2 and 16.2 ps. The datasheet lists the fitted
+current awake is 8.118, 6.359 and 9.718 mA, as the transistors' is, its iref pin sits at
+0.482, 0.297 and 0.681 V, as theirs does, ready rises 112.3, 112.4 and 112.3 ns after
+release, and out's edge takes 21.6, 32.9 and 18.1 ps. The datasheet lists the fitted
 parameters by corner.
 
 ## Layout of the project
