@@ -9,9 +9,10 @@ CMOS clock for the divider. The macro powers down between bursts and wakes withi
 timed by a small sequencer clocked by the reference.
 
 Each table below names the run that made it. The core, band switches, varactor and
-buffer are simulated from their extracted layouts, and the bias, clamp and coil cells
-from their schematics, the MOS cells with each group of parallel fingers merged into
-one device. The sequencer is its routed netlist in kit standard cells, except in the
+buffer are simulated from their layouts extracted with capacitance only, and the bias,
+clamp and coil cells from their schematics, the MOS cells with each group of parallel
+fingers merged into one device. Figures on the core, band switches and buffer extracted
+with resistance say so. The sequencer is its routed netlist in kit standard cells, except in the
 macro bench and the model bench's wake-up, which run its RTL behind the same kit edge
 cells because the routed logic makes them too slow for the sign-off. The phase noise is an estimate
 from the ISF and ``.noise`` densities, because ngspice has no periodic noise analysis.
@@ -113,7 +114,11 @@ Electrical characteristics
 Frequency, swing, current and wake-up are taken at band code 1 and vtune 0.6 V with out
 loaded by 20 fF, 5 fF of wiring and the next inverter. Every row is from the sign-off
 run of ``.ci/run`` on a clean clone of commit 9c18f2d, the power-down row with the routed
-sequencer and the macro-bench rows with the sequencer's RTL.
+sequencer and the macro-bench rows with the sequencer's RTL, and, but for the last three
+rows, on the cells extracted with capacitance only, which leaves out the wiring's series
+resistance. The rows with the wiring's resistance are from the wired configuration in
+the same run and from ``make crossings`` at commit 9c18f2d, whose slow column is the
+slow corner here.
 
 .. list-table::
    :header-rows: 1
@@ -127,67 +132,78 @@ sequencer and the macro-bench rows with the sequencer's RTL.
      - 4.996 GHz
      - 4.905 GHz
      - 5.095 GHz
-     - extracted, macro bench
+     - extracted, capacitance only, macro bench
    * - Tuning range, all codes and vtune 0.2 to 1.0 V
      - 4.637 to 5.337 GHz
      - 4.548 to 5.266 GHz
      - 4.737 to 5.407 GHz
-     - extracted, tuning bench
+     - extracted, capacitance only, tuning bench
    * - Smallest overlap of neighbouring codes
      - 2.1%
      - 1.4%
      - 2.6%
-     - extracted, tuning bench
+     - extracted, capacitance only, tuning bench
    * - Phase noise at 1 MHz from 5.0 GHz
      - -104.1 dBc/Hz
      - -103.2 dBc/Hz
      - -106.2 dBc/Hz
-     - extracted, estimate
-   * - Supply pushing at 5.0 GHz
+     - extracted, capacitance only, pnoise bench, estimate
+   * - Pushing by the bias current, per mA of the core's operating-point current (iref 95
+       to 105 uA), at 5.0 GHz
      - 13 MHz/mA
      - 13 MHz/mA
      - 12 MHz/mA
-     - extracted, pnoise bench
+     - extracted, capacitance only, pnoise bench
    * - Output swing
      - 103.7% of vdd
      - 99.1% of vdd
      - 101.7% of vdd
-     - extracted, macro bench
+     - extracted, capacitance only, macro bench
    * - Duty cycle, 20 mismatch samples
      - 50.8 to 51.8%
      - 51.6 to 52.9%
      - 48.5 to 49.7%
-     - extracted, duty bench
+     - extracted, capacitance only, duty bench
    * - Active supply current
      - 8.11 mA
      - 6.36 mA
      - 9.71 mA
-     - extracted, macro bench
+     - extracted, capacitance only, macro bench
    * - Power-down supply current
      - 0.022 uA
      - 0.001 uA
      - 1.38 uA
-     - schematic and routed sequencer, pdown bench
+     - extracted, capacitance only, routed sequencer, pdown bench
    * - Wake-up, pd falling to the settled output
      - 44.1 ns
      - 64.2 ns
      - 33.2 ns
-     - extracted, macro bench
+     - extracted, capacitance only, macro bench
    * - ready after pd falls
      - 112.5 ns
      - 112.5 ns
      - 112.4 ns
-     - macro bench
+     - extracted, capacitance only, macro bench
    * - Start-up loop gain, worst of four code and tune ends
      - 1.34
      - 1.21
      - 1.44
-     - extracted, startup bench
+     - extracted, capacitance only, startup bench
    * - The same with the wiring's resistance
      - 1.25
      - 1.14
      - 1.35
      - extracted with resistance, startup bench
+   * - Wake-up with the wiring's resistance
+     - not run
+     - 75.8 ns
+     - not run
+     - extracted with resistance, macro bench, ``make crossings``
+   * - Output swing with the wiring's resistance
+     - not run
+     - 88.8% of vdd
+     - not run
+     - extracted with resistance, macro bench, ``make crossings``
 
 The specification asks for a start-up loop gain of at least 2, and the macro does not
 meet that. It starts and settles at the three corners above, but with less margin than
@@ -297,10 +313,12 @@ ESTIMATE; the tune line is left out.
 
 Above 2 MHz the core's own noise sets the curve, falling by about 25 dB a decade at
 typical. Below about 500 kHz the bias line takes over: the noise of the bias block and
-of the bench's iref mirror on M2's current, times the pushing of 23 to 47 MHz/mA, rises
+of the bench's iref mirror on M2's current, times those cells' pushing by the bias
+current, 23 to 47 MHz per mA of the core's operating-point current, rises
 by about 40 dB a decade towards low offsets and reaches -28 dBc/Hz at 10 kHz at
 typical. The PLL's loop must suppress it there, so its bandwidth should lie well above
-500 kHz. The present cells push by 12 to 13 MHz/mA (table above), and at 1 MHz the
+500 kHz. The present cells' pushing by the bias current is 12 to 13 MHz per mA of the
+core's operating-point current (table above), and at 1 MHz the
 pnoise bench puts their bias line at -118.8, -121.3 and -117.1 dBc/Hz at typical, slow
 and fast, within the plan's -115 (CI run at commit 9c18f2d); the curve above is not
 scaled to them.
@@ -363,14 +381,22 @@ Model
 A continuous-time Verilog-A model of the macro, with the same pins, serves PLL-level
 simulation: it integrates the phase at f(vtune, band) and drives out from it, and pd
 drives its amplitude envelope through a first-order equation. OpenVAF compiles it for
-ngspice. Its parameters are fitted at each corner by the model bench from the extracted
-macro: a cubic in (vtune - 0.6 V) for each band code through settled records at 0.2, 0.4,
-0.8 and 1.0 V, swing, duty, t_edge, t_bias, tau_start and t_ready from one wake-up of the
-whole macro with the sequencer's RTL, i_active and r_iref from the settled macro and its
-bias operating point, and i_powerdown from the macro held in power-down with ref running
-and the routed sequencer in place. Only t_off keeps its default of 1 ns. The model is then
-checked against the transistors at vtune 0.6 V, a point that the fit did not use.
-The model bench in the CI run at commit 9c18f2d:
+ngspice. Its parameters are fitted at each corner by the model bench from the macro with
+its cells extracted with capacitance only: a cubic in (vtune - 0.6 V) for each band code
+through settled records at 0.2, 0.4, 0.8 and 1.0 V, swing, duty, t_edge, t_bias,
+tau_start and t_ready from one wake-up of the whole macro with the sequencer's RTL,
+i_active and r_iref from the settled macro and its bias operating point, and i_powerdown
+from the macro held in power-down with ref running and the routed sequencer in place.
+Only t_off keeps its default of 1 ns. The model is then checked against the transistors
+at vtune 0.6 V, a point that the fit did not use.
+
+The parameter defaults in the model file are placeholders, not a fit: f0_1 defaults to
+5.15 GHz against 4.997 GHz fitted at typical, and the cubic terms default to zero. The
+model meets the model_agreement row only with the fitted card of the corner, which the
+model bench writes to its run folder as gazelle5_fit.model (``signoff sim
+signoff/gazelle5.toml model --corner CORNER``, about 15 CPU minutes); the table below
+gives every fitted parameter of that card, so a card can also be written from it. The
+model bench in the CI run at commit 9c18f2d:
 
 .. list-table::
    :header-rows: 1
@@ -387,6 +413,14 @@ The model bench in the CI run at commit 9c18f2d:
      - 420, 376, 339, 309
      - 364, 321, 286, 259
      - 442, 398, 362, 332
+   * - kvco2_0 to kvco2_3, second-order term, MHz/V²
+     - 170.5, 146.1, 129.4, 114.0
+     - 250.6, 217.2, 192.4, 171.3
+     - 69.5, 56.5, 49.7, 41.9
+   * - kvco3_0 to kvco3_3, third-order term, MHz/V³
+     - -293.9, -269.3, -244.5, -226.9
+     - -120.3, -111.9, -100.5, -95.3
+     - -348.3, -312.7, -285.0, -261.1
    * - swing, peak-to-peak of out over vdd
      - 103.7%
      - 99.2%

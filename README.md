@@ -29,9 +29,12 @@ reference times the wake-up.
 
 From the sign-off run of `.ci/run` on a clean clone of commit 9c18f2d, 2026-12-27, with
 an empty HOME, except where a row names another run. The core, band switches, varactor
-and buffer are simulated from their extracted layouts, the MOS cells with each group of
-parallel fingers merged into one device (design notes, merged fingers), and the bias,
-clamp and coil cells from their schematics. The sequencer is its routed netlist in kit
+and buffer are simulated from their layouts extracted with capacitance only, which
+leaves out the wiring's series resistance, the MOS cells with each group of parallel
+fingers merged into one device (design notes, merged fingers), and the bias, clamp and
+coil cells from their schematics. Every row of the table below is on those netlists; the
+figures with the wiring's resistance follow it, under wiring resistance and slow devices
+with the wiring's resistance. The sequencer is its routed netlist in kit
 transistors in the seq_routed, pdown, pdentry and supply benches and in the model
 bench's power-down deck, and its RTL through d_cosim, behind the same kit edge cells, in
 the macro bench and the model bench's wake-up. The macro bench's wake-up, frequency,
@@ -187,7 +190,8 @@ about 520 s before (design notes, merged fingers). The model bench runs its seve
 runs do not crowd the cores. `make times` tables each bench's CPU time when run on its
 own.
 
-The extracted core's small-signal conductance from the oneport bench (`signoff sim
+The core's small-signal conductance, extracted with capacitance only, from the oneport
+bench (`signoff sim
 signoff/gazelle5.toml oneport --corner typical` in the CI run at commit 9c18f2d, drawn
 by `benches/oneport_plot.py`; `make plot` redraws it) against
 equations (1) and (4) of Cha and Lee, with G_m0 from the operating point, L of the coil
@@ -297,8 +301,16 @@ error of the four codes as mid_error_pct. The model also runs its own wake-up, a
 bench prints its supply current, iref pin voltage, ready delay and edge beside the
 fitted figures. The fitted card is left in the run folder as gazelle5_fit.model.
 
-From the model bench in the CI run at commit 9c18f2d, on the extracted core, band
-switches, varactor and buffer, 871 to 900 CPU s a corner:
+The parameter defaults in `model/gazelle5.va` are placeholders, not a fit (f0_1 is 5.15
+GHz against 4.997 GHz fitted at typical, and the cubic terms are zero), and the model
+meets model_agreement only with the fitted card of the corner. To get the card, run
+`signoff sim signoff/gazelle5.toml model --corner CORNER` (about 15 CPU minutes) and load
+`gazelle5_fit.model` from its run folder, `build/signoff/gazelle5.sim.model/spec/model/CORNER`;
+the datasheet's model table lists every fitted parameter by corner, kvco2_N and kvco3_N
+among them.
+
+From the model bench in the CI run at commit 9c18f2d, on the core, band switches,
+varactor and buffer extracted with capacitance only, 871 to 900 CPU s a corner:
 
 | Corner | mid_error_pct, worst code | t_bias | tau_start | t_edge | t_ready | i_active | i_powerdown | r_iref | Wake-up to 90%, transistors / model |
 |---|---|---|---|---|---|---|---|---|---|
