@@ -209,9 +209,9 @@ a settled copy:
 It first draws and extracts the cells and runs the sequencer's flow (about 1.5 minutes),
 and then the bench, printing every 30 s each of its two transient decks' CPU time while
 it runs (`benches/watch.py`; signoff's ngspice init silences ngspice's own progress
-lines), and the bench's rows once it ends. On a fresh clone of commit bf64ebc with an
-empty HOME and nothing else running it took 4.9 minutes in all, 3.4 of them in the
-bench, and `make test` 29 s. Its run folder is `build/signoff/gazelle5.sim.macro/spec/macro/typical`.
+lines), and the bench's rows once it ends. On a fresh clone of commit f53023a with an
+empty HOME and nothing else running it took 6.2 minutes in all, about 4.6 of them in the
+bench, and `make test` 38 s. Its run folder is `build/signoff/gazelle5.sim.macro/spec/macro/typical`.
 
 The tests (measurement unit tests, the rule script's drawn cases and the sequencer's RTL
 bench):
