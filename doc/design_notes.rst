@@ -1204,6 +1204,10 @@ cores, the first half beside the CI run), ss devices, wcs passives, 1.08 V, one 
      - 49.9%
      - 48.6%
 
+A second run on a clean clone of commit 82b691a, with the same cells, read the same
+figures to the digits shown except out at the wake-up at 85 C, 36.6% of vdd; it took 28
+minutes with nothing else running.
+
 The core now starts at every temperature, and the tuning bench's kicked records settle at
 85 C. The loop gain of 1.07 to 1.14 still holds g to 0.19 to 0.27 V peak to peak. From
 that the buffer's two stages, extracted with resistance, bring out to 90% of vdd at
