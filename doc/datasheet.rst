@@ -12,8 +12,8 @@ Each table below names the run that made it. The core, band switches, varactor a
 buffer are simulated from their layouts extracted with capacitance only, and the bias,
 clamp and coil cells from their schematics, the MOS cells with each group of parallel
 fingers merged into one device. Figures on the core, band switches and buffer extracted
-with resistance say so. The sequencer is its routed netlist in kit standard cells, except in the
-macro bench and the model bench's wake-up, which run its RTL behind the same kit edge
+with resistance say so. The sequencer is its routed netlist in kit standard cells,
+except in the macro bench and the model bench's wake-up, which run its RTL behind the same kit edge
 cells because the routed logic makes them too slow for the sign-off. The phase noise is an estimate
 from the ISF and ``.noise`` densities, because ngspice has no periodic noise analysis.
 The analog cells are those of commit 9c18f2d in every run named here except the long

@@ -71,8 +71,8 @@ the varactor's K_vco that set the 5 nV/rtHz rule. R_b cannot simply shrink, beca
 loads gp at 5 GHz and cuts M2's share of the swing. No fix is in place yet. With the
 narrower M2 (gm2 34 mS) and the settled pushing, the extracted core's bias line reads
 -109.5 dBc/Hz at typical and the total -103.8 (sign-off run at commit 6682632). With C_c
-cut to 6.5 um square for the start at ss and 85 C (below), the pushing fell from 22 to 38
-to 12 to 13 MHz/mA, and the bias line reads -118.8, -121.3 and -117.1 dBc/Hz at typical,
+cut to 6.5 um square for the start at ss and 85 C (below), the pushing fell from 22-38
+MHz/mA to 12-13 MHz/mA, and the bias line reads -118.8, -121.3 and -117.1 dBc/Hz at typical,
 slow and fast, within the budget (CI run at commit 9c18f2d).
 
 Fast-charge switch left vbp short

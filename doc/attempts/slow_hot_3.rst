@@ -8,9 +8,9 @@ startup bench with resistance read 1.109 at slow and 1.040 at ss, 1.08 V and 85 
 working copy that differed only in the og pull-up (50 instead of 48 um of rhigh), the
 woken macro on the cells extracted with resistance settled in 79.8 ns at ss, 1.08 V and
 -20 C with out at 104.1% of vdd and took 102.4 ns at 50 C, with out at 79.1% of vdd
-there and 98.7% in the settled copy, and at 85 C out began to
-toggle only some 110 ns after release, so the 128 ns record held no wake-up. The CI run
-at commit 62fc493 then read -102.95 dBc/Hz at slow, missing the project's phase-noise
+there and 98.7% in the settled copy, and at 85 C out began to toggle only some 110 ns
+after release, so the 128 ns record held no wake-up. The CI run at commit 62fc493 then
+read -102.95 dBc/Hz at slow, missing the project's phase-noise
 margin of -103, because the third gain stage's 0.45 mA at typical had held M2 at 60
 fingers and the amplitude at slow with it. This sizing was dropped for two gain stages
 and M2 at 64 fingers.
