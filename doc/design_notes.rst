@@ -1217,3 +1217,47 @@ gain costs the tuning range, the one-port placement or the project's 8.2 mA at t
 and a third buffer stage the phase-noise margin at slow, as the attempts found. A bias
 current that rises with temperature, or a start-up kick once the bias has settled, would
 change the architecture and is not built.
+
+Most of the missing swing is lost in the buffer's own drawn wiring rather than in the
+tank. We drove the buffer alone with the g swing of the tuning bench above, vbp coming from
+100 uA into a copy of the bias diode and out loaded as in the macro (hand-run copies of
+the buffer_swing deck at ss, wcs passives and 1.08 V, on the cells of commit a8b669f):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Buffer netlist, out as % of vdd
+     - -20 C, 0.25 V on g
+     - 50 C, 0.22 V
+     - 85 C, 0.20 V
+   * - extracted with resistance
+     - 87.6
+     - 74.4
+     - 66.0
+   * - extracted, capacitance only
+     - 88.8
+     - 75.2
+     - 66.7
+   * - capacitance only, every extracted capacitor halved
+     - 103.1
+     - 96.5
+     - 90.2
+   * - capacitance only, every extracted capacitor removed
+     - 108.7
+     - 104.3
+     - 101.5
+   * - schematic
+     - 106.9
+     - 100.2
+     - 94.6
+
+The wiring's resistance costs about a point. Its capacitance, 8 to 16 fF on each of s1,
+s2, og and out and 5 to 7 fF on each gate node, costs 20 to 35 points. Removed one node
+at a time at 85 C, each fF was worth 0.7 to 1.0 points on s1, s2, og and out and about
+0.6 points on the four gate nodes, so moving wiring from a stage output onto the next
+gate gains little. An estimate from the drawing's areas and perimeters puts the largest
+parts in the 24 to 28 um Metal2 run from each stage's drains to the next caps (about 3 fF
+each), og's Metal5 plate under its 480 fF coupling cap (about 5 fF) and the output inverter's gate poly (about
+4.5 fF). Redrawing the cell with the stages next to the caps that they drive would take
+off some 6 fF of the 48 fF on the four output nodes, well short of the half that 85 C
+needs, so the buffer was not redrawn.
