@@ -1246,7 +1246,7 @@ the buffer_swing deck at ss, wcs passives and 1.08 V, on the cells of commit a8b
      - 108.7
      - 104.3
      - 101.5
-   * - schematic
+   * - schematic, no wiring inside the cell
      - 106.9
      - 100.2
      - 94.6
@@ -1257,7 +1257,7 @@ at a time at 85 C, each fF was worth 0.7 to 1.0 points on s1, s2, og and out and
 0.6 points on the four gate nodes, so moving wiring from a stage output onto the next
 gate gains little. An estimate from the drawing's areas and perimeters puts the largest
 parts in the 24 to 28 um Metal2 run from each stage's drains to the next caps (about 3 fF
-each), og's Metal5 plate under its 480 fF coupling cap (about 5 fF) and the output inverter's gate poly (about
-4.5 fF). Redrawing the cell with the stages next to the caps that they drive would take
-off some 6 fF of the 48 fF on the four output nodes, well short of the half that 85 C
-needs, so the buffer was not redrawn.
+each), og's Metal5 plate under its 480 fF coupling cap (about 5 fF) and the output
+inverter's gate poly (about 4.5 fF). Redrawing the cell with the stages next to the caps
+that they drive would take off some 6 fF of the 48 fF on the four output nodes, well short
+of the half that 85 C needs, so the buffer was not redrawn.
